@@ -1,0 +1,51 @@
+VLNGGEN := /usr/local/share/ngspice/scripts/vlnggen
+COSIM_TOP := coptiq_encoder_cosim
+COSIM_SOURCES := rtl/coptiq_encoder_cosim.sv rtl/coptiq_encoder.sv
+COSIM_WORK := build/cosim/work
+COSIM_LIBRARY := build/cosim/$(COSIM_TOP).so
+COSIM_PARAMS := build/cosim/encoder_params.inc
+RESET_DIR ?= build/reset
+RESET_BENCH := $(RESET_DIR)/encoder_reset.vvp
+
+# Input order that benches/encoder_cosim.inc wires its bridges in
+COSIM_INPUTS := control therm_high therm_low
+COSIM_OUTPUTS := dout
+
+.PHONY: all test reset clean
+
+all: $(COSIM_LIBRARY) $(COSIM_PARAMS)
+
+# vlnggen names its library after the first *.v source, which leaves .so for
+# SystemVerilog sources. ngspice exits 0 even when Verilator fails, so the
+# library and its port order are checked here.
+$(COSIM_LIBRARY): $(COSIM_SOURCES)
+	rm -rf $(COSIM_WORK)
+	mkdir -p $(COSIM_WORK)
+	cd $(COSIM_WORK) && ngspice -b $(VLNGGEN) -- --top-module $(COSIM_TOP) \
+		$(addprefix $(CURDIR)/,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	@test -f $(COSIM_WORK)/.so || { tail -20 $(COSIM_WORK)/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(COSIM_WORK)/_obj_dir/inputs.h | xargs)" = "$(COSIM_INPUTS)" \
+		|| { echo "cosim input order is not: $(COSIM_INPUTS)"; exit 1; }
+	@test "$$(sed -n 's/^VL_DATA([0-9]*,\([a-z_]*\),.*/\1/p' $(COSIM_WORK)/_obj_dir/outputs.h | xargs)" = "$(COSIM_OUTPUTS)" \
+		|| { echo "cosim output order is not: $(COSIM_OUTPUTS)"; exit 1; }
+	mv $(COSIM_WORK)/.so $@
+
+# The benches take the latency from the RTL through this file
+$(COSIM_PARAMS): rtl/coptiq_encoder.sv $(wildcard coptiq/*.py)
+	mkdir -p $(dir $@)
+	python3 -m coptiq spice-params > $@.tmp
+	mv $@.tmp $@
+
+test:
+	python3 -m pytest -q tests
+
+# Icarus reset test, prints unknown_outputs = N
+reset: $(RESET_BENCH)
+	vvp -n $(RESET_BENCH)
+
+$(RESET_BENCH): tests/encoder_reset_tb.sv rtl/coptiq_encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+
+clean:
+	rm -rf build/cosim build/reset

@@ -1,0 +1,148 @@
+.subckt bias iref pd vn vp vbn vbc vlift v0 vdd vss
+
+* POWER-DOWN LOGIC
+xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xpdp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* minimum inverter
+
+* REFERENCE INPUT
+* The pin is opened in power-down and the mirror gate is clamped inside, so the
+* bench's reference current stops instead of flowing into a clamp.
+xpin iref pdb nref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* series switch, 2 um keeps its drop under 20 mV at 20 uA
+xref nref nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* unit sink: 20 uA, long for matching
+xrefc nref pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* INTERNAL PMOS RAIL
+xpbk pb nref vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* half unit, 10 uA
+xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS unit: 10 uA at about 0.55 V overdrive
+xpbc pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* DISCHARGE CURRENT
+xdrs vbn pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 10 uA into the replica
+xdrc vbn vbc drc vss sg13_lv_nmos w=0.86u l=0.3u as=0.29p ad=0.29p ps=2.4u pd=2.4u
+* cascode replica, 1/11.6 of the discharge cascode
+xdrm drm vbn vss vss sg13_lv_nmos w=1.38u l=1u as=0.47p ad=0.47p ps=3.44u pd=3.44u
+* sink replica, 1/11.6 of the discharge sink, trimmed by simulation to 131 uA
+xdrw drc pdb drm vss sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
+* stack switch replica, held on
+xdrcl vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* CASCODE BIAS
+xcbs vbc pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 5 uA
+xcb1 vbc vbc cbm vss sg13_lv_nmos w=0.38u l=0.3u as=0.13p ad=0.13p ps=1.44u pd=1.44u
+* cascode at the discharge current density
+xcb2 cbm vbc vss vss sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* long triode device, drops about 0.2 V for the sink's drain
+xcbcl vbc pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* CODE-ZERO LEVEL v0
+xv0s g0 pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 10 uA through the level resistor
+xv0r g0 g0 a0 vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* follower replica at the follower's current density
+xr0 a0 vss vss rppd w=1u l=153u
+* 40 kohm, sets 0.4 V from 10 uA
+xv0f vdd g0 v0 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* follower, four replicas: matches the replica at 30 uA bias plus the 10 uA the sampler draws
+xv0k v0 nref vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* follower bias, 30 uA
+xv0c g0 pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+xc0 v0 vss cap_cmim w=50u l=50u
+* 3.75 pF, holds v0 while the reference sampler recharges
+
+* LIFT LEVEL vlift
+xlre lh pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* header, twice the comparator's
+xlrp tr tr lh vdd sg13_lv_pmos w=0.8u l=0.13u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xlrn tr tr vss vss sg13_lv_nmos w=4.8u l=0.5u ng=2 as=0.82p ad=0.82p ps=10.3u pd=10.3u
+* comparator replica at twice its width, sits at the trip point
+xrl tr lx vss rppd w=0.5u l=140u
+* 73 kohm, sets the held reference 0.18 V above the trip point at tt
+xlxk lx nref vss vss sg13_lv_nmos w=0.7u l=1u as=0.24p ad=0.24p ps=2.08u pd=2.08u
+* 7 uA: the shift current plus the follower replica current
+xlrs gl pb vdd vdd sg13_lv_pmos w=0.8u l=1u as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* 2 uA
+xlrd gl gl lx vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* follower replica, 1/10
+xlf vdd gl vlift vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=20.7u pd=20.7u
+* follower, 20 replicas: matches the replica at 10 uA bias plus the 30 uA of discharge charge
+xlk vlift nref vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* follower bias, 10 uA
+xlc gl pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+xcl vlift vss cap_cmim w=115u l=115u
+* 20 pF: the droop rate halves when the reference path stops, and the bend must stay under 1 ps
+
+* STARVING PMOS GATE vp
+xvpk vp nref vss vss sg13_lv_nmos w=1.3u l=1u as=0.44p ad=0.44p ps=3.28u pd=3.28u
+* 13 uA
+xvpd vp vp vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* replica, 1/10 of a starving PMOS
+xvpc vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* STARVING NMOS GATE vn
+xvns vn pb vdd vdd sg13_lv_pmos w=5.2u l=1u as=1.77p ad=1.77p ps=11.08u pd=11.08u
+* 13 uA
+xvnd vn vn vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* replica, 1/10 of a starving NMOS
+xvnc vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clamp to the off rail
+
+* WAKE ONE-SHOT
+* boost is high from PD falling until the RC delay (about 40 ns) has passed
+xwr pdb rc vss rppd w=0.5u l=230u
+* 120 kohm
+xwc rc vss cap_cmim w=18u l=18u
+* 0.49 pF
+xw1n rcb rc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xw1p rcb rc vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xw2n dly rcb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xw2p dly rcb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* minimum inverters square the slow RC edge
+xb1p bo1 pd vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xb2p boost dly bo1 vdd sg13_lv_pmos w=1.2u l=0.13u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+xb1n boost pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xb2n boost dly vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* boost = not (pd or dly)
+xbbn boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbbp boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* WAKE BOOST FINGERS
+* Seven more replica fingers with seven times the current: the same level, seven times the gm.
+xvpbw bs1 boost vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvpbk vp nref bs1 vss sg13_lv_nmos w=9.1u l=1u as=3.09p ad=3.09p ps=18.88u pd=18.88u
+* 91 uA while boosted
+xvpbv bs2 boostb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvpbd vp vp bs2 vdd sg13_lv_pmos w=4.2u l=0.3u as=1.43p ad=1.43p ps=9.08u pd=9.08u
+* seven replica fingers
+xvnbv bs3 boostb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xvnbs vn pb bs3 vdd sg13_lv_pmos w=36.4u l=1u ng=4 as=6.2p ad=6.2p ps=44u pd=44u
+* 91 uA while boosted
+xvnbw bs4 boost vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xvnbd vn vn bs4 vss sg13_lv_nmos w=2.1u l=0.3u as=0.71p ad=0.71p ps=4.88u pd=4.88u
+* seven replica fingers
+
+* DECOUPLING
+xcbn vbn vss cap_cmim w=37u l=37u
+xcbc vbc vss cap_cmim w=37u l=37u
+* 2 pF each, holds the discharge gates against kickback
+
+* WIRES
+cwvn vn vss 20f
+cwvp vp vss 20f
+* bias lines along the delay line, counted without its gates
+cwbn vbn vss 5f
+cwbc vbc vss 5f
+.ends bias
