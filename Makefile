@@ -49,3 +49,10 @@ $(RESET_BENCH): tests/encoder_reset_tb.sv rtl/coptiq_encoder.sv
 
 clean:
 	rm -rf build/cosim build/reset
+
+# Encoder place and route, timed at the kit's slow and fast corners
+FLOW_OUT ?= build/encoder_flow
+
+.PHONY: encoder-flow
+encoder-flow:
+	bash flow/encoder/run_flow.sh $(FLOW_OUT)

@@ -1,0 +1,92 @@
+clockgen phases and power with two samplers and the enable loads
+
+vsup vdd 0 {vdd}
+vsupc vdd_clock 0 {vdd}
+vsups vdd_sampler 0 {vdd}
+vgnd vss 0 0
+
+* STIMULUS
+vclk clk_source 0 pulse({vdd} 0 2n 30p 30p 3.97n 8n)
+rclk clk_source clk 50
+vpd pd 0 0
+vin input_source 0 0.6
+rin input_source in 50
+vv0 v0_source 0 0.4
+rv0 v0_source v0 2k
+cv0 v0 0 3.75p
+vlift vlift_source 0 0.2
+rlift vlift_source vlift 20
+clift vlift 0 2p
+
+* DEVICE UNDER TEST
+xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd_clock vss clockgen
+xinput in top_input trk trkb bot botb lift liftb vlift vdd_sampler vss sampler
+xreference v0 top_reference trk trkb bot botb lift liftb vlift vdd_sampler vss sampler
+
+* TOP LOADS
+* A single NMOS on dis stands in for each discharge, with the top load of a discharge and a comparator.
+xsink_input top_input dis vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_reference top_reference dis vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+ctop_input top_input 0 14f
+ctop_reference top_reference 0 14f
+
+* ENABLE LOADS
+* input inverters of two discharges and two comparators
+xdis1n dis1 dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdis1p dis1 dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xdis2n dis2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdis2p dis2 dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xen1n en1 en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xen1p en1 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xen2n en2 en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xen2p en2 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+* encoder bridge input
+cenc enc_clk 0 5f
+
+.tran 2p 26.5n
+.save v(clk) v(trk) v(trkb) v(bot) v(botb) v(lift) v(liftb) v(dis) v(en) v(enc_clk) i(vsupc) i(vsups)
+
+* HOLD EDGE SEQUENCE
+.meas tran hold_edge find time when v(clk)='vdd/2' fall=3
+.meas tran bot_fall find time when v(bot)='vdd/2' fall=3
+.meas tran botb_rise find time when v(botb)='vdd/2' rise=3
+.meas tran trk_fall find time when v(trk)='vdd/2' fall=3
+.meas tran trkb_rise find time when v(trkb)='vdd/2' rise=3
+.meas tran lift_rise find time when v(lift)='vdd/2' rise=3
+.meas tran liftb_fall find time when v(liftb)='vdd/2' fall=3
+.meas tran en_rise find time when v(en)='vdd/2' rise=3
+.meas tran dis_rise find time when v(dis)='vdd/2' rise=3
+.meas tran enc_rise find time when v(enc_clk)='vdd/2' rise=3
+.meas tran t_bot_ps param='(bot_fall-hold_edge)*1e12'
+.meas tran t_trk_ps param='(trk_fall-hold_edge)*1e12'
+.meas tran t_lift_ps param='(lift_rise-hold_edge)*1e12'
+.meas tran t_en_ps param='(en_rise-hold_edge)*1e12'
+.meas tran t_dis_ps param='(dis_rise-hold_edge)*1e12'
+.meas tran t_enc_clk_ps param='(enc_rise-hold_edge)*1e12'
+.meas tran bot_to_trk_ps param='(trk_fall-bot_fall)*1e12'
+.meas tran botb_skew_ps param='(botb_rise-bot_fall)*1e12'
+.meas tran trkb_skew_ps param='(trkb_rise-trk_fall)*1e12'
+.meas tran liftb_skew_ps param='(liftb_fall-lift_rise)*1e12'
+
+* TRACK EDGE SEQUENCE
+.meas tran track_edge find time when v(clk)='vdd/2' rise=3
+.meas tran en_fall find time when v(en)='vdd/2' fall=3
+.meas tran dis_fall find time when v(dis)='vdd/2' fall=3
+.meas tran lift_fall find time when v(lift)='vdd/2' fall=3
+.meas tran trk_rise find time when v(trk)='vdd/2' rise=3
+.meas tran bot_rise find time when v(bot)='vdd/2' rise=3
+.meas tran enc_fall find time when v(enc_clk)='vdd/2' fall=3
+.meas tran r_en_ps param='(en_fall-track_edge)*1e12'
+.meas tran r_dis_ps param='(dis_fall-track_edge)*1e12'
+.meas tran r_lift_ps param='(lift_fall-track_edge)*1e12'
+.meas tran r_trk_ps param='(trk_rise-track_edge)*1e12'
+.meas tran r_bot_ps param='(bot_rise-track_edge)*1e12'
+.meas tran r_enc_clk_ps param='(enc_fall-track_edge)*1e12'
+.meas tran lift_to_bot_ps param='(bot_rise-lift_fall)*1e12'
+
+* POWER
+* clockgen supply and the sampler supply, which feeds the bootstrap
+.meas tran clock_current avg i(vsupc) from=10n to=26n
+.meas tran sampler_current avg i(vsups) from=10n to=26n
+.meas tran clockgen_power_uw param='-(clock_current+sampler_current)*vdd*1e6'
+.end

@@ -1,0 +1,69 @@
+sampler on-resistance in track and top-node parasitics in hold
+
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* PHASES
+vclk clk_source 0 pulse({vdd} 0 2n 30p 30p 3.97n 8n)
+rclk clk_source clk 50
+vpd pd 0 0
+xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss clockgen
+cenc enc_clk 0 5f
+cdis dis 0 4f
+cen en 0 4f
+
+* LIFT LEVEL
+vlift vlift_source 0 0.2
+rlift vlift_source vlift 20
+clift vlift 0 2p
+
+* ON-RESISTANCE
+* A 20 uA step is drawn from each top late in the second track phase; the resistance is
+* the step in the in-to-top drop over the step in current.
+vin4 source4 0 0.4
+rin4 source4 in4 50
+vin6 source6 0 0.6
+rin6 source6 in6 50
+vin8 source8 0 0.8
+rin8 source8 in8 50
+x4 in4 top4 trk trkb bot botb lift liftb vlift vdd vss sampler
+x6 in6 top6 trk trkb bot botb lift liftb vlift vdd vss sampler
+x8 in8 top8 trk trkb bot botb lift liftb vlift vdd vss sampler
+iprobe4 top4 0 pwl(0 0 9n 0 9.03n 20u)
+iprobe6 top6 0 pwl(0 0 9n 0 9.03n 20u)
+iprobe8 top8 0 pwl(0 0 9n 0 9.03n 20u)
+
+* TOP PARASITICS
+* The held top is ramped down by 131 uA, like the discharge, and compared with a bare
+* 200 fF capacitor ramped by the same current.
+vinp sourcep 0 0.8
+rinp sourcep inp 50
+xp inp topp trk trkb bot botb lift liftb vlift vdd vss sampler
+isinkp topp 0 pwl(0 0 10.6n 0 10.63n 131u)
+xcref topref 0 cap_cmim w=11.5u l=11.5u
+rref topref refsource 100meg
+vref refsource 0 1.0
+isinkr topref 0 pwl(0 0 10.6n 0 10.63n 131u)
+
+.tran 2p 12n
+.save v(in4) v(top4) v(in6) v(top6) v(in8) v(top8) v(topp) v(topref)
+
+.meas tran drop4_0 find par('v(in4)-v(top4)') at=8.95n
+.meas tran drop4_1 find par('v(in4)-v(top4)') at=9.9n
+.meas tran drop6_0 find par('v(in6)-v(top6)') at=8.95n
+.meas tran drop6_1 find par('v(in6)-v(top6)') at=9.9n
+.meas tran drop8_0 find par('v(in8)-v(top8)') at=8.95n
+.meas tran drop8_1 find par('v(in8)-v(top8)') at=9.9n
+.meas tran ron_0p4_ohm param='(drop4_1-drop4_0)/20u'
+.meas tran ron_0p6_ohm param='(drop6_1-drop6_0)/20u'
+.meas tran ron_0p8_ohm param='(drop8_1-drop8_0)/20u'
+.meas tran ron_max_ohm param='max(ron_0p4_ohm,max(ron_0p6_ohm,ron_0p8_ohm))'
+
+.meas tran top_high find time when v(topp)=0.75 fall=1
+.meas tran top_low find time when v(topp)=0.45 fall=1
+.meas tran ref_high find time when v(topref)=0.75 fall=1
+.meas tran ref_low find time when v(topref)=0.45 fall=1
+.meas tran top_total_ff param='131u*(top_low-top_high)/0.3*1e15'
+.meas tran cs_ff param='131u*(ref_low-ref_high)/0.3*1e15'
+.meas tran top_parasitic_ff param='top_total_ff-cs_ff'
+.end

@@ -1,0 +1,54 @@
+Coptiq converter transfer: both converter paths with bias and clock generator
+
+* SUPPLY
+vdd vdd 0 {vdd}
+
+* REFERENCE CURRENT
+* 20 uA from a PMOS mirror on the bench's own supply
+vrefsup refsup 0 1.2
+iset refd 0 20u
+xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* POWER-DOWN, CLOCK AND INPUT
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vclk clksrc 0 pulse(0 {vdd} 0 30p 30p 3.97n 8n)
+rclk clksrc clk 50
+* Sample k is held at 8k + 4 ns. Levels 0.4 to 0.8 V in 25 mV steps, two samples each
+* from sample 6, then the input alternates between 0.8 and 0.4 V from sample 40.
+vin insrc 0 pwl(0n 0.400 64.5n 0.400 64.6n 0.425 80.5n 0.425 80.6n 0.450 96.5n 0.450 96.6n 0.475
++ 112.5n 0.475 112.6n 0.500 128.5n 0.500 128.6n 0.525 144.5n 0.525 144.6n 0.550 160.5n 0.550
++ 160.6n 0.575 176.5n 0.575 176.6n 0.600 192.5n 0.600 192.6n 0.625 208.5n 0.625 208.6n 0.650
++ 224.5n 0.650 224.6n 0.675 240.5n 0.675 240.6n 0.700 256.5n 0.700 256.6n 0.725 272.5n 0.725
++ 272.6n 0.750 288.5n 0.750 288.6n 0.775 304.5n 0.775 304.6n 0.800 328.5n 0.800 328.6n 0.400
++ 336.5n 0.400 336.6n 0.800 344.5n 0.800 344.6n 0.400 352.5n 0.400 352.6n 0.800 360.5n 0.800
++ 360.6n 0.400)
+rin insrc vin 50
+
+* CONVERTER PATHS
+xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
+xclockgen clk pd trk trkb bot botb lift liftb dis en enc_clk vdd 0 clockgen
+xsample_in vin top_in trk trkb bot botb lift liftb vlift vdd 0 sampler
+xdischarge_in top_in vbn vbc dis edge_conv vdd 0 discharge
+xcompare_in top_in en edge_conv vdd 0 comparator
+xsample_ref v0 top_ref trk trkb bot botb lift liftb vlift vdd 0 sampler
+xdischarge_ref top_ref vbn vbc dis edge_ref vdd 0 discharge
+xcompare_ref top_ref en edge_ref vdd 0 comparator
+
+* NEXT STAGES
+* The first array stage loads the comparators, and the stage after it gives the step.
+xload_end edge_ref edge_conv slow0 fast0 spare0 pd vn vp vdd vdd 0 vernier_end
+xload_stage slow0 fast0 slow1 fast1 therm1 pd vn vp vdd vdd 0 vernier_stage
+cload_slow slow1 0 10f
+cload_fast fast1 0 10f
+cencclk enc_clk 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+tran 2p 370n
+wrdata vtc.txt v(clk) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+.endc
+.end

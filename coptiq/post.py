@@ -1,0 +1,231 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from coptiq.encoder import latency
+from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
+from coptiq.readers import read_wrdata
+from coptiq.waveform import first_crossing, value_at
+
+PERIOD = 8e-9
+HOLD_OFFSET = 4e-9        # the bench clock falls 4 ns into each period
+DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
+CAPTURE = 8.3e-9          # enc_clk edge that captures a conversion, after its hold edge
+CODE_BITS = 6
+
+
+def _columns(path):
+    names, table = read_wrdata(Path(path).read_text())
+    if names is None:
+        raise MeasurementError(f"{path} has no vector names")
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    if "time" not in columns:
+        raise MeasurementError(f"{path} has no time column")
+    return columns
+
+
+def _parameter(name):
+    try:
+        return float(os.environ[f"SIGNOFF_{name.upper()}"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"SIGNOFF_{name.upper()} is not set to a number") from None
+
+
+def _edge(columns, name, level, start, stop, direction="rise"):
+    if name not in columns:
+        raise MeasurementError(f"the waveform file has no {name}")
+    return first_crossing(columns["time"], columns[name], level, direction, start, stop)
+
+
+# VTC
+
+VTC_STEPPED = [(6 + 2 * step + 1, 0.4 + 0.025 * step) for step in range(17)]
+VTC_ALTERNATING = [(sample, 0.8 if sample % 2 == 0 else 0.4) for sample in range(40, 46)]
+
+
+def vtc(folder, vdd, vddd):
+    """Converter figures from the stepped and alternating samples of benches/vtc.sp."""
+    columns = _columns(Path(folder) / "vtc.txt")
+    half = vdd / 2
+
+    def conversion(sample):
+        hold = sample * PERIOD + HOLD_OFFSET
+        reference = _edge(columns, "v(edge_ref)", half, hold, hold + 3e-9)
+        converter = _edge(columns, "v(edge_conv)", half, hold, hold + 4e-9)
+        return hold, reference, converter
+
+    levels, lags = [], []
+    for sample, level in VTC_STEPPED:
+        _, reference, converter = conversion(sample)
+        levels.append(level)
+        lags.append(converter - reference)
+    levels = np.array(levels)
+    lags = np.array(lags)
+    slope, intercept = np.polyfit(levels, lags, 1)
+    if slope <= 0:
+        raise MeasurementError("the converter edge does not move later with the input")
+
+    # Vernier step of the stage after the first, in the lowest sample
+    hold, reference, converter = conversion(VTC_STEPPED[0][0])
+    slow_in = _edge(columns, "v(slow0)", half, hold, hold + 4e-9)
+    fast_in = _edge(columns, "v(fast0)", half, hold, hold + 4e-9)
+    slow_out = _edge(columns, "v(slow1)", half, hold, hold + 5e-9)
+    fast_out = _edge(columns, "v(fast1)", half, hold, hold + 5e-9)
+    step = (slow_out - slow_in) - (fast_out - fast_in)
+    if step <= 0:
+        raise MeasurementError("the Vernier step is not positive")
+
+    # held levels at 0.4 and 0.8 V against the replica trip point
+    low_hold = VTC_STEPPED[0][0] * PERIOD + HOLD_OFFSET
+    high_hold = VTC_STEPPED[-1][0] * PERIOD + HOLD_OFFSET
+    held_low = value_at(columns["time"], columns["v(top_in)"], low_hold + DISCHARGE_START)
+    held_high = value_at(columns["time"], columns["v(top_in)"], high_hold + DISCHARGE_START)
+    trip = value_at(columns["time"], columns["v(xbias.tr)"], low_hold)
+
+    history = []
+    dc = {0.4: lags[0], 0.8: lags[-1]}
+    for sample, level in VTC_ALTERNATING:
+        _, reference, converter = conversion(sample)
+        history.append(abs((converter - reference) - dc[level]))
+
+    span = slope * 0.4
+    return {
+        "linearity_ps": best_fit_deviation(levels, lags) * 1e12,
+        "span_ps": span * 1e12,
+        "step_ps": step * 1e12,
+        "code_gain": span / step,
+        "first_transition_v": (step - intercept) / slope,
+        "held_margin_mv": (held_low - trip) * 1e3,
+        "held_headroom_mv": (vdd - held_high) * 1e3,
+        "reference_edge_ns": (reference - hold) * 1e9,
+        "history_ps": max(history) * 1e12,
+    }
+
+
+# CODES
+
+def arrival(hold):
+    """enc_clk edge at which the code of the conversion held at hold reaches the output."""
+    return hold + CAPTURE + (latency() - 1) * PERIOD
+
+
+def code_at(columns, instant, vddd):
+    """Binary code read from the analog code0 to code5 nodes at an instant."""
+    code = 0
+    for bit in range(CODE_BITS):
+        name = f"v(code{bit})"
+        if name not in columns:
+            raise MeasurementError(f"the waveform file has no {name}")
+        level = value_at(columns["time"], columns[name], instant)
+        if abs(level - vddd / 2) < 0.25 * vddd:
+            raise MeasurementError(f"{name} sits at {level:.3f} V at {instant:g} s, neither 0 nor 1")
+        code += (level > vddd / 2) << bit
+    return code
+
+
+def _average_current(columns, name, start, stop):
+    if name not in columns:
+        raise MeasurementError(f"the waveform file has no {name}")
+    time = columns["time"]
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"{name} has no points between {start:g} and {stop:g}")
+    return float(np.trapezoid(columns[name][window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+# CHANNEL
+
+RAMP_FIRST = 2            # samples 0 and 1 warm up
+RAMP_SAMPLES = 64
+
+
+def channel(folder, vdd, vddd):
+    """Ramp, power and capture figures of benches/channel.sp."""
+    columns = _columns(Path(folder) / "channel.txt")
+    holds = [(RAMP_FIRST + sample) * PERIOD + HOLD_OFFSET for sample in range(RAMP_SAMPLES)]
+    codes = [code_at(columns, arrival(hold) + PERIOD / 2, vddd) for hold in holds]
+    fit = ramp_fit(codes)
+    supply = -_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD)
+
+    # capture: the last decision of a conversion and the first of the next against enc_clk
+    setup, hold_margin = [], []
+    half = vdd / 2
+    for hold in holds[:-1]:
+        capture = _edge(columns, "v(enc_clk)", half, hold + CAPTURE - 0.5e-9, hold + CAPTURE + 0.5e-9)
+        last = _edge(columns, "v(xchannel.xvdl.fast64)", half, hold, hold + PERIOD)
+        first = _edge(columns, "v(xchannel.xvdl.fast1)", half, hold + PERIOD, hold + 2 * PERIOD)
+        setup.append(capture - last)
+        hold_margin.append(first - capture)
+
+    figures = {f"code_{sample}": code for sample, code in enumerate(codes)}
+    figures.update({
+        "decreasing_steps": decreasing_steps(codes),
+        "ramp_error_max_lsb": fit.max_lsb,
+        "ramp_error_rms_lsb": fit.rms_lsb,
+        "fitted_samples": fit.samples,
+        "power_mw": supply * vdd * 1e3,
+        "capture_setup_ns": min(setup) * 1e9,
+        "capture_hold_ns": min(hold_margin) * 1e9,
+    })
+    return figures
+
+
+# WAKE
+
+WAKES = [(58e-9, 366e-9), (434e-9, 734e-9)]   # PD falling, end of the window
+PD_HIGH = (24e-9, 56e-9)                       # power-down current window, clock running
+
+
+def wake(folder, vdd, vddd):
+    """Wake-up time and power-down current of benches/wake.sp."""
+    columns = _columns(Path(folder) / "wake.txt")
+    figures = {}
+    times = []
+    for index, (pd_fall, end) in enumerate(WAKES, start=1):
+        holds = np.arange(0, end, PERIOD) + HOLD_OFFSET
+        holds = holds[(holds > pd_fall) & (arrival(holds) + PERIOD / 2 < end)]
+        if holds.size < 8:
+            raise MeasurementError(f"wake {index} has only {holds.size} codes")
+        arrivals = arrival(holds)
+        codes = [code_at(columns, instant + PERIOD / 2, vddd) for instant in arrivals]
+        found = wake_time(arrivals, codes, pd_fall)
+        figures[f"wake{index}_ns"] = found * 1e9
+        figures[f"wake{index}_settled_code"] = codes[-1]
+        times.append(found)
+
+    supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
+    pin = _average_current(columns, "i(viref)", *PD_HIGH)
+    figures.update({
+        "wake_ns": max(times) * 1e9,
+        "wake_cycles": int(np.ceil(max(times) / PERIOD - 1e-6)),
+        "pd_current_ua": (supply + pin) * 1e6,
+        "pd_vdd_ua": supply * 1e6,
+        "pd_iref_ua": pin * 1e6,
+    })
+    return figures
+
+
+# ENTRY
+
+BENCHES = {"vtc": vtc, "channel": channel, "wake": wake}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        sys.stderr.write(f"usage: python3 -m coptiq.post {{{','.join(BENCHES)}}}\n")
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[0]](folder, _parameter("vdd"), _parameter("vddd"))
+    except (MeasurementError, OSError) as error:
+        sys.stderr.write(f"{argv[0]}: {error}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
