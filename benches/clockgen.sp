@@ -6,7 +6,8 @@ vsups vdd_sampler 0 {vdd}
 vgnd vss 0 0
 
 * STIMULUS
-vclk clk_source 0 pulse({vdd} 0 2n 30p 30p 3.97n 8n)
+* Starts in hold, where every bootstrap node is driven, so the operating point is defined.
+vclk clk_source 0 pwl(0 0 0.5n 0 0.53n {vdd} 2n {vdd} 2.03n 0 6n 0 6.03n {vdd} 10n {vdd} 10.03n 0 14n 0 14.03n {vdd} 18n {vdd} 18.03n 0 22n 0 22.03n {vdd} 26n {vdd} 26.03n 0)
 rclk clk_source clk 50
 vpd pd 0 0
 vin input_source 0 0.6

@@ -6,7 +6,8 @@ vgnd vss 0 0
 * STIMULUS
 * The 62.5 MHz input peaks at every other sampling instant, so the samples alternate between
 * 0.8 V and 0.4 V. The held top is run down to about 0 V before each track phase.
-vclk clk_source 0 pulse({vdd} 0 2n 30p 30p 3.97n 8n)
+* Starts in hold, where every bootstrap node is driven, so the operating point is defined.
+vclk clk_source 0 pwl(0 0 0.5n 0 0.53n {vdd} 2n {vdd} 2.03n 0 6n 0 6.03n {vdd} 10n {vdd} 10.03n 0 14n 0 14.03n {vdd} 18n {vdd} 18.03n 0 22n 0 22.03n {vdd} 26n {vdd} 26.03n 0)
 rclk clk_source clk 50
 vpd pd 0 0
 vin input_source 0 sin(0.6 0.2 62.5meg 0 0 43)
@@ -34,11 +35,11 @@ cen en 0 4f
 cenc enc_clk 0 5f
 
 .tran 2p 26.5n
-.save v(in) v(input_source) v(top_input) v(bot) v(trk) v(trkb) v(xinput.gate) v(xinput.boost_top) v(xinput.boost_bot) v(xinput.pgate) v(xinput.gate_off)
+.save v(clk) v(in) v(input_source) v(top_input) v(bot) v(trk) v(trkb) v(xinput.gate) v(xinput.boost_top) v(xinput.boost_bot) v(xinput.pgate) v(xinput.gate_off)
 
 * TRACK SETTLING
-* taken as bot starts to fall, ahead of its own edge kick on the plate
-.meas tran settle_error find par('v(top_input)-v(input_source)') when v(bot)='0.95*vdd' fall=3
+* taken at the hold edge, ahead of the kick that the bot edge gives the plate
+.meas tran settle_error find par('v(top_input)-v(input_source)') when v(clk)='vdd/2' fall=3
 .meas tran track_settle_error_mv param='settle_error*1e3'
 .meas tran sampled_input_v find v(input_source) when v(bot)='vdd/2' fall=3
 .meas tran top_start_v find v(top_input) when v(trk)='vdd/2' rise=2
@@ -74,8 +75,8 @@ cenc enc_clk 0 5f
 .meas tran lo_btop_vdd min par('v(xinput.boost_top)-v(vdd)') from=6n to=26n
 .meas tran hi_trk_vdd max par('v(trk)-v(vdd)') from=6n to=26n
 .meas tran lo_trk_vdd min par('v(trk)-v(vdd)') from=6n to=26n
-.meas tran hi_trk_gate max par('v(trk)-v(xinput.gate)') from=6n to=26n
-.meas tran lo_trk_gate min par('v(trk)-v(xinput.gate)') from=6n to=26n
+.meas tran hi_trk_goff max par('v(trk)-v(xinput.gate_off)') from=6n to=26n
+.meas tran lo_trk_goff min par('v(trk)-v(xinput.gate_off)') from=6n to=26n
 .meas tran hi_trkb_bbot max par('v(trkb)-v(xinput.boost_bot)') from=6n to=26n
 .meas tran lo_trkb_bbot min par('v(trkb)-v(xinput.boost_bot)') from=6n to=26n
 .meas tran hi_trkb_vss max par('v(trkb)') from=6n to=26n
@@ -120,7 +121,7 @@ cenc enc_clk 0 5f
 .meas tran stress9 param='max(stress8,max(hi_gate_vdd,-lo_gate_vdd))'
 .meas tran stress10 param='max(stress9,max(hi_btop_vdd,-lo_btop_vdd))'
 .meas tran stress11 param='max(stress10,max(hi_trk_vdd,-lo_trk_vdd))'
-.meas tran stress12 param='max(stress11,max(hi_trk_gate,-lo_trk_gate))'
+.meas tran stress12 param='max(stress11,max(hi_trk_goff,-lo_trk_goff))'
 .meas tran stress13 param='max(stress12,max(hi_trkb_bbot,-lo_trkb_bbot))'
 .meas tran stress14 param='max(stress13,max(hi_trkb_vss,-lo_trkb_vss))'
 .meas tran stress15 param='max(stress14,max(hi_bbot_vss,-lo_bbot_vss))'

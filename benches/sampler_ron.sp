@@ -4,7 +4,8 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * PHASES
-vclk clk_source 0 pulse({vdd} 0 2n 30p 30p 3.97n 8n)
+* Starts in hold, where every bootstrap node is driven, so the operating point is defined.
+vclk clk_source 0 pwl(0 0 0.5n 0 0.53n {vdd} 2n {vdd} 2.03n 0 6n 0 6.03n {vdd} 10n {vdd} 10.03n 0 14n 0 14.03n {vdd} 18n {vdd} 18.03n 0 22n 0 22.03n {vdd} 26n {vdd} 26.03n 0)
 rclk clk_source clk 50
 vpd pd 0 0
 xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss clockgen
@@ -45,7 +46,8 @@ rref topref refsource 100meg
 vref refsource 0 1.0
 isinkr topref 0 pwl(0 0 10.6n 0 10.63n 131u)
 
-.tran 2p 12n
+* The held tops float in hold, so the run starts from zero instead of an operating point.
+.tran 2p 12n uic
 .save v(in4) v(top4) v(in6) v(top6) v(in8) v(top8) v(topp) v(topref)
 
 .meas tran drop4_0 find par('v(in4)-v(top4)') at=8.95n
@@ -59,11 +61,11 @@ isinkr topref 0 pwl(0 0 10.6n 0 10.63n 131u)
 .meas tran ron_0p8_ohm param='(drop8_1-drop8_0)/20u'
 .meas tran ron_max_ohm param='max(ron_0p4_ohm,max(ron_0p6_ohm,ron_0p8_ohm))'
 
-.meas tran top_high find time when v(topp)=0.75 fall=1
-.meas tran top_low find time when v(topp)=0.45 fall=1
-.meas tran ref_high find time when v(topref)=0.75 fall=1
-.meas tran ref_low find time when v(topref)=0.45 fall=1
-.meas tran top_total_ff param='131u*(top_low-top_high)/0.3*1e15'
-.meas tran cs_ff param='131u*(ref_low-ref_high)/0.3*1e15'
+.meas tran top_early find v(topp) at=10.8n
+.meas tran top_late find v(topp) at=11.3n
+.meas tran ref_early find v(topref) at=10.8n
+.meas tran ref_late find v(topref) at=11.3n
+.meas tran top_total_ff param='131u*0.5n/(top_early-top_late)*1e15'
+.meas tran cs_ff param='131u*0.5n/(ref_early-ref_late)*1e15'
 .meas tran top_parasitic_ff param='top_total_ff-cs_ff'
 .end

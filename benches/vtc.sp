@@ -1,4 +1,5 @@
 Coptiq converter transfer: both converter paths with bias and clock generator
+.include ../cells/vdl_array.spice
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -16,14 +17,14 @@ rpd pdsrc pd 1k
 vclk clksrc 0 pulse(0 {vdd} 0 30p 30p 3.97n 8n)
 rclk clksrc clk 50
 * Sample k is held at 8k + 4 ns. Levels 0.4 to 0.8 V in 25 mV steps, two samples each
-* from sample 6, then the input alternates between 0.8 and 0.4 V from sample 40.
+* from sample 6, then 0.8 0.4 0.4 0.8 0.4 0.8 0.8 V from sample 40, so each sample that
+* follows a jump has a neighbour at the same level that follows none.
 vin insrc 0 pwl(0n 0.400 64.5n 0.400 64.6n 0.425 80.5n 0.425 80.6n 0.450 96.5n 0.450 96.6n 0.475
 + 112.5n 0.475 112.6n 0.500 128.5n 0.500 128.6n 0.525 144.5n 0.525 144.6n 0.550 160.5n 0.550
 + 160.6n 0.575 176.5n 0.575 176.6n 0.600 192.5n 0.600 192.6n 0.625 208.5n 0.625 208.6n 0.650
 + 224.5n 0.650 224.6n 0.675 240.5n 0.675 240.6n 0.700 256.5n 0.700 256.6n 0.725 272.5n 0.725
 + 272.6n 0.750 288.5n 0.750 288.6n 0.775 304.5n 0.775 304.6n 0.800 328.5n 0.800 328.6n 0.400
-+ 336.5n 0.400 336.6n 0.800 344.5n 0.800 344.6n 0.400 352.5n 0.400 352.6n 0.800 360.5n 0.800
-+ 360.6n 0.400)
++ 344.5n 0.400 344.6n 0.800 352.5n 0.800 352.6n 0.400 360.5n 0.400 360.6n 0.800)
 rin insrc vin 50
 
 * CONVERTER PATHS
@@ -47,8 +48,8 @@ cencclk enc_clk 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
-tran 2p 370n
-wrdata vtc.txt v(clk) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+save v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+tran 10p 378n
+wrdata vtc.txt v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
 .endc
 .end

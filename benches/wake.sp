@@ -44,7 +44,9 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref)
-tran 5p 734n
++ v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
+tran 20p 734n
 wrdata wake.txt v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref)
++ v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
 .endc
 .end

@@ -85,27 +85,27 @@ xcl vlift vss cap_cmim w=115u l=115u
 * 20 pF: the droop rate halves when the reference path stops, and the bend must stay under 1 ps
 
 * STARVING PMOS GATE vp
-xvpk vp nref vss vss sg13_lv_nmos w=1.3u l=1u as=0.44p ad=0.44p ps=3.28u pd=3.28u
-* 13 uA
-xvpd vp vp vdd vdd sg13_lv_pmos w=0.6u l=0.3u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-* replica, 1/10 of a starving PMOS
+xvpk vp nref vss vss sg13_lv_nmos w=2.6u l=1u as=0.88p ad=0.88p ps=5.88u pd=5.88u
+* 26 uA, sets a 50 ns time constant on the 14 pF of starving gates
+xvpd vp vp vdd vdd sg13_lv_pmos w=2.6u l=0.3u as=0.88p ad=0.88p ps=5.88u pd=5.88u
+* replica, 1/5 of a 13 um starving PMOS
 xvpc vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
 * STARVING NMOS GATE vn
 xvns vn pb vdd vdd sg13_lv_pmos w=5.2u l=1u as=1.77p ad=1.77p ps=11.08u pd=11.08u
 * 13 uA
-xvnd vn vn vss vss sg13_lv_nmos w=0.3u l=0.3u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* replica, 1/10 of a starving NMOS
+xvnd vn vn vss vss sg13_lv_nmos w=0.4u l=0.7u as=0.14p ad=0.14p ps=1.48u pd=1.48u
+* replica, 1/10 of a 4 um starving NMOS
 xvnc vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
 * WAKE ONE-SHOT
-* boost is high from PD falling until the RC delay (about 40 ns) has passed
+* boost is high from PD falling until the RC delay (about 60 ns) has passed
 xwr pdb rc vss rppd w=0.5u l=230u
 * 120 kohm
-xwc rc vss cap_cmim w=18u l=18u
-* 0.49 pF
+xwc rc vss cap_cmim w=23u l=23u
+* 0.79 pF
 xw1n rcb rc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xw1p rcb rc vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xw2n dly rcb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -120,19 +120,20 @@ xbbn boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 xbbp boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WAKE BOOST FINGERS
-* Seven more replica fingers with seven times the current: the same level, seven times the gm.
-xvpbw bs1 boost vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvpbk vp nref bs1 vss sg13_lv_nmos w=9.1u l=1u as=3.09p ad=3.09p ps=18.88u pd=18.88u
-* 91 uA while boosted
-xvpbv bs2 boostb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvpbd vp vp bs2 vdd sg13_lv_pmos w=4.2u l=0.3u as=1.43p ad=1.43p ps=9.08u pd=9.08u
-* seven replica fingers
-xvnbv bs3 boostb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xvnbs vn pb bs3 vdd sg13_lv_pmos w=36.4u l=1u ng=4 as=6.2p ad=6.2p ps=44u pd=44u
-* 91 uA while boosted
+* Eight more replica fingers with eight times the current: the same level, nine times the gm,
+* and enough current to slew the starving gates from their off rails within the one-shot.
+xvpbw bs1 boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+xvpbk vp nref bs1 vss sg13_lv_nmos w=20.8u l=1u ng=4 as=3.54p ad=3.54p ps=43.0u pd=43.0u
+* 208 uA while boosted
+xvpbv bs2 boostb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=34.7u pd=34.7u
+xvpbd vp vp bs2 vdd sg13_lv_pmos w=20.8u l=0.3u ng=4 as=3.54p ad=3.54p ps=43.0u pd=43.0u
+* eight replica fingers
+xvnbv bs3 boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+xvnbs vn pb bs3 vdd sg13_lv_pmos w=41.6u l=1u ng=4 as=7.07p ad=7.07p ps=84.5u pd=84.5u
+* 104 uA while boosted
 xvnbw bs4 boost vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvnbd vn vn bs4 vss sg13_lv_nmos w=2.1u l=0.3u as=0.71p ad=0.71p ps=4.88u pd=4.88u
-* seven replica fingers
+xvnbd vn vn bs4 vss sg13_lv_nmos w=3.2u l=0.7u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+* eight replica fingers
 
 * DECOUPLING
 xcbn vbn vss cap_cmim w=37u l=37u

@@ -42,12 +42,14 @@ def _edge(columns, name, level, start, stop, direction="rise"):
 # VTC
 
 VTC_STEPPED = [(6 + 2 * step + 1, 0.4 + 0.025 * step) for step in range(17)]
-VTC_ALTERNATING = [(sample, 0.8 if sample % 2 == 0 else 0.4) for sample in range(40, 46)]
+# each sample that follows a jump, and its neighbour at the same level that follows none
+VTC_HISTORY = [(41, 42), (44, 42), (43, 40), (45, 46)]
 
 
 def vtc(folder, vdd, vddd):
     """Converter figures from the stepped and alternating samples of benches/vtc.sp."""
     columns = _columns(Path(folder) / "vtc.txt")
+    time = columns["time"]
     half = vdd / 2
 
     def conversion(sample):
@@ -68,27 +70,28 @@ def vtc(folder, vdd, vddd):
         raise MeasurementError("the converter edge does not move later with the input")
 
     # Vernier step of the stage after the first, in the lowest sample
-    hold, reference, converter = conversion(VTC_STEPPED[0][0])
-    slow_in = _edge(columns, "v(slow0)", half, hold, hold + 4e-9)
-    fast_in = _edge(columns, "v(fast0)", half, hold, hold + 4e-9)
-    slow_out = _edge(columns, "v(slow1)", half, hold, hold + 5e-9)
-    fast_out = _edge(columns, "v(fast1)", half, hold, hold + 5e-9)
+    low_hold, low_reference, _ = conversion(VTC_STEPPED[0][0])
+    slow_in = _edge(columns, "v(slow0)", half, low_hold, low_hold + 4e-9)
+    fast_in = _edge(columns, "v(fast0)", half, low_hold, low_hold + 4e-9)
+    slow_out = _edge(columns, "v(slow1)", half, low_hold, low_hold + 5e-9)
+    fast_out = _edge(columns, "v(fast1)", half, low_hold, low_hold + 5e-9)
     step = (slow_out - slow_in) - (fast_out - fast_in)
     if step <= 0:
         raise MeasurementError("the Vernier step is not positive")
 
-    # held levels at 0.4 and 0.8 V against the replica trip point
-    low_hold = VTC_STEPPED[0][0] * PERIOD + HOLD_OFFSET
+    # held levels at 0.4 and 0.8 V, read as the discharge is enabled, against the replica trip point
     high_hold = VTC_STEPPED[-1][0] * PERIOD + HOLD_OFFSET
-    held_low = value_at(columns["time"], columns["v(top_in)"], low_hold + DISCHARGE_START)
-    held_high = value_at(columns["time"], columns["v(top_in)"], high_hold + DISCHARGE_START)
-    trip = value_at(columns["time"], columns["v(xbias.tr)"], low_hold)
+    low_start = _edge(columns, "v(dis)", half, low_hold, low_hold + 2e-9)
+    high_start = _edge(columns, "v(dis)", half, high_hold, high_hold + 2e-9)
+    held_low = value_at(time, columns["v(top_in)"], low_start)
+    held_high = value_at(time, columns["v(top_in)"], high_start)
+    trip = value_at(time, columns["v(xbias.tr)"], low_hold)
 
     history = []
-    dc = {0.4: lags[0], 0.8: lags[-1]}
-    for sample, level in VTC_ALTERNATING:
-        _, reference, converter = conversion(sample)
-        history.append(abs((converter - reference) - dc[level]))
+    for jumped, steady in VTC_HISTORY:
+        _, reference, converter = conversion(jumped)
+        _, steady_reference, steady_converter = conversion(steady)
+        history.append(abs((converter - reference) - (steady_converter - steady_reference)))
 
     span = slope * 0.4
     return {
@@ -99,7 +102,8 @@ def vtc(folder, vdd, vddd):
         "first_transition_v": (step - intercept) / slope,
         "held_margin_mv": (held_low - trip) * 1e3,
         "held_headroom_mv": (vdd - held_high) * 1e3,
-        "reference_edge_ns": (reference - hold) * 1e9,
+        "trip_v": trip,
+        "reference_edge_ns": (low_reference - low_hold) * 1e9,
         "history_ps": max(history) * 1e12,
     }
 
@@ -176,6 +180,25 @@ def channel(folder, vdd, vddd):
 
 WAKES = [(58e-9, 366e-9), (434e-9, 734e-9)]   # PD falling, end of the window
 PD_HIGH = (24e-9, 56e-9)                       # power-down current window, clock running
+MID_TRACK = 2e-9
+BIAS_LINES = ["vn", "vp", "vbn", "vbc", "vlift", "v0"]
+SETTLE_FRACTION = 0.01
+SETTLE_FLOOR = 3e-3
+
+
+def settling_time(instants, levels, start):
+    """Time from start to the first instant after which every level stays within 1 % (or 3 mV) of the last."""
+    instants = np.asarray(instants, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    if instants.size < 2 or instants.size != levels.size or not np.all(np.isfinite(levels)):
+        raise MeasurementError("settling needs two or more finite levels, one for each instant")
+    final = levels[-1]
+    band = max(SETTLE_FRACTION * abs(final), SETTLE_FLOOR)
+    outside = np.flatnonzero(np.abs(levels - final) > band)
+    first = outside[-1] + 1 if outside.size else 0
+    if first == levels.size - 1 and outside.size:
+        raise MeasurementError("the level is still moving at the end of the window")
+    return float(instants[first] - start)
 
 
 def wake(folder, vdd, vddd):
@@ -194,6 +217,17 @@ def wake(folder, vdd, vddd):
         figures[f"wake{index}_ns"] = found * 1e9
         figures[f"wake{index}_settled_code"] = codes[-1]
         times.append(found)
+
+    # bias outputs, read mid-track in every period of the first wake
+    pd_fall, end = WAKES[0]
+    instants = np.arange(0, end, PERIOD) + MID_TRACK
+    instants = instants[instants > pd_fall]
+    for line in BIAS_LINES:
+        name = f"v(xchannel.{line})"
+        if name not in columns:
+            raise MeasurementError(f"the waveform file has no {name}")
+        levels = np.array([value_at(columns["time"], columns[name], instant) for instant in instants])
+        figures[f"settle_{line}_ns"] = settling_time(instants, levels, pd_fall) * 1e9
 
     supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
     pin = _average_current(columns, "i(viref)", *PD_HIGH)

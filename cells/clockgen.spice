@@ -1,0 +1,128 @@
+* Conversion phases from the bench clock
+.subckt clockgen clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss
+
+* CLOCK GATE
+xgatena hold clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgatenb hold pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgatepa gate_mid clk vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xgatepb hold pd gate_mid vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* first gate, pd forces track; 2 um / 5 um drives the track and enable logic and the encoder clock chain
+
+* BOTTOM-PLATE PHASE
+xbotlna bot_n trk botl_mid vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbotlnb botl_mid clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbotlnc botl_mid pd vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbotlpa bot_n trk vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbotlpb bot_n clk botl_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xbotlpc botl_top pd vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 1.5 um / 3 um gate, clk reaches bot in two stages because bot sets the sampling instant
+xbot_drvn bot bot_n vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbot_drvp bot bot_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 3 um / 6 um, bot falls in about 40 ps into two bottom-plate switches and the wire
+xbotb_pren botb_n bot_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbotb_prep botb_n bot_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 um / 2 um, keeps botb within about 30 ps of bot
+xbotb_drvn botb botb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbotb_drvp botb botb_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 um / 4 um for two 2 um dummies
+
+* TRACK PHASE
+xtrklna trk_d0 lift_n trkl_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrklnb trkl_mid clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrklnc trkl_mid pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrklpa trk_d0 lift_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xtrklpb trk_d0 clk trkl_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xtrklpc trkl_top pd vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* 2 um / 3 um gate, trk waits for lift to fall so the lifted plate is released first
+xtrkd1n trk_d1 trk_d0 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrkd1p trk_d1 trk_d0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* three stages after the gate keep trk at least 30 ps behind bot
+xtrkd2n trk_n trk_d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrkd2p trk_n trk_d1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* also drives the lift gate
+xtrk_drvn trk trk_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrk_drvp trk trk_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 um / 4 um for two samplers
+xtrk_tgn trk_pass vdd trk_d1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrk_tgp trk_pass vss trk_d1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* pass gate stands in for one inverter delay, so trkb switches with trk
+xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrkb_drvp trkb trk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 um / 4 um, trkb carries the PMOS switches and the boost resets
+
+* LIFT PHASE
+xliftlna lift_n trk_n liftl_mid vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlnb liftl_mid hold vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlnc liftl_mid dis vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlpa lift_n trk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xliftlpb lift_n hold liftl_top vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlpc liftl_top dis vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* lift rises once trk_n is high and falls only after dis is low
+xlift_tgn lift_pass vdd lift_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlift_tgp lift_pass vss lift_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* pass gate matches lift to the two-inverter liftb path
+xlift_drvn lift lift_pass vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlift_drvp lift lift_pass vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 4 um / 8 um for two 10 um lift switches
+xliftb_pren liftb_n lift_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xliftb_prep liftb_n lift_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 1 um / 2 um pre-driver
+xliftb_drvn liftb liftb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xliftb_drvp liftb liftb_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 2 um / 4 um for two 5 um lift dummies
+
+* ENABLES
+xenlna en lift_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenlnb en clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenlnc en pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xenlpa enl_top pd vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xenlpb enl_mid lift_n enl_top vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xenlpc en clk enl_mid vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* en follows lift and falls straight from clk; pd holds it low so no latch forms with the clock stopped
+xdis1n dis_n en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdis1p dis_n en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* dis trails en by two stages, after the lift has settled
+xdis_drvn dis dis_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdis_drvp dis dis_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* 1.5 um / 3 um for two discharge inputs and the route
+
+* ENCODER CLOCK
+xencd1n enc_delay1 hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd1p enc_delay1 hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* minimum inverters, eight stages set the encoder clock delay
+xencd2n enc_delay2 enc_delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd2p enc_delay2 enc_delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xencd3n enc_delay3 enc_delay2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd3p enc_delay3 enc_delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xencd4n enc_delay4 enc_delay3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd4p enc_delay4 enc_delay3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xencd5n enc_delay5 enc_delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd5p enc_delay5 enc_delay4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xencd6n enc_delay6 enc_delay5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xencd6p enc_delay6 enc_delay5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xenc_pren enc_n enc_delay6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xenc_prep enc_n enc_delay6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xenc_drvn enc_clk enc_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenc_drvp enc_clk enc_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drives the encoder bridge input
+
+* WIRES
+cwtrk trk vss 4f
+* wire, trk route to both samplers
+cwtrkb trkb vss 4f
+* wire, trkb route to both samplers
+cwbot bot vss 4f
+* wire, bot route to both samplers
+cwbotb botb vss 3f
+* wire, botb route to both samplers
+cwlift lift vss 4f
+* wire, lift route to both samplers
+cwliftb liftb vss 2f
+* wire, liftb route to both samplers
+cwdis dis vss 5f
+* wire, dis route to both discharges
+cwen en vss 5f
+* wire, en route to both comparators
+cwenc_clk enc_clk vss 5f
+* wire, enc_clk route to the encoder bridge
+.ends clockgen
