@@ -48,8 +48,8 @@ cencclk enc_clk 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+save v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0) v(vbn) v(vbc)
 tran 10p 378n
-wrdata vtc.txt v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0)
+wrdata vtc.txt v(clk) v(dis) v(edge_ref) v(edge_conv) v(top_in) v(top_ref) v(xbias.tr) v(slow0) v(fast0) v(slow1) v(fast1) v(vlift) v(v0) v(vbn) v(vbc)
 .endc
 .end

@@ -8,8 +8,14 @@ xpdp pdb pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88
 * REFERENCE INPUT
 * The pin is opened in power-down and the mirror gate is clamped inside, so the
 * bench's reference current stops instead of flowing into a clamp.
-xpin iref pdb nref vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* series switch, 2 um keeps its drop under 20 mV at 20 uA
+xpin1n iref pdb pinmid vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=34.7u pd=34.7u
+xpin1p iref pd pinmid vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=34.7u pd=34.7u
+xpin2n pinmid pdb nref vss sg13_lv_nmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=34.7u pd=34.7u
+xpin2p pinmid pd nref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=34.7u pd=34.7u
+* T switch of two transmission gates: the pin sits near mid-rail, where each device has
+* only 0.55 V of drive at ss_cold, so each passes 20 uA only at 16 um
+xpinh pinmid pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* lifts the middle in power-down, so the outer gate sees no drain-source voltage and the pin leaks nothing
 xref nref nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * unit sink: 20 uA, long for matching
 xrefc nref pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -26,19 +32,19 @@ xpbc pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * DISCHARGE CURRENT
 xdrs vbn pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 10 uA into the replica
-xdrc vbn vbc drc vss sg13_lv_nmos w=0.86u l=0.3u as=0.29p ad=0.29p ps=2.4u pd=2.4u
+xdrc drc vbc drm vss sg13_lv_nmos w=0.52u l=0.3u as=0.18p ad=0.18p ps=1.72u pd=1.72u
 * cascode replica, 1/11.6 of the discharge cascode
-xdrm drm vbn vss vss sg13_lv_nmos w=1.38u l=1u as=0.47p ad=0.47p ps=3.44u pd=3.44u
+xdrm drm vbn vss vss sg13_lv_nmos w=0.69u l=0.5u as=0.23p ad=0.23p ps=2.06u pd=2.06u
 * sink replica, 1/11.6 of the discharge sink, trimmed by simulation to 131 uA
-xdrw drc pdb drm vss sg13_lv_nmos w=0.7u l=0.13u as=0.24p ad=0.24p ps=2.08u pd=2.08u
-* stack switch replica, held on
+xdrw vbn pdb drc vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u
+* top switch replica, held on
 xdrcl vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
 * CASCODE BIAS
 xcbs vbc pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 5 uA
-xcb1 vbc vbc cbm vss sg13_lv_nmos w=0.38u l=0.3u as=0.13p ad=0.13p ps=1.44u pd=1.44u
+xcb1 vbc vbc cbm vss sg13_lv_nmos w=0.23u l=0.3u as=0.08p ad=0.08p ps=1.14u pd=1.14u
 * cascode at the discharge current density
 xcb2 cbm vbc vss vss sg13_lv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * long triode device, drops about 0.2 V for the sink's drain
@@ -136,9 +142,9 @@ xvnbd vn vn bs4 vss sg13_lv_nmos w=3.2u l=0.7u as=1.09p ad=1.09p ps=7.08u pd=7.0
 * eight replica fingers
 
 * DECOUPLING
-xcbn vbn vss cap_cmim w=37u l=37u
-xcbc vbc vss cap_cmim w=37u l=37u
-* 2 pF each, holds the discharge gates against kickback
+xcbn vbn vss cap_cmim w=52u l=52u
+xcbc vbc vss cap_cmim w=52u l=52u
+* 4 pF each, holds the discharge gates against the kick at every start
 
 * WIRES
 cwvn vn vss 20f

@@ -1,10 +1,12 @@
 .subckt discharge top vbn vbc dis edge vdd vss
 
 * CURRENT SINK
-xmain mid vbn vss vss sg13_lv_nmos w=16u l=1u ng=4 as=2.7p ad=2.7p ps=33.4u pd=33.4u
-* 16 um / 1 um: 131 uA near 0.1 V overdrive, long for output resistance and matching
-xcasc top vbc cs vss sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=20.7u pd=20.7u
-* 10 um / 0.3 um cascode: compliance under 0.28 V, drain adds about 4 fF to top
+* The sink's drain falls to vss while stopped and rises at every start. Its gate-drain
+* charge then kicks vbn, so the sink is kept small and the cascodes give the output resistance.
+xmain cs vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+* 8 um / 0.5 um: 131 uA at 0.15 V overdrive
+xcasc mid vbc cs vss sg13_lv_nmos w=6u l=0.3u ng=2 as=1.02p ad=1.02p ps=13.4u pd=13.4u
+* 6 um / 0.3 um cascode: compliance under 0.28 V
 
 * RUN CONTROL
 * The sink turns off about 80 ps after the comparator edge, so the held node parks just below
@@ -25,12 +27,13 @@ xr2p run e2 rn1 vdd sg13_lv_pmos w=2.4u l=0.13u as=0.82p ad=0.82p ps=5.48u pd=5.
 xr1n run disb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xr2n run e2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* STACK SWITCH
-* The switch sits between the sink and its cascode. Switching the cascode gate from the
-* bias line dragged vbc down, and a source switch kicked vbn down through the sink's
-* gate-source capacitance, so either way the current arrived late and low.
-xsw cs run mid vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
-* 8 um, drops about 15 mV at 131 uA
+* TOP SWITCH
+* The switch sits on the held node, above the cascode. Below the cascode, the cascode's
+* channel hung on the held node during track and its capacitance changed by 35 fF between
+* 0.3 and 0.8 V, which bent the transfer by 5 ps at ff_hot. Switching a gate instead
+* dragged the bias lines and the current arrived late.
+xsw top run mid vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=9.4u pd=9.4u
+* 4 um: 30 mV at the trip point, and little channel charge on the held node
 
 * WIRES
 cwtop top vss 2f

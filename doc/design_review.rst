@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan was reviewed before any circuit was drawn, and every finding below came with a
+failing case worked by hand. We keep each finding here with the fix that is now in the
+circuit and the bench or run that covers it. Figures quoted are schematic figures from the
+runs named in the last column. Where a run is not in CI it is a make target, and its last
+result is recorded in doc/review_runs.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A plain complementary switch barely conducts at ss_cold and 1.08 V, and a long one puts
+       40 fF and 8 to 70 ps of signal-dependent charge on the sensed top plate.
+     - fatal
+     - Bootstrapped minimum-length NMOS with a small PMOS (cells/sampler.spice).
+     - sampler_ron (on-resistance and top-node parasitics, every corner), sampler_boost
+       (terminal voltages over a cycle, every corner), vtc linearity row
+   * - R2
+     - The starving-gate lines carry 6 pF (vn) and 14 pF (vp) and cannot settle within the
+       wake row from their off rails.
+     - fatal
+     - An RC one-shot from PD falling switches in eight more replica fingers with eight times
+       the current on vn and vp for about 60 ns (cells/bias.spice).
+     - wake bench: time to 1% or 3 mV of every bias output, and the wake row, every corner
+   * - R3
+     - At ss_cold the held node at 0.4 V starts less than 100 mV above the trip point and the
+       offset reaches 10 LSB.
+     - serious
+     - The reference edge comes from a second, identical path sampling v0, and the lift is set
+       from a comparator replica.
+     - vtc: held_margin_mv (held at 0.4 V minus the replica trip point) and
+       first_transition_v, every corner
+   * - R4
+     - vlift carries the discharge current through the bottom plates and droops during the
+       conversion.
+     - serious
+     - vlift is a follower with 20 pF, shared by both bottom plates. Each discharge stops
+       itself after its comparator fires, which cuts the charge drawn from vlift.
+     - vtc: history_ps with the input alternating between 0.4 and 0.8 V, every corner
+   * - R5
+     - A minimum MIM on both nodes of the slow cell needs 260 uA per inverter, a last decision
+       at 7.6 ns and 0.9 mW.
+     - serious
+     - One minimum cap_cmim on one node of each slow cell, starving devices sized for
+       ss_cold.
+     - vernier_stage (both delays, step, saturation, charge per conversion), vdl
+       (last_decision_ns), channel (capture margin and power)
+   * - R6
+     - The step scales with vdd while the span does not, so a ramp at ss_cold spans more
+       than 64 codes.
+     - serious
+     - Ramp figures are fitted over codes 1 to 62, and the datasheet states the clipping.
+     - vtc code_gain and vdl step at every corner, channel ramp at every corner
+   * - R7
+     - With 0.7 ps of mismatch per stage and per arbiter, endpoint INL fails 1 LSB in 8% of
+       arrays at tt.
+     - serious
+     - Stage delay sigma under 0.4 ps and arbiter offset sigma under 0.5 ps, and the
+       converter residual table goes into the model.
+     - vernier_stage mismatch run, vdl with five seeds at every corner. The model INL runs
+       follow with the model.
+   * - R8
+     - At ff_hot the 264 starved inverters leak 6 to 13 uA in power-down.
+     - serious
+     - Short-channel PMOS header with a decoupled virtual rail on the array.
+     - vernier_stage leakage at ff_hot, wake bench pd_current_ua with the pin current
+   * - R9
+     - Clamping the iref pin lets the bench's 20 uA flow on in power-down.
+     - serious
+     - A T switch of two transmission gates opens the pin, its middle is lifted to vdd, and
+       the mirror gate is clamped inside.
+     - wake bench: pd_iref_ua and pd_current_ua at ff_hot, and the wake after the pin
+       reconnects
+   * - R10
+     - Settling the bias lines quickly from static current alone takes the bias to 0.45 mW.
+     - serious
+     - The wake boost separates wake speed from static current.
+     - channel power_mw at tt, wake row at every corner
+   * - R11
+     - A 70-cycle whole-channel run takes 11 to 53 minutes.
+     - serious
+     - The two-cycle run was timed first, and the ramp runs in segments.
+     - doc/review_runs.rst (timing), the wall time of a CI run
+   * - R12
+     - Two registers on one clock put sample n's code after edge n+2.
+     - serious
+     - The latency is LATENCY in rtl/coptiq_encoder.sv, and every bench reads it there.
+     - cosim_smoke (codes against the stated latency), channel bench alignment
