@@ -11,7 +11,7 @@ RESET_BENCH := $(RESET_DIR)/encoder_reset.vvp
 COSIM_INPUTS := control therm_high therm_low
 COSIM_OUTPUTS := dout
 
-.PHONY: all test reset clean
+.PHONY: all deps pytest test channel reset clean
 
 all: $(COSIM_LIBRARY) $(COSIM_PARAMS)
 
@@ -36,8 +36,19 @@ $(COSIM_PARAMS): rtl/coptiq_encoder.sv $(wildcard coptiq/*.py)
 	python3 -m coptiq spice-params > $@.tmp
 	mv $@.tmp $@
 
-test:
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: deps
 	python3 -m pytest -q tests
+
+# The tests of the project: the pytest suite, then every sign-off check
+test: all pytest
+	signoff run signoff/coptiq.toml
+
+# The whole channel at tt on the 64-sample ramp
+channel: all deps
+	signoff sim signoff/coptiq.toml channel --corner tt
 
 # Icarus reset test, prints unknown_outputs = N
 reset: $(RESET_BENCH)

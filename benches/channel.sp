@@ -1,26 +1,27 @@
-Coptiq channel on a 64-sample ramp from 0.4 to 0.8 V, encoder in d_cosim
-.include ../cells/channel.spice
-.include encoder_cosim.inc
-
 * SUPPLIES
 vdd vdd 0 {vdd}
 
 * REFERENCE CURRENT
-* 20 uA from a PMOS mirror on the bench's own supply
+* 20 uA from a PMOS mirror on the bench's own supply, measured at the pin
 vrefsup refsup 0 1.2
 iset refd 0 20u
 xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrefo irefpin refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 viref irefpin iref 0
 
-* POWER-DOWN, CLOCK AND INPUT
+* POWER-DOWN AND CLOCK
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vclk clksrc 0 pulse(0 {vdd} 0 30p 30p 3.97n 8n)
+vclk clksrc 0 pulse({vdd} 0 4n 30p 30p 3.97n 8n)
 rclk clksrc clk 50
-* Sample k is held at 8k + 4 ns. Samples 0 and 1 warm up at 0.4 V, and the ramp
-* reaches 0.8 V at sample 65.
-vin insrc 0 pwl(0 0.4 20n 0.4 524n 0.8 546n 0.8)
+
+* RAMP
+* Ramp sample n sits at 0.4 + 0.4 n / 63 V. The segment holds its first sample's level for
+* two warm-up cycles, and that sample is held at 20 ns.
+.param ramp_start = {0.4 + 0.4*first_sample/63}
+.param ramp_end = {0.4 + 0.4*(first_sample + segment_samples - 1)/63}
+.param ramp_stop = {20e-9 + 8e-9*(segment_samples - 1)}
+vin insrc 0 pwl(0 {ramp_start} 20e-9 {ramp_start} {ramp_stop} {ramp_end} 1e-6 {ramp_end})
 rin insrc vin 50
 
 * CHANNEL AND ENCODER
@@ -30,21 +31,12 @@ xchannel vin clk iref pd enc_clk
 + therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36
 + therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
-+ therm61 therm62 therm63 therm64 vdd 0 channel
++ therm61 therm62 therm63 therm64
++ vdd 0 channel
 xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
 + therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
 + therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36
 + therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
-+ therm61 therm62 therm63 therm64 enc_clk pd code0 code1 code2 code3 code4 code5 encoder_cosim
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref)
-+ v(xchannel.edge_ref) v(xchannel.edge_conv) v(xchannel.xvdl.therm_clk1) v(xchannel.xvdl.therm_clk64)
-tran 5p 546n
-wrdata channel.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref)
-+ v(xchannel.edge_ref) v(xchannel.edge_conv) v(xchannel.xvdl.therm_clk1) v(xchannel.xvdl.therm_clk64)
-.endc
-.end
++ therm61 therm62 therm63 therm64
++ enc_clk pd code0 code1 code2 code3 code4 code5 encoder_cosim

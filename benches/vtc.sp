@@ -14,7 +14,7 @@ xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u 
 * POWER-DOWN, CLOCK AND INPUT
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vclk clksrc 0 pulse(0 {vdd} 0 30p 30p 3.97n 8n)
+vclk clksrc 0 pulse({vdd} 0 4n 30p 30p 3.97n 8n)
 rclk clksrc clk 50
 * Sample k is held at 8k + 4 ns. Levels 0.4 to 0.8 V in 25 mV steps, two samples each
 * from sample 6, then 0.8 0.4 0.4 0.8 0.4 0.8 0.8 V from sample 40, so each sample that

@@ -14,6 +14,9 @@ xcharge boost_top gate vdd boost_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p
 * recharges the capacitor to vdd during hold, well tied to the boosted plate
 xreset boost_bot trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * pulls the lower plate down before gate falls, so no device sees the boosted level
+xsteady boost_bot vss cap_cmim w=3.6u l=3.6u
+* 20 fF, holds boost_bot within a few mV of vss while xconnect first shares the boost charge
+* with gate and neither xreset nor the input devices drive it
 
 * GATE DRIVE
 * The gate is first raised from vdd through the pull-down cascode, so the boost capacitor
@@ -33,8 +36,11 @@ xstart pgate trk boost_bot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=
 * minimum, turns xconnect on at the start of track
 xrelease pgate trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * minimum, turns xconnect off in hold
-xcasc gate vdd gate_off vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascode, keeps xoff below vdd while gate is boosted
+xcancel trkb pgate cap_cmim w=1.14u l=1.14u
+* smallest MIM (2 fF), matches the charge that the rising trk pushes into pgate through
+* xrelease and xstart. The falling trkb takes it back, so pgate stays below vdd as track starts.
+xcasc gate vdd gate_off vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* twice xoff, so gate_off stays up while gate falls and xcasc stays under 1.32 V; drain inside
 xoff gate_off trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 2 um in series with the cascode, gate falls in about 40 ps
 

@@ -14,6 +14,7 @@ HOLD_OFFSET = 4e-9        # the bench clock falls 4 ns into each period
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
 CAPTURE = 8.3e-9          # enc_clk edge that captures a conversion, after its hold edge
 CODE_BITS = 6
+RAMP_SAMPLES = 64
 
 
 def _columns(path):
@@ -141,35 +142,60 @@ def _average_current(columns, name, start, stop):
 
 # CHANNEL
 
-RAMP_FIRST = 2            # samples 0 and 1 warm up
-RAMP_SAMPLES = 64
+def _decision(columns, stage, vdd, start, stop):
+    """Time at which a stage's sense amplifier resolves, from whichever output falls first."""
+    found = []
+    for side in ("outp", "outm"):
+        name = f"v(xchannel.xvdl.xstage{stage}.{side})"
+        try:
+            found.append(_edge(columns, name, vdd / 2, start, stop, "fall"))
+        except MeasurementError:
+            pass
+    if not found:
+        raise MeasurementError(f"stage {stage} makes no decision between {start:g} and {stop:g}")
+    return min(found)
 
 
-def channel(folder, vdd, vddd):
-    """Ramp, power and capture figures of benches/channel.sp."""
-    columns = _columns(Path(folder) / "channel.txt")
-    holds = [(RAMP_FIRST + sample) * PERIOD + HOLD_OFFSET for sample in range(RAMP_SAMPLES)]
-    codes = [code_at(columns, arrival(hold) + PERIOD / 2, vddd) for hold in holds]
-    fit = ramp_fit(codes)
-    supply = -_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD)
+def channel(waves, vdd, vddd):
+    """Ramp, power and capture figures of the channel segments, in ramp order."""
+    from coptiq.segments import WARM_UP, channel_segments
 
-    # capture: the last decision of a conversion and the first of the next against enc_clk
-    setup, hold_margin = [], []
-    half = vdd / 2
-    for hold in holds[:-1]:
-        capture = _edge(columns, "v(enc_clk)", half, hold + CAPTURE - 0.5e-9, hold + CAPTURE + 0.5e-9)
-        last = _edge(columns, "v(xchannel.xvdl.fast64)", half, hold, hold + PERIOD)
-        first = _edge(columns, "v(xchannel.xvdl.fast1)", half, hold + PERIOD, hold + 2 * PERIOD)
-        setup.append(capture - last)
-        hold_margin.append(first - capture)
+    segments = channel_segments()
+    if len(waves) != len(segments):
+        raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments")
+    codes = {}
+    overlap = 0
+    powers, setup, hold_margin = [], [], []
+    for path, (first, count) in zip(waves, segments):
+        columns = _columns(path)
+        holds = [(WARM_UP + index) * PERIOD + HOLD_OFFSET for index in range(count)]
+        for index, hold in enumerate(holds):
+            code = code_at(columns, arrival(hold) + PERIOD / 2, vddd)
+            sample = first + index
+            if sample in codes:
+                overlap = max(overlap, abs(code - codes[sample]))
+            else:
+                codes[sample] = code
+        powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
-    figures = {f"code_{sample}": code for sample, code in enumerate(codes)}
+        # capture: a conversion's last decision and the next one's first, against enc_clk
+        for hold in holds[:-1]:
+            capture = _edge(columns, "v(enc_clk)", vdd / 2, hold + CAPTURE - 0.5e-9, hold + CAPTURE + 0.5e-9)
+            setup.append(capture - _decision(columns, 64, vdd, hold, hold + PERIOD))
+            hold_margin.append(_decision(columns, 1, vdd, hold + PERIOD, hold + 2 * PERIOD) - capture)
+
+    ramp = [codes[sample] for sample in sorted(codes)]
+    if len(ramp) != RAMP_SAMPLES:
+        raise MeasurementError(f"the segments hold {len(ramp)} ramp samples, not {RAMP_SAMPLES}")
+    fit = ramp_fit(ramp)
+    figures = {f"code_{sample}": code for sample, code in enumerate(ramp)}
     figures.update({
-        "decreasing_steps": decreasing_steps(codes),
+        "decreasing_steps": decreasing_steps(ramp),
         "ramp_error_max_lsb": fit.max_lsb,
         "ramp_error_rms_lsb": fit.rms_lsb,
         "fitted_samples": fit.samples,
-        "power_mw": supply * vdd * 1e3,
+        "segment_overlap_lsb": overlap,
+        "power_mw": float(np.mean(powers)) * 1e3,
         "capture_setup_ns": min(setup) * 1e9,
         "capture_hold_ns": min(hold_margin) * 1e9,
     })
@@ -178,8 +204,8 @@ def channel(folder, vdd, vddd):
 
 # WAKE
 
-WAKES = [(58e-9, 366e-9), (434e-9, 734e-9)]   # PD falling, end of the window
-PD_HIGH = (24e-9, 56e-9)                       # power-down current window, clock running
+PD_FALL = 34e-9
+PD_HIGH = (8e-9, 32e-9)        # power-down current window, clock running
 MID_TRACK = 2e-9
 BIAS_LINES = ["vn", "vp", "vbn", "vbc", "vlift", "v0"]
 SETTLE_FRACTION = 0.01
@@ -201,36 +227,38 @@ def settling_time(instants, levels, start):
     return float(instants[first] - start)
 
 
-def wake(folder, vdd, vddd):
-    """Wake-up time and power-down current of benches/wake.sp."""
-    columns = _columns(Path(folder) / "wake.txt")
+def wake(waves, vdd, vddd):
+    """Wake-up time, bias settling and power-down current of the wake runs."""
     figures = {}
     times = []
-    for index, (pd_fall, end) in enumerate(WAKES, start=1):
+    for index, path in enumerate(waves, start=1):
+        columns = _columns(path)
+        end = columns["time"][-1]
         holds = np.arange(0, end, PERIOD) + HOLD_OFFSET
-        holds = holds[(holds > pd_fall) & (arrival(holds) + PERIOD / 2 < end)]
+        holds = holds[(holds > PD_FALL) & (arrival(holds) + PERIOD / 2 < end)]
         if holds.size < 8:
             raise MeasurementError(f"wake {index} has only {holds.size} codes")
         arrivals = arrival(holds)
         codes = [code_at(columns, instant + PERIOD / 2, vddd) for instant in arrivals]
-        found = wake_time(arrivals, codes, pd_fall)
+        found = wake_time(arrivals, codes, PD_FALL)
         figures[f"wake{index}_ns"] = found * 1e9
         figures[f"wake{index}_settled_code"] = codes[-1]
         times.append(found)
 
-    # bias outputs, read mid-track in every period of the first wake
-    pd_fall, end = WAKES[0]
-    instants = np.arange(0, end, PERIOD) + MID_TRACK
-    instants = instants[instants > pd_fall]
-    for line in BIAS_LINES:
-        name = f"v(xchannel.{line})"
-        if name not in columns:
-            raise MeasurementError(f"the waveform file has no {name}")
-        levels = np.array([value_at(columns["time"], columns[name], instant) for instant in instants])
-        figures[f"settle_{line}_ns"] = settling_time(instants, levels, pd_fall) * 1e9
+        # bias outputs, read mid-track in every period after PD falls
+        instants = np.arange(0, end, PERIOD) + MID_TRACK
+        instants = instants[instants > PD_FALL]
+        for line in BIAS_LINES:
+            name = f"v(xchannel.{line})"
+            if name not in columns:
+                raise MeasurementError(f"the waveform file has no {name}")
+            levels = [value_at(columns["time"], columns[name], instant) for instant in instants]
+            figures[f"wake{index}_settle_{line}_ns"] = settling_time(instants, levels, PD_FALL) * 1e9
 
-    supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
-    pin = _average_current(columns, "i(viref)", *PD_HIGH)
+        if index == 1:
+            supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
+            pin = _average_current(columns, "i(viref)", *PD_HIGH)
+
     figures.update({
         "wake_ns": max(times) * 1e9,
         "wake_cycles": int(np.ceil(max(times) / PERIOD - 1e-6)),
@@ -243,7 +271,7 @@ def wake(folder, vdd, vddd):
 
 # ENTRY
 
-BENCHES = {"vtc": vtc, "channel": channel, "wake": wake}
+BENCHES = {"vtc": vtc}
 
 
 def main(argv):

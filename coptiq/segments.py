@@ -1,0 +1,157 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from coptiq.encoder import latency
+from coptiq.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+# A whole 70-cycle ramp runs for over 30 minutes on one thread, so the ramp runs as
+# segments in parallel, each from its own operating point.
+JOBS = 3
+RAMP_SAMPLES = 64
+SEGMENT_STRIDE = 8                 # each segment shares its last sample with the next
+WARM_UP = 2
+PERIOD = 8e-9
+HOLD_OFFSET = 4e-9
+CAPTURE = 8.3e-9
+OPTIONS = ".option klu reltol=1e-3"  # 1 ps of timing error is far below a code
+
+CHANNEL_SAVES = [
+    "v(clk)", "v(enc_clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
+    "i(vdd)", "i(viref)",
+    "v(xchannel.xvdl.xstage1.outp)", "v(xchannel.xvdl.xstage1.outm)",
+    "v(xchannel.xvdl.xstage64.outp)", "v(xchannel.xvdl.xstage64.outm)",
+]
+WAKE_SAVES = [
+    "v(pd)", "v(clk)", "v(enc_clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
+    "i(vdd)", "i(viref)",
+    "v(xchannel.vn)", "v(xchannel.vp)", "v(xchannel.vbn)", "v(xchannel.vbc)", "v(xchannel.vlift)", "v(xchannel.v0)",
+]
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def _last_read(last_hold):
+    """Time by which the code of the conversion held at last_hold has been read."""
+    return last_hold + CAPTURE + (latency() - 1) * PERIOD + PERIOD / 2 + 1e-9
+
+
+def write_deck(folder, title, body, params, saves, stop):
+    """One ngspice deck around a bench body, with the corner header and netlist from signoff."""
+    folder.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / name}" for name in OSDI]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    lines = [
+        title,
+        f".include {_environment('SIGNOFF_HEADER')}",
+        f".include {_environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'cells' / 'channel.spice'}",
+        f".include {ROOT / 'benches' / 'encoder_cosim.inc'}",
+        f'.param encoder_library="{ROOT / "build" / "cosim" / "coptiq_encoder_cosim.so"}"',
+        ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
+        f".include {ROOT / 'benches' / body}",
+        OPTIONS,
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(saves),
+        f"tran 50p {stop:.4g}",
+        "wrdata waves.txt " + " ".join(saves),
+        ".endc",
+        ".end",
+    ]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def _simulate(deck):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (deck.parent / "deck.log").write_text(log)
+    failed = [line for line in log.splitlines() if line.startswith("Error") or "aborted" in line]
+    if result.returncode != 0 or failed or not (deck.parent / "waves.txt").exists():
+        reason = failed[0] if failed else f"exit code {result.returncode}"
+        raise MeasurementError(f"{deck}: {reason}")
+    return deck.parent / "waves.txt"
+
+
+def simulate_all(decks):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(_simulate, decks))
+
+
+# BENCHES
+
+def channel_segments():
+    """First sample and sample count of each segment of the ramp."""
+    starts = range(0, RAMP_SAMPLES - 1, SEGMENT_STRIDE)
+    return [(first, min(SEGMENT_STRIDE + 1, RAMP_SAMPLES - first)) for first in starts]
+
+
+def run_channel(folder):
+    decks = []
+    for index, (first, count) in enumerate(channel_segments()):
+        last_hold = (WARM_UP + count - 1) * PERIOD + HOLD_OFFSET
+        decks.append(write_deck(
+            folder / f"segment{index}",
+            f"Coptiq channel, ramp samples {first} to {first + count - 1}",
+            "channel.sp",
+            {"first_sample": first, "segment_samples": count},
+            CHANNEL_SAVES,
+            _last_read(last_hold),
+        ))
+    return simulate_all(decks)
+
+
+WAKE_INPUTS = [0.744, 0.45]  # near code 55 and code 8 at tt
+WAKE_STOP = 274e-9
+
+
+def run_wake(folder):
+    decks = []
+    for index, level in enumerate(WAKE_INPUTS, start=1):
+        decks.append(write_deck(
+            folder / f"wake{index}",
+            f"Coptiq channel waking from power-down, input {level} V",
+            "wake.sp",
+            {"wake_input": level},
+            WAKE_SAVES,
+            WAKE_STOP,
+        ))
+    return simulate_all(decks)
+
+
+def main(argv):
+    from coptiq import post
+
+    runs = {"channel": (run_channel, post.channel), "wake": (run_wake, post.wake)}
+    if len(argv) != 1 or argv[0] not in runs:
+        sys.stderr.write(f"usage: python3 -m coptiq.segments {{{','.join(runs)}}}\n")
+        return 2
+    simulate, measure = runs[argv[0]]
+    try:
+        folder = Path(_environment("SIGNOFF_DIR"))
+        waves = simulate(folder)
+        figures = measure(waves, float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_VDDD")))
+    except (MeasurementError, OSError, ValueError) as error:
+        sys.stderr.write(f"{argv[0]}: {error}\n")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

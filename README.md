@@ -1,0 +1,78 @@
+# Coptiq
+
+Coptiq is a 6-bit, 125 MS/s time-based ADC channel for the receive slice of an ADC-based
+optical-link SerDes, built as a hard macro with power-down on IHP SG13G2 (sg13_lv MOS, cap_cmim
+and rppd at 1.2 V). The input is sampled on a 200 fF capacitor whose bottom plate is then
+lifted, a constant current discharges the held node into a skewed-inverter comparator, and the
+comparator's edge is timed against the edge of an identical reference path by a 64-stage
+Vernier delay line with sense-amplifier arbiters. A SystemVerilog encoder turns the
+thermometer into a binary code. It runs inside the ngspice transient through d_cosim and
+Verilator.
+
+```
+ vin ─50Ω─► sampler ─top─► discharge ─► comparator ─edge_conv─► fast chain ┐
+ v0 ──────► sampler ─top─► discharge ─► comparator ─edge_ref──► slow chain ┴ vdl_array ─therm[64:1]─► encoder ─► code[5:0]
+               ▲ vlift (both bottom plates)   ▲ vbn, vbc                      ▲ vn, vp
+ clk ─► clockgen (trk, bot, lift, dis, en, enc_clk)
+ iref, pd ─► bias (one mirror) ─► vn vp vbn vbc vlift v0
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure is from the schematic (no block is drawn yet) through `signoff sim` or
+`signoff run`, with the bench and corner named. The corners are tt (1.20 V, 25 C), ss_cold
+(ss, 1.08 V, -20 C, resistors and capacitors worst) and ff_hot (ff, 1.32 V, 105 C, best).
+Rows that are not met yet are listed in signoff/pending with their figures.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vin | in | 0.4 to 0.8 V, from a 50 Ω source |
+| clk | in | 125 MHz, high is track, the falling edge samples |
+| iref | in | 20 µA reference current, opened while pd is high |
+| pd | in | power-down, active high |
+| code[5:0] | out | binary code, registered on enc_clk |
+| vdd, vss | supply | 1.2 V analog supply |
+| vddd | supply | encoder supply |
+
+The code of the sample held at a falling clk edge appears on code[5:0] at the second rising
+edge of enc_clk after it, which comes 8.3 ns + 8 ns after that falling edge. The register
+count is `LATENCY` in rtl/coptiq_encoder.sv, which every bench and the measurement code read.
+
+## Files
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, cells/channel.spice holds only instances |
+| rtl/ | the encoder and its cosim wrapper |
+| benches/ | ngspice decks and the cosim bridges |
+| coptiq/ | measurement code (fits, DNL, wake time) and the segmented channel runs |
+| flow/encoder/ | the encoder's place-and-route with the kit's OpenROAD flow |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, the encoder's Icarus reset test, test inputs in tests/cases/ |
+| doc/ | design review findings, review runs and design failures |
+
+## Tools
+
+The project needs ngspice 45 with OSDI, Verilator (through ngspice's vlnggen), Icarus
+Verilog, OpenROAD-flow-scripts with the ihp-sg13g2 platform, Python 3 with NumPy and pytest,
+and the IHP SG13G2 PDK under $PDK_ROOT. It also needs `signoff`, the sign-off command that
+runs the benches at the locked corners and holds each figure to the specification. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on signoff/pending.
+
+## Running
+
+The whole channel at tt on the 64-sample ramp, printing the codes and the figures:
+
+    make channel
+
+The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
+
+    make test
+
+Both targets build the encoder's cosim library first and install the Python packages the
+project imports. A whole `signoff run` takes about CI_MINUTES minutes on 8 cores.
