@@ -1,18 +1,17 @@
-* STARVED INVERTERS
-.subckt starved_first in out vn vp vddv vdd vss
-xstarve_p pint vp vddv vdd sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ return edge only, 40 uA
-xswitch_p out in pint vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ return edge only
-xswitch_n out in nint vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes 130 uA once the fast input edge is up
-xstarve_n nint vn vss vss sg13_lv_nmos w=4u l=0.7u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 130 uA sets the step, long for matching
-.ends starved_first
+* STARVED INVERTER
+* The starving device sits at the rail, so its gate charge on vn returns to the same value after every edge.
+.subckt starved_inverter in out vn vddv vdd vss
+xswitch_n out in tail vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.51p ps=7.36u pd=3.68u $ keeps the starving device in saturation at 260 uA
+xstarve_n tail vn vss vss sg13_lv_nmos w=8u l=0.7u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ 20 replicas of the bias diode, 260 uA sets the step
+xswitch_p out in vddv vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ return edge within 110 ps a stage
+.ends starved_inverter
 
-.subckt starved_second in out vn vp vddv vdd vss
-xstarve_p pint vp vddv vdd sg13_lv_pmos w=26u l=0.3u ng=1 as=8.84p ad=8.84p ps=52.68u pd=52.68u $ two units, 260 uA for a fast output edge
-xswitch_p out in pint vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ balances the trip against the slow input
-xswitch_n out in nint vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ return edge
-xstarve_n nint vn vss vss sg13_lv_nmos w=1.5u l=0.7u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ return edge, 50 uA
-.ends starved_second
-
+* TRIP INVERTER
+* Plain inverter: its trip point, not a threshold of a starved stack, sets the swing of the loaded node.
+.subckt trip_inverter in out vddv vdd vss
+xp out in vddv vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fast rising edge into the next switch
+xn out in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ return edge
+.ends trip_inverter
 
 * SENSE AMPLIFIER
 .subckt sense_amp clk inp inn outp outm vddv vdd vss
@@ -46,11 +45,11 @@ xout_n q_out qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.
 
 * VERNIER STAGE
 .subckt vernier_stage slow_in fast_in slow_out fast_out therm pd vn vp vddv vdd vss
-xslow_a slow_in slow_mid vn vp vddv vdd vss starved_first
-xslow_b slow_mid slow_out vn vp vddv vdd vss starved_second
-xfast_a fast_in fast_mid vn vp vddv vdd vss starved_first
-xfast_b fast_mid fast_out vn vp vddv vdd vss starved_second
-xdelta slow_mid vss cap_cmim w=1.14u l=1.14u $ minimum MIM, sets the step
+xslow_a slow_in slow_mid vn vddv vdd vss starved_inverter
+xslow_b slow_mid slow_out vddv vdd vss trip_inverter
+xfast_a fast_in fast_mid vn vddv vdd vss starved_inverter
+xfast_b fast_mid fast_out vddv vdd vss trip_inverter
+xdelta slow_mid vss cap_cmim w=1.62u l=1.62u $ 4.2 fF, trimmed for 10 ps at 260 uA
 xclock_p clk fast_mid vddv vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate area of one sense amplifier input
 xclock_n clk fast_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate area of one sense amplifier input
 xdummy vss fast_out vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the sense amplifier input on slow_out
@@ -63,10 +62,10 @@ cwire_fast fast_out vss 0.5f $ wire
 * END STAGE
 * Both chains equal, so the line keeps its step count while the end stages shape the edges and loads.
 .subckt vernier_end slow_in fast_in slow_out fast_out therm pd vn vp vddv vdd vss
-xslow_a slow_in slow_mid vn vp vddv vdd vss starved_first
-xslow_b slow_mid slow_out vn vp vddv vdd vss starved_second
-xfast_a fast_in fast_mid vn vp vddv vdd vss starved_first
-xfast_b fast_mid fast_out vn vp vddv vdd vss starved_second
+xslow_a slow_in slow_mid vn vddv vdd vss starved_inverter
+xslow_b slow_mid slow_out vddv vdd vss trip_inverter
+xfast_a fast_in fast_mid vn vddv vdd vss starved_inverter
+xfast_b fast_mid fast_out vddv vdd vss trip_inverter
 xclock_p clk fast_mid vddv vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate area of one sense amplifier input
 xclock_n clk fast_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate area of one sense amplifier input
 xdummy vss fast_out vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the sense amplifier input on slow_out
@@ -79,6 +78,7 @@ cwire_fast fast_out vss 0.5f $ wire
 
 * VERNIER DELAY LINE
 * The n-wells stay on vdd, so the PMOS devices see reverse body bias when the header is off.
+* vp carries no load in this version. The port stays for the bias and the channel netlist.
 .subckt vdl_array edge_ref edge_conv vn vp pd
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16
 + therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32
@@ -90,6 +90,7 @@ xdecouple1 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion b
 xdecouple2 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple3 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple4 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
+
 xfirst edge_ref edge_conv slow0 fast0 spare0 pd vn vp vddv vdd vss vernier_end
 xstage1 slow0 fast0 slow1 fast1 therm1 pd vn vp vddv vdd vss vernier_stage
 xstage2 slow1 fast1 slow2 fast2 therm2 pd vn vp vddv vdd vss vernier_stage
@@ -156,6 +157,7 @@ xstage62 slow61 fast61 slow62 fast62 therm62 pd vn vp vddv vdd vss vernier_stage
 xstage63 slow62 fast62 slow63 fast63 therm63 pd vn vp vddv vdd vss vernier_stage
 xstage64 slow63 fast63 slow64 fast64 therm64 pd vn vp vddv vdd vss vernier_stage
 xlast slow64 fast64 slow_end fast_end spare_end pd vn vp vddv vdd vss vernier_end
+
 cwire_therm1 therm1 vss 15f $ wire
 cwire_therm2 therm2 vss 15f $ wire
 cwire_therm3 therm3 vss 15f $ wire

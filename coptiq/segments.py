@@ -46,12 +46,55 @@ def _last_read(last_hold):
     return last_hold + CAPTURE + (latency() - 1) * PERIOD + PERIOD / 2 + 1e-9
 
 
-def write_deck(folder, title, body, params, saves, stop):
-    """One ngspice deck around a bench body, with the corner header and netlist from signoff."""
+def _prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / name}" for name in OSDI]
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+# BIAS OPERATING POINT
+# The whole channel's operating point failed at some corners and input levels, with the
+# solver stuck on the self-biased replicas. The bias alone converges, so its levels are
+# solved first and handed to each segment as nodesets.
+BIAS_PORTS = ["vn", "vp", "vbn", "vbc", "vlift", "v0"]
+BIAS_INNER = ["nref", "pb", "pinmid", "pdb", "g0", "a0", "tr", "lh", "lx", "gl", "drm", "drc", "cbm",
+              "rc", "rcb", "dly", "boost", "boostb"]
+
+
+def bias_nodesets(folder):
+    """Nodeset lines for the channel's bias, from an operating point of the bias alone."""
+    _prepare(folder)
+    probes = BIAS_PORTS + [f"xbias.{node}" for node in BIAS_INNER]
+    lines = [
+        "Coptiq bias operating point",
+        f".include {_environment('SIGNOFF_HEADER')}",
+        f".include {_environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'benches' / 'bias_op.sp'}",
+        ".control",
+        "op",
+    ] + [f'echo "{probe} = $&v({probe})"' for probe in probes] + [".endc", ".end"]
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    levels = {}
+    for line in log.splitlines():
+        name, _, value = line.partition(" = ")
+        if name in probes:
+            levels[name] = float(value)
+    if result.returncode != 0 or set(levels) != set(probes):
+        raise MeasurementError(f"{deck}: the bias operating point did not solve")
+    nodesets = []
+    for probe, level in levels.items():
+        nodesets.append(f".nodeset v(xchannel.{probe})={level:.6g}")
+    return nodesets
+
+
+def write_deck(folder, title, body, params, saves, stop, nodesets=()):
+    """One ngspice deck around a bench body, with the corner header and netlist from signoff."""
+    _prepare(folder)
     lines = [
         title,
         f".include {_environment('SIGNOFF_HEADER')}",
@@ -61,6 +104,7 @@ def write_deck(folder, title, body, params, saves, stop):
         f'.param encoder_library="{ROOT / "build" / "cosim" / "coptiq_encoder_cosim.so"}"',
         ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
         f".include {ROOT / 'benches' / body}",
+        *nodesets,
         OPTIONS,
         ".control",
         "set wr_singlescale",
@@ -101,6 +145,7 @@ def channel_segments():
 
 
 def run_channel(folder):
+    nodesets = bias_nodesets(folder / "bias_op")
     decks = []
     for index, (first, count) in enumerate(channel_segments()):
         last_hold = (WARM_UP + count - 1) * PERIOD + HOLD_OFFSET
@@ -111,6 +156,7 @@ def run_channel(folder):
             {"first_sample": first, "segment_samples": count},
             CHANNEL_SAVES,
             _last_read(last_hold),
+            nodesets,
         ))
     return simulate_all(decks)
 
@@ -120,6 +166,7 @@ WAKE_STOP = 274e-9
 
 
 def run_wake(folder):
+    nodesets = bias_nodesets(folder / "bias_op")
     decks = []
     for index, level in enumerate(WAKE_INPUTS, start=1):
         decks.append(write_deck(
@@ -129,6 +176,7 @@ def run_wake(folder):
             {"wake_input": level},
             WAKE_SAVES,
             WAKE_STOP,
+            nodesets,
         ))
     return simulate_all(decks)
 

@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+
+from coptiq.measure import MeasurementError
+from coptiq.post import CAPTURE, HOLD_OFFSET, PERIOD, arrival, channel
+from coptiq.segments import WARM_UP, channel_segments
+
+VDD = 1.2
+STEP = 5e-12
+
+
+def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 5.0e-9)):
+    """A wrdata file of one channel segment: codes, enc_clk, supply current and two arbiters."""
+    holds = [(WARM_UP + index) * PERIOD + HOLD_OFFSET for index in range(count)]
+    stop = arrival(holds[-1]) + PERIOD
+    time = np.arange(0.0, stop, STEP)
+    columns = {"time": time}
+
+    # codes change 100 ps after each arrival edge
+    codes = np.zeros_like(time)
+    for index, hold in enumerate(holds):
+        codes[time >= arrival(hold) + 100e-12] = code_of(first + index)
+    for bit in range(6):
+        columns[f"v(code{bit})"] = VDD * ((codes.astype(int) >> bit) & 1)
+
+    # enc_clk rises CAPTURE after every hold edge and stays high for half a period
+    phase = (time - HOLD_OFFSET - CAPTURE) % PERIOD
+    columns["v(enc_clk)"] = np.where(phase < PERIOD / 2, VDD, 0.0)
+    columns["i(vdd)"] = np.full_like(time, current)
+
+    # stage 1 decides early and stage 64 late in every period; outp falls, outm stays high
+    for stage, delay in zip((1, 64), decisions):
+        since = (time - HOLD_OFFSET) % PERIOD
+        columns[f"v(xchannel.xvdl.xstage{stage}.outp)"] = np.where((since >= delay) & (since < 6e-9), 0.0, VDD)
+        columns[f"v(xchannel.xvdl.xstage{stage}.outm)"] = np.full_like(time, VDD)
+
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.6e")
+    return path
+
+
+def write_ramp(tmp_path, code_of, **keywords):
+    return [
+        segment_file(tmp_path / f"segment{index}.txt", first, count, code_of, **keywords)
+        for index, (first, count) in enumerate(channel_segments())
+    ]
+
+
+def test_segments_cover_the_ramp_with_one_shared_sample():
+    segments = channel_segments()
+    assert segments[0] == (0, 9)
+    assert segments[-1][0] + segments[-1][1] == 64
+    for (first, count), (following, _) in zip(segments, segments[1:]):
+        assert first + count - 1 == following
+
+
+def test_ideal_ramp_is_exact(tmp_path):
+    waves = write_ramp(tmp_path, lambda sample: sample)
+    figures = channel(waves, VDD, VDD)
+    assert figures["code_0"] == 0 and figures["code_63"] == 63
+    assert figures["decreasing_steps"] == 0
+    assert figures["ramp_error_max_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["segment_overlap_lsb"] == 0
+    # 1 mA from 1.2 V is 1.2 mW, and the sign of the supply current is undone
+    assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_capture_margins_follow_the_decisions(tmp_path):
+    # enc_clk rises 8.3 ns after a hold edge: 8.3 - 5.0 = 3.3 ns after the last decision,
+    # and the next conversion's first decision comes 1.5 - 0.3 = 1.2 ns after it
+    waves = write_ramp(tmp_path, lambda sample: sample)
+    figures = channel(waves, VDD, VDD)
+    assert figures["capture_setup_ns"] == pytest.approx(3.3, abs=0.01)
+    assert figures["capture_hold_ns"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_one_decrease_is_counted_and_fitted(tmp_path):
+    # sample 40 reads 3 codes low: one decrease, and an error near 3 LSB
+    waves = write_ramp(tmp_path, lambda sample: sample - 3 if sample == 40 else sample)
+    figures = channel(waves, VDD, VDD)
+    assert figures["decreasing_steps"] == 1
+    assert 2.5 < figures["ramp_error_max_lsb"] < 3.1
+
+
+def test_missing_segment_fails(tmp_path):
+    waves = write_ramp(tmp_path, lambda sample: sample)
+    with pytest.raises(MeasurementError):
+        channel(waves[:-1], VDD, VDD)
+
+
+def test_segment_without_codes_fails(tmp_path):
+    waves = write_ramp(tmp_path, lambda sample: sample)
+    text = waves[3].read_text().splitlines()
+    waves[3].write_text("\n".join(text[:50]) + "\n")
+    with pytest.raises(MeasurementError):
+        channel(waves, VDD, VDD)
