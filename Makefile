@@ -11,7 +11,7 @@ RESET_BENCH := $(RESET_DIR)/encoder_reset.vvp
 COSIM_INPUTS := control therm_high therm_low
 COSIM_OUTPUTS := dout
 
-.PHONY: all deps pytest test channel reset clean
+.PHONY: all deps pytest test channel reset clean review-crossed
 
 all: $(COSIM_LIBRARY) $(COSIM_PARAMS)
 
@@ -67,3 +67,7 @@ FLOW_OUT ?= build/encoder_flow
 .PHONY: encoder-flow
 encoder-flow:
 	bash flow/encoder/run_flow.sh $(FLOW_OUT)
+
+# Held-node limits with the resistor corners crossed against the MOS corners
+review-crossed:
+	python3 -m coptiq.crossed build/crossed

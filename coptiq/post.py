@@ -247,7 +247,7 @@ def wake(waves, vdd, vddd):
 
         # bias outputs, read mid-track in every period after PD falls
         instants = np.arange(0, end, PERIOD) + MID_TRACK
-        instants = instants[instants > PD_FALL]
+        instants = instants[(instants > PD_FALL) & (instants < end)]
         for line in BIAS_LINES:
             name = f"v(xchannel.{line})"
             if name not in columns:
