@@ -69,7 +69,8 @@ def main():
     # THRESHOLDS FROM EDGE ARRIVALS
     # Arbiter k sees the slow edge where its differential input crosses zero and the
     # fast edge where its clock crosses vdd/2. Its threshold is the input difference that
-    # would bring both together.
+    # would bring both together. The sense amplifier's own time offset is not in it, so the
+    # DNL here is that of the cumulative step. The offset spread comes from vernier_stage.
     thresholds = []
     for k in range(1, STAGES + 1):
         slow = wave(f"v(xvdl.slow{k})") - wave(f"v(xvdl.xstage{k}.slow_mid)")

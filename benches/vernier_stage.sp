@@ -1,7 +1,6 @@
 Coptiq Vernier stage between its neighbours: delays, step, arbiter offset, starving headroom, charge and leakage
 
 .include ../cells/vdl_array.spice
-.option klu
 
 * SUPPLIES
 * The stage under test has its own rail source, so its charge per conversion is read alone.
@@ -23,9 +22,10 @@ xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
 cline_n vn 0 8p
 
 * EDGE DRIVERS
-* The first conversion (slow edge 100 ps ahead) gives the delays and the charge. Then
-* 31 conversions step the input difference by 2.0 ps across the threshold of the
-* stage under test, and the count of ones gives the difference at which its arbiter flips.
+* The first conversion (slow edge 100 ps ahead) gives the delays and the charge. The second
+* (fast edge 150 ps ahead) clears the bit, because the flip point moves with the previous
+* decision. Then 31 conversions step the input difference up by 0.5 ps across the
+* threshold of the stage under test, and the count of ones gives the flip point.
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -49,26 +49,26 @@ vref_src ref_src 0 pwl(
 + 42.4300n 0 43.1700n 0 43.2000n {vdd} 44.0000n {vdd} 44.0300n 0 44.7700n 0 44.8000n {vdd} 45.6000n {vdd}
 + 45.6300n 0 46.3700n 0 46.4000n {vdd} 47.2000n {vdd} 47.2300n 0 47.9700n 0 48.0000n {vdd} 48.8000n {vdd}
 + 48.8300n 0 49.5700n 0 49.6000n {vdd} 50.4000n {vdd} 50.4300n 0 51.1700n 0 51.2000n {vdd} 52.0000n {vdd}
-+ 52.0300n 0
++ 52.0300n 0 52.7700n 0 52.8000n {vdd} 53.6000n {vdd} 53.6300n 0
 + )
 vconv_src conv_src 0 pwl(
-+ 0 0 0.77n 0 0.80n {vdd} 1.6n {vdd} 1.63n 0 3.13000n 0 3.16000n {vdd} 3.96000n {vdd}
-+ 3.99000n 0 4.73200n 0 4.76200n {vdd} 5.56200n {vdd} 5.59200n 0 6.33400n 0 6.36400n {vdd} 7.16400n {vdd}
-+ 7.19400n 0 7.93600n 0 7.96600n {vdd} 8.76600n {vdd} 8.79600n 0 9.53800n 0 9.56800n {vdd} 10.36800n {vdd}
-+ 10.39800n 0 11.14000n 0 11.17000n {vdd} 11.97000n {vdd} 12.00000n 0 12.74200n 0 12.77200n {vdd} 13.57200n {vdd}
-+ 13.60200n 0 14.34400n 0 14.37400n {vdd} 15.17400n {vdd} 15.20400n 0 15.94600n 0 15.97600n {vdd} 16.77600n {vdd}
-+ 16.80600n 0 17.54800n 0 17.57800n {vdd} 18.37800n {vdd} 18.40800n 0 19.15000n 0 19.18000n {vdd} 19.98000n {vdd}
-+ 20.01000n 0 20.75200n 0 20.78200n {vdd} 21.58200n {vdd} 21.61200n 0 22.35400n 0 22.38400n {vdd} 23.18400n {vdd}
-+ 23.21400n 0 23.95600n 0 23.98600n {vdd} 24.78600n {vdd} 24.81600n 0 25.55800n 0 25.58800n {vdd} 26.38800n {vdd}
-+ 26.41800n 0 27.16000n 0 27.19000n {vdd} 27.99000n {vdd} 28.02000n 0 28.76200n 0 28.79200n {vdd} 29.59200n {vdd}
-+ 29.62200n 0 30.36400n 0 30.39400n {vdd} 31.19400n {vdd} 31.22400n 0 31.96600n 0 31.99600n {vdd} 32.79600n {vdd}
-+ 32.82600n 0 33.56800n 0 33.59800n {vdd} 34.39800n {vdd} 34.42800n 0 35.17000n 0 35.20000n {vdd} 36.00000n {vdd}
-+ 36.03000n 0 36.77200n 0 36.80200n {vdd} 37.60200n {vdd} 37.63200n 0 38.37400n 0 38.40400n {vdd} 39.20400n {vdd}
-+ 39.23400n 0 39.97600n 0 40.00600n {vdd} 40.80600n {vdd} 40.83600n 0 41.57800n 0 41.60800n {vdd} 42.40800n {vdd}
-+ 42.43800n 0 43.18000n 0 43.21000n {vdd} 44.01000n {vdd} 44.04000n 0 44.78200n 0 44.81200n {vdd} 45.61200n {vdd}
-+ 45.64200n 0 46.38400n 0 46.41400n {vdd} 47.21400n {vdd} 47.24400n 0 47.98600n 0 48.01600n {vdd} 48.81600n {vdd}
-+ 48.84600n 0 49.58800n 0 49.61800n {vdd} 50.41800n {vdd} 50.44800n 0 51.19000n 0 51.22000n {vdd} 52.02000n {vdd}
-+ 52.05000n 0
++ 0 0 0.77n 0 0.80n {vdd} 1.6n {vdd} 1.63n 0 3.02000n 0 3.05000n {vdd} 3.85000n {vdd}
++ 3.88000n 0 4.67450n 0 4.70450n {vdd} 5.50450n {vdd} 5.53450n 0 6.27500n 0 6.30500n {vdd} 7.10500n {vdd}
++ 7.13500n 0 7.87550n 0 7.90550n {vdd} 8.70550n {vdd} 8.73550n 0 9.47600n 0 9.50600n {vdd} 10.30600n {vdd}
++ 10.33600n 0 11.07650n 0 11.10650n {vdd} 11.90650n {vdd} 11.93650n 0 12.67700n 0 12.70700n {vdd} 13.50700n {vdd}
++ 13.53700n 0 14.27750n 0 14.30750n {vdd} 15.10750n {vdd} 15.13750n 0 15.87800n 0 15.90800n {vdd} 16.70800n {vdd}
++ 16.73800n 0 17.47850n 0 17.50850n {vdd} 18.30850n {vdd} 18.33850n 0 19.07900n 0 19.10900n {vdd} 19.90900n {vdd}
++ 19.93900n 0 20.67950n 0 20.70950n {vdd} 21.50950n {vdd} 21.53950n 0 22.28000n 0 22.31000n {vdd} 23.11000n {vdd}
++ 23.14000n 0 23.88050n 0 23.91050n {vdd} 24.71050n {vdd} 24.74050n 0 25.48100n 0 25.51100n {vdd} 26.31100n {vdd}
++ 26.34100n 0 27.08150n 0 27.11150n {vdd} 27.91150n {vdd} 27.94150n 0 28.68200n 0 28.71200n {vdd} 29.51200n {vdd}
++ 29.54200n 0 30.28250n 0 30.31250n {vdd} 31.11250n {vdd} 31.14250n 0 31.88300n 0 31.91300n {vdd} 32.71300n {vdd}
++ 32.74300n 0 33.48350n 0 33.51350n {vdd} 34.31350n {vdd} 34.34350n 0 35.08400n 0 35.11400n {vdd} 35.91400n {vdd}
++ 35.94400n 0 36.68450n 0 36.71450n {vdd} 37.51450n {vdd} 37.54450n 0 38.28500n 0 38.31500n {vdd} 39.11500n {vdd}
++ 39.14500n 0 39.88550n 0 39.91550n {vdd} 40.71550n {vdd} 40.74550n 0 41.48600n 0 41.51600n {vdd} 42.31600n {vdd}
++ 42.34600n 0 43.08650n 0 43.11650n {vdd} 43.91650n {vdd} 43.94650n 0 44.68700n 0 44.71700n {vdd} 45.51700n {vdd}
++ 45.54700n 0 46.28750n 0 46.31750n {vdd} 47.11750n {vdd} 47.14750n 0 47.88800n 0 47.91800n {vdd} 48.71800n {vdd}
++ 48.74800n 0 49.48850n 0 49.51850n {vdd} 50.31850n {vdd} 50.34850n 0 51.08900n 0 51.11900n {vdd} 51.91900n {vdd}
++ 51.94900n 0 52.68950n 0 52.71950n {vdd} 53.51950n {vdd} 53.54950n 0
 + )
 rref ref_src ref_in 100
 rconv conv_src conv_in 100
@@ -98,7 +98,7 @@ xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supp
 .save v(slow_in) v(slow_out) v(fast_in) v(fast_out) v(therm) v(xdut.slow_mid) v(xdut.fast_mid) v(xdut.clk)
 .save v(xdut.xslow_a.tail) v(xdut.xfast_a.tail) i(vstage) i(vleak)
 .save @n.xdut.xslow_a.xstarve_n.nsg13_lv_nmos[vdss] @n.xdut.xfast_a.xstarve_n.nsg13_lv_nmos[vdss]
-.tran 2p 53.35n
+.tran 2p 54.95n
 
 * DELAYS AND STEP
 .meas tran t_slow_in when v(slow_in)='vdd/2' rise=1
@@ -119,8 +119,8 @@ xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supp
 .meas tran t_cross when v(slow_out)=v(xdut.slow_mid) cross=1
 .meas tran t_clock when v(xdut.clk)='vdd/2' rise=1
 .meas tran arrival_threshold_ps param='100-(t_clock-t_cross)*1e12'
-.meas tran therm_mean avg v(therm) from=3.65n to=53.25n
-.meas tran flip_ps param='20.000-2.0*(therm_mean/vdd*31-0.5)'
+.meas tran therm_mean avg v(therm) from=5.25n to=54.85n
+.meas tran flip_ps param='-80.500-0.5*(therm_mean/vdd*31-0.5)'
 .meas tran ones param='therm_mean/vdd*31'
 .meas tran arbiter_offset_ps param='flip_ps-arrival_threshold_ps'
 

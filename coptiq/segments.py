@@ -50,7 +50,13 @@ def _prepare(folder):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init + [TRANSIENT_OP]) + "\n")
+
+
+# The whole channel's operating point failed at ff_hot by gmin and source stepping, even
+# from the bias nodesets below. A 200 ns transient with the sources held at their first
+# values finds it, so the segments go straight to that.
+TRANSIENT_OP = "optran 0 0 0 1n 200n 0"
 
 
 # BIAS OPERATING POINT

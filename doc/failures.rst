@@ -24,6 +24,43 @@ Discharge current arrived late and low
 The switch now sits between the sink and its cascode, where only gate-drain capacitance couples
 to vbn, and vbn and vbc have 2 pF each of cap_cmim. The slope came back to 0.59 V/ns.
 
+Held-node capacitance changed with the input
+---------------------------------------------
+
+With the switch below the cascode, the cascode's channel hung on the held node while it
+tracked, and the top-plate capacitance fell from 249 to 214 fF between 0.3 and 0.8 V at ff_hot.
+The converter bent by 5.6 ps at ff_hot. The switch now sits on the held node above the
+cascode, where the tracking node sees a flat 210 to 212 fF.
+
+Sink gate kicked at every start
+-------------------------------
+
+The 16/1 um sink's drain falls to vss while stopped. At every start its gate-drain charge
+lifted vbn by 10 mV, and the line relaxed over the conversion, so the current fell during the
+ramp and the transfer bowed by 4.2 ps at tt. The sink is now 8/0.5 um, the cascodes carry the
+output resistance, and vbn and vbc have 4 pF each. The bow fell to 2.3 ps at tt.
+
+Reference pin switch starved at ss_cold
+---------------------------------------
+
+A 2 um NMOS in series with the iref pin, with its source near 0.5 V, had only 0.55 V of gate
+drive at ss_cold and passed 9 of the 20 uA. v0 came out at 0.22 V and the discharge current
+at half its value. The pin now goes through a T switch of two transmission gates, 16 um each,
+with the middle lifted to vdd in power-down so the pin leaks nothing.
+
+Operating point in hold
+-----------------------
+
+Benches that started with the clock low began in hold, with the held nodes floating and each
+discharge's stop loop closed through its comparator. The operating point failed at ss_cold
+for vtc and at some input levels for the whole channel. Every bench now starts in track, and
+the sign-off options add rshunt=1e12 for the nodes that float in a bench.
+
+At ff_hot the whole channel's operating point still failed by gmin and source stepping, even
+with nodesets from an operating point of the bias alone. The channel and wake segments now
+find it with ngspice's transient operating point alone (optran 0 0 0 1n 200n 0), which
+converged in 56 s.
+
 Reference level v0 sagged under the reference sampler
 ------------------------------------------------------
 
