@@ -11,7 +11,7 @@ RESET_BENCH := $(RESET_DIR)/encoder_reset.vvp
 COSIM_INPUTS := control therm_high therm_low
 COSIM_OUTPUTS := dout
 
-.PHONY: all deps pytest test channel reset clean review-crossed
+.PHONY: all deps pytest test channel reset clean review-crossed plots
 
 all: $(COSIM_LIBRARY) $(COSIM_PARAMS)
 
@@ -71,3 +71,9 @@ encoder-flow:
 # Held-node limits with the resistor corners crossed against the MOS corners
 review-crossed:
 	python3 -m coptiq.crossed build/crossed
+
+# Datasheet plots from the last signoff runs of vtc and channel (matplotlib is needed here only)
+PLOT_RUNS ?= build/signoff/coptiq/spec
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 -m coptiq.plots tt=$(PLOT_RUNS)/vtc/tt,ss_cold=$(PLOT_RUNS)/vtc/ss_cold,ff_hot=$(PLOT_RUNS)/vtc/ff_hot $(PLOT_RUNS)/channel/tt doc/plots

@@ -33,42 +33,42 @@ xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68
 xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends edge_driver
 vref_src ref_src 0 pwl(
-+ 0 0 0.67n 0 0.70n {vdd} 1.5n {vdd} 1.53n 0 3.1700n 0 3.2000n {vdd} 4.0000n {vdd}
-+ 4.0300n 0 4.7700n 0 4.8000n {vdd} 5.6000n {vdd} 5.6300n 0 6.3700n 0 6.4000n {vdd} 7.2000n {vdd}
-+ 7.2300n 0 7.9700n 0 8.0000n {vdd} 8.8000n {vdd} 8.8300n 0 9.5700n 0 9.6000n {vdd} 10.4000n {vdd}
-+ 10.4300n 0 11.1700n 0 11.2000n {vdd} 12.0000n {vdd} 12.0300n 0 12.7700n 0 12.8000n {vdd} 13.6000n {vdd}
-+ 13.6300n 0 14.3700n 0 14.4000n {vdd} 15.2000n {vdd} 15.2300n 0 15.9700n 0 16.0000n {vdd} 16.8000n {vdd}
-+ 16.8300n 0 17.5700n 0 17.6000n {vdd} 18.4000n {vdd} 18.4300n 0 19.1700n 0 19.2000n {vdd} 20.0000n {vdd}
-+ 20.0300n 0 20.7700n 0 20.8000n {vdd} 21.6000n {vdd} 21.6300n 0 22.3700n 0 22.4000n {vdd} 23.2000n {vdd}
-+ 23.2300n 0 23.9700n 0 24.0000n {vdd} 24.8000n {vdd} 24.8300n 0 25.5700n 0 25.6000n {vdd} 26.4000n {vdd}
-+ 26.4300n 0 27.1700n 0 27.2000n {vdd} 28.0000n {vdd} 28.0300n 0 28.7700n 0 28.8000n {vdd} 29.6000n {vdd}
-+ 29.6300n 0 30.3700n 0 30.4000n {vdd} 31.2000n {vdd} 31.2300n 0 31.9700n 0 32.0000n {vdd} 32.8000n {vdd}
-+ 32.8300n 0 33.5700n 0 33.6000n {vdd} 34.4000n {vdd} 34.4300n 0 35.1700n 0 35.2000n {vdd} 36.0000n {vdd}
-+ 36.0300n 0 36.7700n 0 36.8000n {vdd} 37.6000n {vdd} 37.6300n 0 38.3700n 0 38.4000n {vdd} 39.2000n {vdd}
-+ 39.2300n 0 39.9700n 0 40.0000n {vdd} 40.8000n {vdd} 40.8300n 0 41.5700n 0 41.6000n {vdd} 42.4000n {vdd}
-+ 42.4300n 0 43.1700n 0 43.2000n {vdd} 44.0000n {vdd} 44.0300n 0 44.7700n 0 44.8000n {vdd} 45.6000n {vdd}
-+ 45.6300n 0 46.3700n 0 46.4000n {vdd} 47.2000n {vdd} 47.2300n 0 47.9700n 0 48.0000n {vdd} 48.8000n {vdd}
-+ 48.8300n 0 49.5700n 0 49.6000n {vdd} 50.4000n {vdd} 50.4300n 0 51.1700n 0 51.2000n {vdd} 52.0000n {vdd}
-+ 52.0300n 0 52.7700n 0 52.8000n {vdd} 53.6000n {vdd} 53.6300n 0
++ 0 0 0.67n 0 0.70n {vdd} 1.5n {vdd} 1.53n 0 3.1800n 0 3.2100n {vdd} 4.0100n {vdd}
++ 4.0400n 0 4.7800n 0 4.8100n {vdd} 5.6100n {vdd} 5.6400n 0 6.3800n 0 6.4100n {vdd} 7.2100n {vdd}
++ 7.2400n 0 7.9800n 0 8.0100n {vdd} 8.8100n {vdd} 8.8400n 0 9.5800n 0 9.6100n {vdd} 10.4100n {vdd}
++ 10.4400n 0 11.1800n 0 11.2100n {vdd} 12.0100n {vdd} 12.0400n 0 12.7800n 0 12.8100n {vdd} 13.6100n {vdd}
++ 13.6400n 0 14.3800n 0 14.4100n {vdd} 15.2100n {vdd} 15.2400n 0 15.9800n 0 16.0100n {vdd} 16.8100n {vdd}
++ 16.8400n 0 17.5800n 0 17.6100n {vdd} 18.4100n {vdd} 18.4400n 0 19.1800n 0 19.2100n {vdd} 20.0100n {vdd}
++ 20.0400n 0 20.7800n 0 20.8100n {vdd} 21.6100n {vdd} 21.6400n 0 22.3800n 0 22.4100n {vdd} 23.2100n {vdd}
++ 23.2400n 0 23.9800n 0 24.0100n {vdd} 24.8100n {vdd} 24.8400n 0 25.5800n 0 25.6100n {vdd} 26.4100n {vdd}
++ 26.4400n 0 27.1800n 0 27.2100n {vdd} 28.0100n {vdd} 28.0400n 0 28.7800n 0 28.8100n {vdd} 29.6100n {vdd}
++ 29.6400n 0 30.3800n 0 30.4100n {vdd} 31.2100n {vdd} 31.2400n 0 31.9800n 0 32.0100n {vdd} 32.8100n {vdd}
++ 32.8400n 0 33.5800n 0 33.6100n {vdd} 34.4100n {vdd} 34.4400n 0 35.1800n 0 35.2100n {vdd} 36.0100n {vdd}
++ 36.0400n 0 36.7800n 0 36.8100n {vdd} 37.6100n {vdd} 37.6400n 0 38.3800n 0 38.4100n {vdd} 39.2100n {vdd}
++ 39.2400n 0 39.9800n 0 40.0100n {vdd} 40.8100n {vdd} 40.8400n 0 41.5800n 0 41.6100n {vdd} 42.4100n {vdd}
++ 42.4400n 0 43.1800n 0 43.2100n {vdd} 44.0100n {vdd} 44.0400n 0 44.7800n 0 44.8100n {vdd} 45.6100n {vdd}
++ 45.6400n 0 46.3800n 0 46.4100n {vdd} 47.2100n {vdd} 47.2400n 0 47.9800n 0 48.0100n {vdd} 48.8100n {vdd}
++ 48.8400n 0 49.5800n 0 49.6100n {vdd} 50.4100n {vdd} 50.4400n 0 51.1800n 0 51.2100n {vdd} 52.0100n {vdd}
++ 52.0400n 0 52.7800n 0 52.8100n {vdd} 53.6100n {vdd} 53.6400n 0
 + )
 vconv_src conv_src 0 pwl(
-+ 0 0 0.77n 0 0.80n {vdd} 1.6n {vdd} 1.63n 0 3.02000n 0 3.05000n {vdd} 3.85000n {vdd}
-+ 3.88000n 0 4.67450n 0 4.70450n {vdd} 5.50450n {vdd} 5.53450n 0 6.27500n 0 6.30500n {vdd} 7.10500n {vdd}
-+ 7.13500n 0 7.87550n 0 7.90550n {vdd} 8.70550n {vdd} 8.73550n 0 9.47600n 0 9.50600n {vdd} 10.30600n {vdd}
-+ 10.33600n 0 11.07650n 0 11.10650n {vdd} 11.90650n {vdd} 11.93650n 0 12.67700n 0 12.70700n {vdd} 13.50700n {vdd}
-+ 13.53700n 0 14.27750n 0 14.30750n {vdd} 15.10750n {vdd} 15.13750n 0 15.87800n 0 15.90800n {vdd} 16.70800n {vdd}
-+ 16.73800n 0 17.47850n 0 17.50850n {vdd} 18.30850n {vdd} 18.33850n 0 19.07900n 0 19.10900n {vdd} 19.90900n {vdd}
-+ 19.93900n 0 20.67950n 0 20.70950n {vdd} 21.50950n {vdd} 21.53950n 0 22.28000n 0 22.31000n {vdd} 23.11000n {vdd}
-+ 23.14000n 0 23.88050n 0 23.91050n {vdd} 24.71050n {vdd} 24.74050n 0 25.48100n 0 25.51100n {vdd} 26.31100n {vdd}
-+ 26.34100n 0 27.08150n 0 27.11150n {vdd} 27.91150n {vdd} 27.94150n 0 28.68200n 0 28.71200n {vdd} 29.51200n {vdd}
-+ 29.54200n 0 30.28250n 0 30.31250n {vdd} 31.11250n {vdd} 31.14250n 0 31.88300n 0 31.91300n {vdd} 32.71300n {vdd}
-+ 32.74300n 0 33.48350n 0 33.51350n {vdd} 34.31350n {vdd} 34.34350n 0 35.08400n 0 35.11400n {vdd} 35.91400n {vdd}
-+ 35.94400n 0 36.68450n 0 36.71450n {vdd} 37.51450n {vdd} 37.54450n 0 38.28500n 0 38.31500n {vdd} 39.11500n {vdd}
-+ 39.14500n 0 39.88550n 0 39.91550n {vdd} 40.71550n {vdd} 40.74550n 0 41.48600n 0 41.51600n {vdd} 42.31600n {vdd}
-+ 42.34600n 0 43.08650n 0 43.11650n {vdd} 43.91650n {vdd} 43.94650n 0 44.68700n 0 44.71700n {vdd} 45.51700n {vdd}
-+ 45.54700n 0 46.28750n 0 46.31750n {vdd} 47.11750n {vdd} 47.14750n 0 47.88800n 0 47.91800n {vdd} 48.71800n {vdd}
-+ 48.74800n 0 49.48850n 0 49.51850n {vdd} 50.31850n {vdd} 50.34850n 0 51.08900n 0 51.11900n {vdd} 51.91900n {vdd}
-+ 51.94900n 0 52.68950n 0 52.71950n {vdd} 53.51950n {vdd} 53.54950n 0
++ 0 0 0.77n 0 0.80n {vdd} 1.6n {vdd} 1.63n 0 3.03000n 0 3.06000n {vdd} 3.86000n {vdd}
++ 3.89000n 0 4.68425n 0 4.71425n {vdd} 5.51425n {vdd} 5.54425n 0 6.28475n 0 6.31475n {vdd} 7.11475n {vdd}
++ 7.14475n 0 7.88525n 0 7.91525n {vdd} 8.71525n {vdd} 8.74525n 0 9.48575n 0 9.51575n {vdd} 10.31575n {vdd}
++ 10.34575n 0 11.08625n 0 11.11625n {vdd} 11.91625n {vdd} 11.94625n 0 12.68675n 0 12.71675n {vdd} 13.51675n {vdd}
++ 13.54675n 0 14.28725n 0 14.31725n {vdd} 15.11725n {vdd} 15.14725n 0 15.88775n 0 15.91775n {vdd} 16.71775n {vdd}
++ 16.74775n 0 17.48825n 0 17.51825n {vdd} 18.31825n {vdd} 18.34825n 0 19.08875n 0 19.11875n {vdd} 19.91875n {vdd}
++ 19.94875n 0 20.68925n 0 20.71925n {vdd} 21.51925n {vdd} 21.54925n 0 22.28975n 0 22.31975n {vdd} 23.11975n {vdd}
++ 23.14975n 0 23.89025n 0 23.92025n {vdd} 24.72025n {vdd} 24.75025n 0 25.49075n 0 25.52075n {vdd} 26.32075n {vdd}
++ 26.35075n 0 27.09125n 0 27.12125n {vdd} 27.92125n {vdd} 27.95125n 0 28.69175n 0 28.72175n {vdd} 29.52175n {vdd}
++ 29.55175n 0 30.29225n 0 30.32225n {vdd} 31.12225n {vdd} 31.15225n 0 31.89275n 0 31.92275n {vdd} 32.72275n {vdd}
++ 32.75275n 0 33.49325n 0 33.52325n {vdd} 34.32325n {vdd} 34.35325n 0 35.09375n 0 35.12375n {vdd} 35.92375n {vdd}
++ 35.95375n 0 36.69425n 0 36.72425n {vdd} 37.52425n {vdd} 37.55425n 0 38.29475n 0 38.32475n {vdd} 39.12475n {vdd}
++ 39.15475n 0 39.89525n 0 39.92525n {vdd} 40.72525n {vdd} 40.75525n 0 41.49575n 0 41.52575n {vdd} 42.32575n {vdd}
++ 42.35575n 0 43.09625n 0 43.12625n {vdd} 43.92625n {vdd} 43.95625n 0 44.69675n 0 44.72675n {vdd} 45.52675n {vdd}
++ 45.55675n 0 46.29725n 0 46.32725n {vdd} 47.12725n {vdd} 47.15725n 0 47.89775n 0 47.92775n {vdd} 48.72775n {vdd}
++ 48.75775n 0 49.49825n 0 49.52825n {vdd} 50.32825n {vdd} 50.35825n 0 51.09875n 0 51.12875n {vdd} 51.92875n {vdd}
++ 51.95875n 0 52.69925n 0 52.72925n {vdd} 53.52925n {vdd} 53.55925n 0
 + )
 rref ref_src ref_in 100
 rconv conv_src conv_in 100
@@ -91,6 +91,7 @@ voff_n off_n 0 0
 voff_p off_p 0 {vdd}
 vpd_on pd_on 0 {vdd}
 xshare leak_rail pd_on leak_supply leak_supply sg13_lv_pmos w=2.58u l=0.25u as=0.88p ad=0.88p ps=5.84u pd=5.84u
+xshare_decouple leak_rail 0 cap_cmim w=7.4u l=7.4u $ its share of the virtual-rail decoupling, 82 fF
 xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supply 0 vernier_stage
 
 .nodeset v(xdut.xhold.q)=0 v(xfront.xhold.q)=0 v(xback.xhold.q)=0 v(xasleep.xhold.q)=0
@@ -98,7 +99,7 @@ xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supp
 .save v(slow_in) v(slow_out) v(fast_in) v(fast_out) v(therm) v(xdut.slow_mid) v(xdut.fast_mid) v(xdut.clk)
 .save v(xdut.xslow_a.tail) v(xdut.xfast_a.tail) i(vstage) i(vleak)
 .save @n.xdut.xslow_a.xstarve_n.nsg13_lv_nmos[vdss] @n.xdut.xfast_a.xstarve_n.nsg13_lv_nmos[vdss]
-.tran 2p 54.95n
+.tran 2p 54.96n
 
 * DELAYS AND STEP
 .meas tran t_slow_in when v(slow_in)='vdd/2' rise=1
@@ -119,8 +120,8 @@ xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supp
 .meas tran t_cross when v(slow_out)=v(xdut.slow_mid) cross=1
 .meas tran t_clock when v(xdut.clk)='vdd/2' rise=1
 .meas tran arrival_threshold_ps param='100-(t_clock-t_cross)*1e12'
-.meas tran therm_mean avg v(therm) from=5.25n to=54.85n
-.meas tran flip_ps param='-80.500-0.5*(therm_mean/vdd*31-0.5)'
+.meas tran therm_mean avg v(therm) from=5.26n to=54.86n
+.meas tran flip_ps param='-80.750-0.5*(therm_mean/vdd*31-0.5)'
 .meas tran ones param='therm_mean/vdd*31'
 .meas tran arbiter_offset_ps param='flip_ps-arrival_threshold_ps'
 

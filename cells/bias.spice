@@ -22,10 +22,10 @@ xrefc nref pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * clamp to the off rail
 
 * INTERNAL PMOS RAIL
-xpbk pb nref vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* half unit, 10 uA
-xpbd pb pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* PMOS unit: 10 uA at about 0.55 V overdrive
+xpbk pb nref vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* unit, 20 uA, so pb settles quickly under the boost fingers' gates
+xpbd pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+* two PMOS units, 20 uA
 xpbc pb pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
@@ -34,7 +34,7 @@ xdrs vbn pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 10 uA into the replica
 xdrc drc vbc drm vss sg13_lv_nmos w=0.52u l=0.3u as=0.18p ad=0.18p ps=1.72u pd=1.72u
 * cascode replica, 1/11.6 of the discharge cascode
-xdrm drm vbn vss vss sg13_lv_nmos w=0.69u l=0.5u as=0.23p ad=0.23p ps=2.06u pd=2.06u
+xdrm drm vbn vss vss sg13_lv_nmos w=0.71u l=0.5u as=0.24p ad=0.24p ps=2.1u pd=2.1u
 * sink replica, 1/11.6 of the discharge sink, trimmed by simulation to 131 uA
 xdrw vbn pdb drc vss sg13_lv_nmos w=0.35u l=0.13u as=0.12p ad=0.12p ps=1.38u pd=1.38u
 * top switch replica, held on
@@ -145,6 +145,27 @@ xvnbd vn vn bs4 vss sg13_lv_nmos w=3.2u l=0.7u as=1.09p ad=1.09p ps=7.08u pd=7.0
 xcbn vbn vss cap_cmim w=52u l=52u
 xcbc vbc vss cap_cmim w=52u l=52u
 * 4 pF each, holds the discharge gates against the kick at every start
+
+* DISCHARGE BIAS BOOST
+* vbn and vbc carry 4 pF each, which 10 and 5 uA take 180 and 600 ns to charge. The one-shot
+* adds replica stacks with their currents, so the levels stay and the slew is 9 and 17 times faster.
+xdbs vbn pb dbs vdd sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=68u pd=68u
+* 80 uA while boosted
+xdbsw dbs boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+xdbw vbn pdb dbc vss sg13_lv_nmos w=2.8u l=0.13u as=0.95p ad=0.95p ps=6.28u pd=6.28u
+xdbc dbc vbc dbm vss sg13_lv_nmos w=4.16u l=0.3u as=1.41p ad=1.41p ps=9.0u pd=9.0u
+xdbm dbm vbn dbg vss sg13_lv_nmos w=5.68u l=0.5u as=1.93p ad=1.93p ps=12.0u pd=12.0u
+* eight replica stacks
+xdbg dbg boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+* bottom switch, under 10 mV at 80 uA
+xcbbs vbc pb cbs vdd sg13_lv_pmos w=32u l=1u ng=4 as=5.44p ad=5.44p ps=68u pd=68u
+* 80 uA while boosted
+xcbbsw cbs boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+xcbb1 vbc vbc cbbm vss sg13_lv_nmos w=3.68u l=0.3u as=1.25p ad=1.25p ps=8.04u pd=8.04u
+xcbb2 cbbm vbc cbg vss sg13_lv_nmos w=4.8u l=2u as=1.63p ad=1.63p ps=10.3u pd=10.3u
+* sixteen replica diodes
+xcbbg cbg boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
+* bottom switch
 
 * WIRES
 cwvn vn vss 20f

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -213,7 +214,10 @@ SETTLE_FLOOR = 3e-3
 
 
 def settling_time(instants, levels, start):
-    """Time from start to the first instant after which every level stays within 1 % (or 3 mV) of the last."""
+    """Time from start to the first instant after which every level stays within 1 % (or 3 mV) of the last.
+
+    A level still moving at the last reading has no settling time in the window, which is infinite.
+    """
     instants = np.asarray(instants, dtype=float)
     levels = np.asarray(levels, dtype=float)
     if instants.size < 2 or instants.size != levels.size or not np.all(np.isfinite(levels)):
@@ -223,7 +227,7 @@ def settling_time(instants, levels, start):
     outside = np.flatnonzero(np.abs(levels - final) > band)
     first = outside[-1] + 1 if outside.size else 0
     if first == levels.size - 1 and outside.size:
-        raise MeasurementError("the level is still moving at the end of the window")
+        return math.inf
     return float(instants[first] - start)
 
 
@@ -231,6 +235,7 @@ def wake(waves, vdd, vddd):
     """Wake-up time, bias settling and power-down current of the wake runs."""
     figures = {}
     times = []
+    unsettled = 0
     for index, path in enumerate(waves, start=1):
         columns = _columns(path)
         end = columns["time"][-1]
@@ -253,7 +258,11 @@ def wake(waves, vdd, vddd):
             if name not in columns:
                 raise MeasurementError(f"the waveform file has no {name}")
             levels = [value_at(columns["time"], columns[name], instant) for instant in instants]
-            figures[f"wake{index}_settle_{line}_ns"] = settling_time(instants, levels, PD_FALL) * 1e9
+            settle = settling_time(instants, levels, PD_FALL)
+            if math.isinf(settle):
+                unsettled += 1
+                settle = instants[-1] - PD_FALL
+            figures[f"wake{index}_settle_{line}_ns"] = settle * 1e9
 
         if index == 1:
             supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
@@ -265,6 +274,7 @@ def wake(waves, vdd, vddd):
         "pd_current_ua": (supply + pin) * 1e6,
         "pd_vdd_ua": supply * 1e6,
         "pd_iref_ua": pin * 1e6,
+        "bias_lines_unsettled": unsettled,
     })
     return figures
 

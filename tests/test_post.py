@@ -102,9 +102,14 @@ def test_late_excursion_counts():
     assert settling_time(instants, levels, 2e-9) == pytest.approx(5e-9)
 
 
-def test_unsettled_level_fails():
+def test_level_still_moving_has_no_settling_time():
+    instants = np.arange(10) * 1e-9
+    assert math.isinf(settling_time(instants, np.linspace(0.0, 0.9, 10), 0.0))
+
+
+def test_garbled_levels_fail():
     instants = np.arange(10) * 1e-9
     with pytest.raises(MeasurementError):
-        settling_time(instants, np.linspace(0.0, 0.9, 10), 0.0)
-    with pytest.raises(MeasurementError):
         settling_time(instants, [0.5] * 9 + [math.nan], 0.0)
+    with pytest.raises(MeasurementError):
+        settling_time(instants, [0.5] * 9, 0.0)
