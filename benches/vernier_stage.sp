@@ -26,6 +26,9 @@ cline_n vn 0 8p
 * (fast edge 150 ps ahead) clears the bit, because the flip point moves with the previous
 * decision. Then 31 conversions step the input difference up by 0.5 ps across the
 * threshold of the stage under test, and the count of ones gives the flip point.
+* The grid is centred on the typical flip point, so at the other corners the figure can
+* clip at an end. It sits 0.25 ps off the half-picosecond grid because a step at exactly
+* -91.0 ps stopped the transient with a time step too small at ss_cold and ff_hot.
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
