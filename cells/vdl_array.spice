@@ -49,7 +49,7 @@ xslow_a slow_in slow_mid vn vddv vdd vss starved_inverter
 xslow_b slow_mid slow_out vddv vdd vss trip_inverter
 xfast_a fast_in fast_mid vn vddv vdd vss starved_inverter
 xfast_b fast_mid fast_out vddv vdd vss trip_inverter
-xdelta slow_mid vss cap_cmim w=1.62u l=1.62u $ 4.2 fF, trimmed for 10 ps at 260 uA
+xdelta slow_mid vss cap_cmim w=1.78u l=1.78u $ 5.1 fF, trimmed for a 10 ps step at tt in the converter bench
 xclock_p clk fast_mid vddv vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate area of one sense amplifier input
 xclock_n clk fast_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate area of one sense amplifier input
 xdummy vss fast_out vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the sense amplifier input on slow_out
