@@ -12,9 +12,9 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 # A whole 70-cycle ramp runs for over 30 minutes on one thread, so the ramp runs as
 # segments in parallel, each from its own operating point.
-JOBS = 3
+JOBS = 4
 RAMP_SAMPLES = 64
-SEGMENT_STRIDE = 8                 # each segment shares its last sample with the next
+SEGMENT_STRIDE = 16                # each segment shares its last sample with the next
 WARM_UP = 2
 PERIOD = 8e-9
 HOLD_OFFSET = 4e-9

@@ -94,3 +94,48 @@ result is recorded in doc/review_runs.rst.
      - serious
      - The latency is LATENCY in rtl/coptiq_encoder.sv, and every bench reads it there.
      - cosim_smoke (codes against the stated latency), channel bench alignment
+
+A second reading of the plan raised four more cases. We ran the shortest simulation that
+shows each, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The SNDR row is fed with static converter errors, so a bootstrap that is weak at
+       ss_cold, or history on vlift, would only show near Nyquist.
+     - serious
+     - The converter paths are to run a near-Nyquist sine through 50 ohm at every corner and
+       hand each sample's error, with its dependence on the previous sample, to the model.
+       This comes with the model and is listed in signoff/pending. The history part is
+       measured now.
+     - vtc history_ps (input alternating 0.4/0.8 V, every corner), sampler_boost
+       held_history_mv
+   * - S2
+     - A wake run at mid-scale hides a step error that grows with the code, and the ends of
+       the range can clip.
+     - serious
+     - The wake bench wakes the channel twice, near code 55 and near code 8 at tt, and
+       reports the later time.
+     - wake: wake1_ns, wake2_ns and wake_ns, every corner
+   * - S3
+     - With slow MOS against low rppd, the held node at 0.8 V could start above the supply,
+       and sign-off never crosses the corners.
+     - serious
+     - The margin is checked rather than assumed. Both held-node limits are printed at every
+       corner, and a make target crosses the resistor corners against the MOS corners.
+     - vtc held_margin_mv and held_headroom_mv, ``make review-crossed``
+   * - S4
+     - The encoder flow has no arrival window for therm, so a late enc_clk after the clock
+       tree could capture the next conversion's first bits.
+     - serious
+     - The flow's SDC takes the earliest and latest therm changes about enc_clk as input
+       delays with a propagated clock. They are still provisional figures, not yet taken
+       from the transistor channel, which is listed in signoff/pending.
+     - encoder_flow setup and hold slack, channel capture_setup_ns and capture_hold_ns

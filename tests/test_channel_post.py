@@ -51,7 +51,8 @@ def write_ramp(tmp_path, code_of, **keywords):
 
 def test_segments_cover_the_ramp_with_one_shared_sample():
     segments = channel_segments()
-    assert segments[0] == (0, 9)
+    assert segments[0] == (0, 17)
+    assert len(segments) == 4
     assert segments[-1][0] + segments[-1][1] == 64
     for (first, count), (following, _) in zip(segments, segments[1:]):
         assert first + count - 1 == following
