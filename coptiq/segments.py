@@ -15,7 +15,8 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 JOBS = 4
 RAMP_SAMPLES = 64
 SEGMENT_STRIDE = 16                # each segment shares its last sample with the next
-WARM_UP = 2
+# Two warm-up cycles left a segment's first sample 4 codes low at ss_cold, so four are run.
+WARM_UP = 4
 PERIOD = 8e-9
 HOLD_OFFSET = 4e-9
 CAPTURE = 8.3e-9
@@ -54,9 +55,10 @@ def _prepare(folder):
 
 
 # The whole channel's operating point failed at ff_hot by gmin and source stepping, even
-# from the bias nodesets below. A 200 ns transient with the sources held at their first
-# values finds it, so the segments go straight to that.
-TRANSIENT_OP = "optran 0 0 0 1n 200n 0"
+# from the bias nodesets below, and a 200 ns transient with the sources held at their first
+# values finds it. That transient alone failed at tt in power-down, so it only follows the
+# usual steps.
+TRANSIENT_OP = "optran 1 1 1 1n 200n 0"
 
 
 # BIAS OPERATING POINT

@@ -19,7 +19,23 @@ Verilator.
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| converter deviation from best fit | at most 4 ps | 2.00 | 1.93 | 1.94 | vtc |
+| untrimmed span (stretch) | 608 to 672 ps | 637 | 686 | 589 | vtc |
+| DNL max / min, five seeds | within ±0.7 LSB | 0.57 / -0.67 | no figure | 0.68 / -0.79 | vdl |
+| last decision, full scale | 6.5 ns | 6.24 | after 8.3 | 4.84 | vdl |
+| held node at 0.4 V above trip | at least 100 mV | 178 | 185 | 180 | vtc |
+| held node at 0.8 V below vdd | at least 30 mV | 235 | 129 | 332 | vtc |
+| history, input alternating 0.4/0.8 V | under 1 ps | 0.36 | 0.32 | 0.78 | vtc |
+| code gain (span over step) | | 61 | 44 | 84 | vtc |
+| monotonic, ramp error, power, wake | | see signoff/pending | | | channel, wake |
+| INL, SNDR, model agreement | | model not built | | | |
+| encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
+| encoder setup / hold slack, route | at least 0 ns, 0 | 1.32 / 0.29 ns, 0 | | | encoder_flow |
+
+The DNL takes each stage's threshold from the cumulative step of one conversion, without the
+arbiters' own offsets.
 
 Every figure is from the schematic (no block is drawn yet) through `signoff sim` or
 `signoff run`, with the bench and corner named. The corners are tt (1.20 V, 25 C), ss_cold
