@@ -40,7 +40,7 @@ deps:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 pytest: deps
-	python3 -m pytest -q tests
+	python3 -m pytest tests
 
 # The tests of the project: the pytest suite, then every sign-off check
 test: all pytest

@@ -74,7 +74,50 @@ Converter transfer (R3, R4, R6)
 between 0.4 and 0.8 V. The held margin is the held node at 0.4 V minus the comparator
 replica's trip point, and the headroom is vdd minus the held node at 0.8 V.
 
-VTC_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - linearity_ps
+     - span_ps
+     - step_ps
+     - code_gain
+     - held_margin_mv
+     - held_headroom_mv
+     - history_ps
+     - first_transition_v
+   * - tt
+     - 2.00
+     - 637
+     - 10.48
+     - 60.7
+     - 178
+     - 235
+     - 0.36
+     - 0.414
+   * - ss_cold
+     - 1.93
+     - 686
+     - 15.69
+     - 43.7
+     - 185
+     - 129
+     - 0.32
+     - 0.373
+   * - ff_hot
+     - 1.94
+     - 589
+     - 6.98
+     - 84.4
+     - 180
+     - 332
+     - 0.78
+     - 0.422
+
+The step is read from the array's second stage, which the bench hangs on the comparators as
+their real load. It follows the supply and the MOS corner far more than the converter span,
+so the code gain moves from 61 at tt to 44 at ss_cold and 84 at ff_hot, against the +11% and
+-9% the plan accepts from the supply alone.
 
 Held node with crossed corners
 ------------------------------
@@ -82,7 +125,30 @@ Held node with crossed corners
 ``make review-crossed`` runs the same bench with slow MOS against low resistors and fast MOS
 against high resistors, which sign-off does not reach.
 
-CROSSED_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - held_margin_mv
+     - held_headroom_mv
+     - trip_v
+     - linearity_ps
+     - first_transition_v
+   * - ss MOS, low R and C, 1.08 V, -20 C
+     - 194
+     - 118
+     - 0.391
+     - 1.67
+     - 0.313
+   * - ff MOS, high R and C, 1.32 V, 105 C
+     - 168
+     - 350
+     - 0.442
+     - 2.05
+     - 0.487
+
+Both held-node limits hold with the corners crossed. The first transition moves by about
++-9 LSB there, against the +-7 LSB offset budget, which binds nothing.
 
 Simulation time (R11)
 ---------------------
@@ -109,10 +175,13 @@ A two-cycle run of the whole channel without the encoder (20 ns, tt) was timed f
      - 503
 
 About 26 s a cycle at tt makes a 70-cycle ramp run for about 30 minutes on one thread, over
-the 20-minute budget. The channel bench therefore runs the ramp as eight segments of nine
-samples, each from its own operating point with two warm-up cycles, sharing its last sample
-with the next segment. Three segments run at a time for each corner. A segment of 13 cycles
-took 10 minutes at tt on the loaded machine. The ff_hot operating point of the whole channel
+the 20-minute budget. The channel bench therefore runs the ramp as four segments of 16 or 17
+samples, each from its own operating point with four warm-up cycles, sharing its last sample
+with the next segment. Four segments run at a time for each corner. With the delay line
+converting, a cycle costs more than in the timing run, and a segment of about 21 cycles took
+30 to 55 minutes on the loaded machine during a whole sign-off run (all three corners and the
+wake runs at once, 14 simulations on 8 cores). That is over the 20-minute budget for one run
+and keeps a whole sign-off run over an hour, which stays open in signoff/pending. The ff_hot operating point of the whole channel
 did not solve by gmin or source stepping, even with nodesets from an operating point of the
 bias alone. A transient operating point of 200 ns in 1 ns steps solved it in 56 s, and every
 segment now starts that way.

@@ -29,7 +29,10 @@ Verilator.
 | held node at 0.8 V below vdd | at least 30 mV | 235 | 129 | 332 | vtc |
 | history, input alternating 0.4/0.8 V | under 1 ps | 0.36 | 0.32 | 0.78 | vtc |
 | code gain (span over step) | | 61 | 44 | 84 | vtc |
-| monotonic, ramp error, power, wake | | see signoff/pending | | | channel, wake |
+| codes decreasing on the ramp | 0 | 0 | 4 | no figure yet | channel |
+| ramp error max / RMS | 1.5 / 0.5 LSB | 0.53 / 0.29 | 3.7 / 0.65 | no figure yet | channel |
+| analog supply power | 1.6 mW | 1.28 | | | channel |
+| wake-up, power-down current | 200 ns, 5 uA | open, see signoff/pending | | | wake |
 | INL, SNDR, model agreement | | model not built | | | |
 | encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
 | encoder setup / hold slack, route | at least 0 ns, 0 | 1.32 / 0.29 ns, 0 | | | encoder_flow |
@@ -91,4 +94,4 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A whole `signoff run` takes about CI_MINUTES minutes on 8 cores.
+project imports. A whole `signoff run` takes over an hour on 8 cores, most of it in the channel ramp segments.
