@@ -76,3 +76,51 @@ Lift level above its replica
 The vlift follower carried less current per width than its replica, and vlift came out 0.1 V
 above the shifted trip level, with the held node at 0.8 V input 1.085 V. The shift resistor was
 lengthened to 73 kohm, which puts the held reference 0.18 V above the trip point at tt.
+
+Bias lines behind their decoupling
+----------------------------------
+
+The 4 pF on vbn and vbc were charged by 10 and 5 uA at wake-up, and vbc was still at 0.34 V
+220 ns after PD fell at ff_hot. The one-shot now also switches in eight vbn replica stacks
+and sixteen vbc replica diodes with their currents, and the internal PMOS rail runs at 20 uA
+so that it settles under the boost fingers' gates.
+
+Sampler bootstrap stress
+------------------------
+
+- The boost capacitor's bottom dipped 0.36 V below vss at the start of track, because the
+  gate's charge came from the floating capacitor. The gate is now precharged from vdd
+  through the pull-down cascode, and 20 fF to vss holds the capacitor's bottom.
+- The pre-drive device saw 1.41 V when trk fell while the gate was still boosted. Its source
+  moved to the cascode's middle node.
+- The top plate went to -0.12 V when lift fell, from the lift switch's charge. A half-size
+  lift dummy on liftb cancels it.
+- trk coupled into the boost pass PMOS's gate and lifted it 44 mV above vdd. A 2 fF MIM from
+  trkb takes the charge back.
+
+What remains is the clock's own overshoot of 20 to 30 mV on trk and trkb, which puts 1.352 V
+across the bootstrap devices at ff_hot (signoff/pending).
+
+Starving devices out of saturation
+----------------------------------
+
+With minimum-length switches next to rail-side starving devices, the switches set the
+current. The step then followed the second inverter's trip point at vdd - |Vtp| and moved
+from 4.7 ps at ff_hot to 12.5 ps at ss_cold. The second inverter of each cell is now a plain
+CMOS inverter, the starving NMOS carries 260 uA, and the delta MIM is 5.1 fF. The step is
+10.5 ps at tt in the converter bench but still moves to 15.7 ps at ss_cold and 7.0 ps at
+ff_hot, because the starving devices are still not saturated while the output swings.
+
+Shared arbiter offset
+---------------------
+
+The sense amplifiers read the slow cell's two nodes where they cross near 0.26 V, below the
+input pair's threshold. Every arbiter then carries about -81 ps of offset, and the flip point
+moves by 7 ps with the previous decision. The stage bench clears the bit before each sweep,
+and the arbiter input needs a PMOS pair or a mid-rail comparison.
+
+Delay line without an operating point
+-------------------------------------
+
+The 66-stage line found no operating point by gmin or source stepping, even with nodesets on
+every node at rest. With KLU and rshunt=1e12 in the options, the vdl bench converges.
