@@ -284,19 +284,24 @@ def wake(waves, vdd, vddd):
 BENCHES = {"vtc": vtc}
 
 
+def report(name, compute):
+    """Print the figures that compute returns as name = number lines, or the error and 1."""
+    try:
+        figures = compute()
+    except (MeasurementError, OSError, ValueError) as error:
+        sys.stderr.write(f"{name}: {error}\n")
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         sys.stderr.write(f"usage: python3 -m coptiq.post {{{','.join(BENCHES)}}}\n")
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = BENCHES[argv[0]](folder, _parameter("vdd"), _parameter("vddd"))
-    except (MeasurementError, OSError) as error:
-        sys.stderr.write(f"{argv[0]}: {error}\n")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[0], lambda: BENCHES[argv[0]](folder, _parameter("vdd"), _parameter("vddd")))
 
 
 if __name__ == "__main__":

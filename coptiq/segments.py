@@ -197,16 +197,12 @@ def main(argv):
         sys.stderr.write(f"usage: python3 -m coptiq.segments {{{','.join(runs)}}}\n")
         return 2
     simulate, measure = runs[argv[0]]
-    try:
-        folder = Path(_environment("SIGNOFF_DIR"))
-        waves = simulate(folder)
-        figures = measure(waves, float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_VDDD")))
-    except (MeasurementError, OSError, ValueError) as error:
-        sys.stderr.write(f"{argv[0]}: {error}\n")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+
+    def figures():
+        waves = simulate(Path(_environment("SIGNOFF_DIR")))
+        return measure(waves, float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_VDDD")))
+
+    return post.report(argv[0], figures)
 
 
 if __name__ == "__main__":
