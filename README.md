@@ -12,7 +12,7 @@ Verilator.
 ```
  vin ─50Ω─► sampler ─top─► discharge ─► comparator ─edge_conv─► fast chain ┐
  v0 ──────► sampler ─top─► discharge ─► comparator ─edge_ref──► slow chain ┴ vdl_array ─therm[64:1]─► encoder ─► code[5:0]
-               ▲ vlift (both bottom plates)   ▲ vbn, vbc                      ▲ vn, vp
+               ▲ vlift (both bottom plates)   ▲ vbn, vbc                      ▲ vn
  clk ─► clockgen (trk, bot, lift, dis, en, enc_clk)
  iref, pd ─► bias (one mirror) ─► vn vp vbn vbc vlift v0
 ```
@@ -72,7 +72,7 @@ count is `LATENCY` in rtl/coptiq_encoder.sv, which every bench and the measureme
 | flow/encoder/ | the encoder's place-and-route with the kit's OpenROAD flow |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, the encoder's Icarus reset test, test inputs in tests/cases/ |
-| doc/ | design review findings, review runs and design failures |
+| doc/ | the datasheet, design review findings, review runs and design failures |
 
 ## Tools
 
@@ -94,4 +94,6 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A whole `signoff run` takes over an hour on 8 cores, most of it in the channel ramp segments.
+project imports. A whole `signoff run` takes over an hour on 8 cores, most of it in the
+channel ramp segments. The delay line takes only vn, and the bias still drives vp, parked
+as a spare.
