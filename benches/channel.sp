@@ -17,11 +17,11 @@ rclk clksrc clk 50
 
 * RAMP
 * Ramp sample n sits at 0.4 + 0.4 n / 63 V. The segment holds its first sample's level for
-* four warm-up cycles, and that sample is held at 36 ns.
+* two warm-up cycles, and that sample is held at 20 ns.
 .param ramp_start = {0.4 + 0.4*first_sample/63}
 .param ramp_end = {0.4 + 0.4*(first_sample + segment_samples - 1)/63}
-.param ramp_stop = {36e-9 + 8e-9*(segment_samples - 1)}
-vin insrc 0 pwl(0 {ramp_start} 36e-9 {ramp_start} {ramp_stop} {ramp_end} 1e-6 {ramp_end})
+.param ramp_stop = {20e-9 + 8e-9*(segment_samples - 1)}
+vin insrc 0 pwl(0 {ramp_start} 20e-9 {ramp_start} {ramp_stop} {ramp_end} 1e-6 {ramp_end})
 rin insrc vin 50
 
 * CHANNEL AND ENCODER

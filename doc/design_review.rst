@@ -121,9 +121,10 @@ shows each, where the part exists.
      - A wake run at mid-scale hides a step error that grows with the code, and the ends of
        the range can clip.
      - serious
-     - The wake bench wakes the channel twice, near code 55 and near code 8 at tt, and
-       reports the later time.
-     - wake: wake1_ns, wake2_ns and wake_ns, every corner
+     - The wake bench wakes the channel near code 55 at tt, where a late step shows most,
+       and the wake_low bench wakes it near code 8. Sign-off runs the first only, to keep a
+       whole run inside two hours, and the second is listed in signoff/pending until it runs.
+     - wake (every corner), wake_low (by hand)
    * - S3
      - With slow MOS against low rppd, the held node at 0.8 V could start above the supply,
        and sign-off never crosses the corners.

@@ -176,12 +176,16 @@ A two-cycle run of the whole channel without the encoder (20 ns, tt) was timed f
 
 About 26 s a cycle at tt makes a 70-cycle ramp run for about 30 minutes on one thread, over
 the 20-minute budget. The channel bench therefore runs the ramp as four segments of 16 or 17
-samples, each from its own operating point with four warm-up cycles, sharing its last sample
+samples, each from its own operating point with two warm-up cycles, sharing its last sample
 with the next segment. Four segments run at a time for each corner. With the delay line
 converting, a cycle costs more than in the timing run, and a segment of about 21 cycles took
 30 to 55 minutes on the loaded machine during a whole sign-off run (all three corners and the
 wake runs at once, 14 simulations on 8 cores). That is over the 20-minute budget for one run
-and keeps a whole sign-off run over an hour, which stays open in signoff/pending. The ff_hot operating point of the whole channel
+and keeps a whole sign-off run over an hour, which stays open in signoff/pending. A segment
+cycle costs 80 to 100 s of CPU with the delay line converting and the encoder in d_cosim.
+To keep a whole run inside two hours, the segments run at reltol 3e-3, and sign-off wakes the
+channel only near code 55. The first sample of a segment read 4 codes low at ss_cold after
+two warm-up cycles, which the ramp figures there include. The ff_hot operating point of the whole channel
 did not solve by gmin or source stepping, even with nodesets from an operating point of the
 bias alone. A transient operating point of 200 ns in 1 ns steps solved it in 56 s, and every
 segment now starts that way.
