@@ -19,7 +19,6 @@ WARM_UP = 2
 PERIOD = 8e-9
 HOLD_OFFSET = 4e-9
 CAPTURE = 8.3e-9
-OPTIONS = ".option klu reltol=3e-3"  # a few ps of timing error is far below a code
 
 CHANNEL_SAVES = [
     "v(clk)", "v(enc_clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
@@ -46,18 +45,24 @@ def _last_read(last_hold):
     return last_hold + CAPTURE + (latency() - 1) * PERIOD + PERIOD / 2 + 1e-9
 
 
-def _prepare(folder):
+def _prepare(folder, operating_point):
     folder.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {pdk / name}" for name in OSDI]
-    (folder / ".spiceinit").write_text("\n".join(init + [TRANSIENT_OP]) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(init + [operating_point]) + "\n")
 
 
-# The whole channel's operating point failed at ff_hot by gmin and source stepping, even
+# SOLVER SETTINGS
+# The running channel's operating point failed at ff_hot by gmin and source stepping, even
 # from the bias nodesets below, and a 200 ns transient with the sources held at their first
-# values finds it. That transient alone failed at tt in power-down, so it only follows the
-# usual steps.
-TRANSIENT_OP = "optran 1 1 1 1n 200n 0"
+# values finds it, so the ramp segments go straight to that at reltol 1e-3 (the transient
+# failed at ss_cold with 3e-3). In power-down that transient alone failed at tt, and the
+# usual steps failed at ss_cold with 1e-3, so the wake runs try the usual steps first at 3e-3.
+# Either way, a few ps of timing error is far below a code.
+RAMP_OP = "optran 0 0 0 1n 200n 0"
+RAMP_OPTIONS = ".option klu reltol=1e-3"
+POWER_DOWN_OP = "optran 1 1 1 1n 200n 0"
+WAKE_OPTIONS = ".option klu reltol=3e-3"
 
 
 # BIAS OPERATING POINT
@@ -71,7 +76,7 @@ BIAS_INNER = ["nref", "pb", "pinmid", "pdb", "g0", "a0", "tr", "lh", "lx", "gl",
 
 def bias_nodesets(folder):
     """Nodeset lines for the channel's bias, from an operating point of the bias alone."""
-    _prepare(folder)
+    _prepare(folder, POWER_DOWN_OP)
     probes = BIAS_PORTS + [f"xbias.{node}" for node in BIAS_INNER]
     lines = [
         "Coptiq bias operating point",
@@ -99,9 +104,9 @@ def bias_nodesets(folder):
     return nodesets
 
 
-def write_deck(folder, title, body, params, saves, stop, nodesets=()):
+def write_deck(folder, title, body, params, saves, stop, nodesets, operating_point, options):
     """One ngspice deck around a bench body, with the corner header and netlist from signoff."""
-    _prepare(folder)
+    _prepare(folder, operating_point)
     lines = [
         title,
         f".include {_environment('SIGNOFF_HEADER')}",
@@ -112,7 +117,7 @@ def write_deck(folder, title, body, params, saves, stop, nodesets=()):
         ".param " + " ".join(f"{name}={value}" for name, value in params.items()),
         f".include {ROOT / 'benches' / body}",
         *nodesets,
-        OPTIONS,
+        options,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -164,6 +169,8 @@ def run_channel(folder):
             CHANNEL_SAVES,
             _last_read(last_hold),
             nodesets,
+            RAMP_OP,
+            RAMP_OPTIONS,
         ))
     return simulate_all(decks)
 
@@ -187,6 +194,8 @@ def run_wake(folder, inputs=WAKE_HIGH):
             WAKE_SAVES,
             WAKE_STOP,
             nodesets,
+            POWER_DOWN_OP,
+            WAKE_OPTIONS,
         ))
     return simulate_all(decks)
 

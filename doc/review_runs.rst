@@ -183,8 +183,9 @@ converting, a cycle costs more than in the timing run, and a segment of about 21
 wake runs at once, 14 simulations on 8 cores). That is over the 20-minute budget for one run
 and keeps a whole sign-off run over an hour, which stays open in signoff/pending. A segment
 cycle costs 80 to 100 s of CPU with the delay line converting and the encoder in d_cosim.
-To keep a whole run inside two hours, the segments run at reltol 3e-3, and sign-off wakes the
-channel only near code 55. The first sample of a segment read 4 codes low at ss_cold after
+To keep a whole run inside two hours, sign-off wakes the channel only near code 55. At
+reltol 3e-3 a segment ran about 18% faster, but the ramp segments' operating point failed at
+ss_cold, so they stay at 1e-3 and only the wake runs use 3e-3. The first sample of a segment read 4 codes low at ss_cold after
 two warm-up cycles, which the ramp figures there include. The ff_hot operating point of the whole channel
 did not solve by gmin or source stepping, even with nodesets from an operating point of the
 bias alone. A transient operating point of 200 ns in 1 ns steps solved it in 56 s, and every
