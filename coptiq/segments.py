@@ -4,8 +4,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from coptiq.encoder import latency
 from coptiq.measure import MeasurementError
+from coptiq.post import HOLD_OFFSET, PERIOD, arrival
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
@@ -16,9 +16,6 @@ JOBS = 4
 RAMP_SAMPLES = 64
 SEGMENT_STRIDE = 16                # each segment shares its last sample with the next
 WARM_UP = 2
-PERIOD = 8e-9
-HOLD_OFFSET = 4e-9
-CAPTURE = 8.3e-9
 
 CHANNEL_SAVES = [
     "v(clk)", "v(enc_clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)", "v(code5)",
@@ -42,7 +39,7 @@ def _environment(name):
 
 def _last_read(last_hold):
     """Time by which the code of the conversion held at last_hold has been read."""
-    return last_hold + CAPTURE + (latency() - 1) * PERIOD + PERIOD / 2 + 1e-9
+    return arrival(last_hold) + PERIOD / 2 + 1e-9
 
 
 def _prepare(folder, operating_point):
