@@ -1,3 +1,17 @@
+Coptiq channel on one ramp segment
+* coptiq.segments puts signoff's corner header and cells in after the title, and the bias
+* nodesets ahead of the control section.
+.include cells/channel.spice
+.include benches/encoder_cosim.inc
+* d_cosim looks for a relative library under ngspice's own folder, so coptiq.segments gives
+* the absolute path here.
+.param encoder_library="$ROOT/build/cosim/coptiq_encoder_cosim.so"
+
+* SEGMENT
+* The ramp's first segment. The run stops once the last sample's code has been read.
+.param first_sample=0 segment_samples=17 warm_up=2 stop_time=1.693e-07
+.csparam stop_time={stop_time}
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 
@@ -16,12 +30,13 @@ vclk clksrc 0 pulse({vdd} 0 4n 30p 30p 3.97n 8n)
 rclk clksrc clk 50
 
 * RAMP
-* Ramp sample n sits at 0.4 + 0.4 n / 63 V. The segment holds its first sample's level for
-* two warm-up cycles, and that sample is held at 20 ns.
+* Ramp sample n sits at 0.4 + 0.4 n / 63 V. The segment holds its first sample's level through
+* the warm-up cycles, and that sample is held at the clock edge that follows them.
 .param ramp_start = {0.4 + 0.4*first_sample/63}
 .param ramp_end = {0.4 + 0.4*(first_sample + segment_samples - 1)/63}
-.param ramp_stop = {20e-9 + 8e-9*(segment_samples - 1)}
-vin insrc 0 pwl(0 {ramp_start} 20e-9 {ramp_start} {ramp_stop} {ramp_end} 1e-6 {ramp_end})
+.param ramp_hold = {warm_up*8e-9 + 4e-9}
+.param ramp_stop = {ramp_hold + 8e-9*(segment_samples - 1)}
+vin insrc 0 pwl(0 {ramp_start} {ramp_hold} {ramp_start} {ramp_stop} {ramp_end} 1e-6 {ramp_end})
 rin insrc vin 50
 
 * CHANNEL AND ENCODER
@@ -40,3 +55,20 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
 + therm61 therm62 therm63 therm64
 + enc_clk pd code0 code1 code2 code3 code4 code5 encoder_cosim
+
+* SOLVER
+* The running channel's operating point failed at ff_hot by gmin and source stepping, even from
+* the bias nodesets, while a 200 ns transient with the sources held at their first values finds
+* it. The segments therefore go straight to that transient (optran below) at reltol 1e-3, because
+* it failed at ss_cold with 3e-3. A few ps of timing error is far below a code.
+.option klu reltol=1e-3
+
+.control
+optran 0 0 0 1n 200n 0
+set wr_singlescale
+set wr_vecnames
+save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
+tran 50p $&stop_time
+wrdata waves.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
+.endc
+.end

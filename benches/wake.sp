@@ -1,3 +1,17 @@
+Coptiq channel waking from power-down
+* coptiq.segments puts signoff's corner header and cells in after the title, and the bias
+* nodesets ahead of the control section.
+.include cells/channel.spice
+.include benches/encoder_cosim.inc
+* d_cosim looks for a relative library under ngspice's own folder, so coptiq.segments gives
+* the absolute path here.
+.param encoder_library="$ROOT/build/cosim/coptiq_encoder_cosim.so"
+
+* WAKE
+* Default input, near code 55 at tt
+.param wake_input=0.744 stop_time=2.58e-07
+.csparam stop_time={stop_time}
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 
@@ -36,3 +50,18 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60
 + therm61 therm62 therm63 therm64
 + enc_clk pd code0 code1 code2 code3 code4 code5 encoder_cosim
+
+* SOLVER
+* In power-down the transient operating point alone failed at tt, and gmin and source stepping
+* failed at ss_cold with reltol 1e-3, so the wake runs try those steps first (optran below) at 3e-3.
+.option klu reltol=3e-3
+
+.control
+optran 1 1 1 1n 200n 0
+set wr_singlescale
+set wr_vecnames
+save v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
+tran 50p $&stop_time
+wrdata waves.txt v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
+.endc
+.end

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from coptiq import post
 from coptiq.measure import MeasurementError
-from coptiq.segments import OSDI, ROOT
+from coptiq.segments import ROOT, write_spiceinit
 
 # Sign-off ties slow MOS to high resistors and fast MOS to low ones. The held node's two
 # limits are worst with them crossed, so this review run crosses them on the vtc bench.
@@ -18,9 +18,7 @@ CELLS = ["bias", "clockgen", "sampler", "discharge", "comparator", "vdl_array"]
 
 
 def write_deck(folder, corner):
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = MODELS.parent / "osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {osdi / name}\n" for name in OSDI))
+    write_spiceinit(folder)
     body = (ROOT / "benches" / "vtc.sp").read_text().splitlines()
     body = [line for line in body[1:] if not line.startswith(".include")]
     lines = [

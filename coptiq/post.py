@@ -5,17 +5,13 @@ from pathlib import Path
 
 import numpy as np
 
-from coptiq.encoder import latency
 from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
 from coptiq.readers import read_wrdata
+from coptiq.timing import CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, segment_holds
 from coptiq.waveform import first_crossing, value_at
 
-PERIOD = 8e-9
-HOLD_OFFSET = 4e-9        # the bench clock falls 4 ns into each period
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
-CAPTURE = 8.3e-9          # enc_clk edge that captures a conversion, after its hold edge
 CODE_BITS = 6
-RAMP_SAMPLES = 64
 
 
 def _columns(path):
@@ -112,11 +108,6 @@ def vtc(folder, vdd, vddd):
 
 # CODES
 
-def arrival(hold):
-    """enc_clk edge at which the code of the conversion held at hold reaches the output."""
-    return hold + CAPTURE + (latency() - 1) * PERIOD
-
-
 def code_at(columns, instant, vddd):
     """Binary code read from the analog code0 to code5 nodes at an instant."""
     code = 0
@@ -159,8 +150,6 @@ def _decision(columns, stage, vdd, start, stop):
 
 def channel(waves, vdd, vddd):
     """Ramp, power and capture figures of the channel segments, in ramp order."""
-    from coptiq.segments import WARM_UP, channel_segments
-
     segments = channel_segments()
     if len(waves) != len(segments):
         raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments")
@@ -169,7 +158,7 @@ def channel(waves, vdd, vddd):
     powers, setup, hold_margin = [], [], []
     for path, (first, count) in zip(waves, segments):
         columns = _columns(path)
-        holds = [(WARM_UP + index) * PERIOD + HOLD_OFFSET for index in range(count)]
+        holds = segment_holds(count)
         for index, hold in enumerate(holds):
             code = code_at(columns, arrival(hold) + PERIOD / 2, vddd)
             sample = first + index

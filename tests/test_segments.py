@@ -1,0 +1,81 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from coptiq import segments
+from coptiq.measure import MeasurementError
+from coptiq.timing import channel_segments
+
+CASE = Path(__file__).parent / "cases" / "declared_params.sp"
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+def test_declared_values_are_replaced_in_place():
+    lines = CASE.read_text().splitlines()
+    changed = segments.set_parameters(lines, {"count": 1, "stop_time": "4.13e-08", "library": '"/lib/x.so"'})
+    assert changed[3] == ".param first=0 count=1 stop_time=4.13e-08"
+    assert changed[2] == '.param library="/lib/x.so"'
+    # expressions that use a name, and the .csparam line, are left alone
+    assert changed[4:] == lines[4:]
+
+
+def test_undeclared_parameter_fails():
+    lines = CASE.read_text().splitlines()
+    with pytest.raises(MeasurementError, match="ramp"):
+        segments.set_parameters(lines, {"ramp": 2})
+    # a name used in an expression is not declared by it
+    with pytest.raises(MeasurementError):
+        segments.set_parameters(lines, {"ramp_stop_time": 2})
+
+
+def test_channel_deck_gets_corner_nodesets_and_segment(tmp_path, corner):
+    header, netlist = corner
+    nodesets = [".nodeset v(xchannel.vn)=0.65"]
+    first, count = channel_segments()[-1]
+    deck = segments.write_deck(tmp_path / "segment3", "channel.sp", segments.segment_values(first, count), nodesets)
+    lines = deck.read_text().splitlines()
+    assert lines[1:3] == [f".include {header}", f".include {netlist}"]
+    assert lines[lines.index(".control") - 1] == nodesets[0]
+    assert f".param first_sample={first} segment_samples={count} warm_up=2 stop_time=1.613e-07" in lines
+    assert f'.param encoder_library="{segments.ENCODER_LIBRARY}"' in lines
+    assert lines[-1] == ".end"
+
+
+def test_every_run_deck_is_declared_and_finds_its_files(tmp_path, corner):
+    decks = [segments.write_deck(tmp_path / "bias_op", "bias_op.sp")]
+    for index, (first, count) in enumerate(channel_segments()):
+        decks.append(segments.write_deck(tmp_path / f"segment{index}", "channel.sp", segments.segment_values(first, count)))
+    for level in segments.WAKE_HIGH + segments.WAKE_LOW:
+        decks.append(segments.write_deck(tmp_path / "wake", "wake.sp", {"wake_input": level}))
+    for deck in decks:
+        init = (deck.parent / ".spiceinit").read_text().splitlines()
+        assert "set num_threads=1" in init
+        assert f"setcs sourcepath = ( $sourcepath '{segments.ROOT}' )" in init
+        # project files are named from the project root, which the source path holds
+        for name in re.findall(r"^\.include (\S+)", deck.read_text(), re.MULTILINE)[2:]:
+            assert not Path(name).is_absolute()
+            assert (segments.ROOT / name).is_file()
+
+
+def test_bias_deck_prints_the_levels_it_solves():
+    text = (segments.BENCHES / "bias_op.sp").read_text()
+    probes = re.findall(r'^echo "(\S+) = \$&v\((\S+)\)"', text, re.MULTILINE)
+    assert len(probes) == 24
+    assert all(name == node for name, node in probes)
+
+
+def test_run_outside_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
+        segments.write_deck(tmp_path, "wake.sp")
