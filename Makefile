@@ -77,3 +77,14 @@ PLOT_RUNS ?= build/signoff/coptiq/spec
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 -m coptiq.plots tt=$(PLOT_RUNS)/vtc/tt,ss_cold=$(PLOT_RUNS)/vtc/ss_cold,ff_hot=$(PLOT_RUNS)/vtc/ff_hot $(PLOT_RUNS)/channel/tt doc/plots
+
+# Unit benches with no row yet, each run at every corner into build/unit/BENCH
+UNIT_BENCHES := sampler_boost vernier_stage
+UNIT_CORNERS := tt,ss_cold,ff_hot
+UNIT_JOBS ?= 3
+
+.PHONY: unit-benches $(addprefix unit-,$(UNIT_BENCHES))
+unit-benches: $(addprefix unit-,$(UNIT_BENCHES))
+
+$(addprefix unit-,$(UNIT_BENCHES)): unit-%:
+	signoff sim signoff/coptiq.toml $* --corner $(UNIT_CORNERS) -j $(UNIT_JOBS) --out build/unit/$*

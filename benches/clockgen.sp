@@ -44,7 +44,10 @@ xen2p en2 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.8
 * encoder bridge input
 cenc enc_clk 0 5f
 
-.tran 2p 26.5n
+* reltol 1e-3 and a 5 ps step agree with reltol 1e-4 and 2 ps within 1 ps and 0.1 uW,
+* at half the CPU time. A 10 ps step moved enc_clk by 4 ps.
+.option reltol=1e-3
+.tran 5p 26.5n
 .save v(clk) v(trk) v(trkb) v(bot) v(botb) v(lift) v(liftb) v(dis) v(en) v(enc_clk) i(vsupc) i(vsups)
 
 * HOLD EDGE SEQUENCE

@@ -141,7 +141,10 @@ vtherm64 therm64 0 pwl(0 {vdd} 8.5n {vdd} 8.53n 0 64.5n 0 64.53n {vdd} 72.5n {vd
 bword word 0 v = 1*u(v(code0) - {vddd/2}) + 2*u(v(code1) - {vddd/2}) + 4*u(v(code2) - {vddd/2}) +
 + 8*u(v(code3) - {vddd/2}) + 16*u(v(code4) - {vddd/2}) + 32*u(v(code5) - {vddd/2})
 
-.tran 10p {(slots + encoder_latency)*period + 4n}
+* Codes are read half a period after the capturing edge, so a 100 ps step and reltol 1e-3
+* give the same codes as 10 ps and 1e-4.
+.option reltol=1e-3
+.tran 100p {(slots + encoder_latency)*period + 4n}
 
 * CHECKS
 .meas tran code_0 find v(word) at='(0 + encoder_latency)*period'

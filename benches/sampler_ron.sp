@@ -1,5 +1,10 @@
 sampler on-resistance in track and top-node parasitics in hold
 
+* SOLVER
+* reltol 1e-3 and a 10 ps step agree with reltol 1e-4 and 2 ps within 0.2 ohm and 0.01 fF,
+* at a quarter of the CPU time.
+.option reltol=1e-3
+
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
@@ -47,7 +52,7 @@ vref refsource 0 1.0
 isinkr topref 0 pwl(0 0 10.6n 0 10.63n 131u)
 
 * The held tops float in hold, so the run starts from zero instead of an operating point.
-.tran 2p 12n uic
+.tran 10p 12n uic
 .save v(in4) v(top4) v(in6) v(top6) v(in8) v(top8) v(topp) v(topref)
 
 .meas tran drop4_0 find par('v(in4)-v(top4)') at=8.95n

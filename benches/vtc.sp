@@ -1,6 +1,11 @@
 Coptiq converter transfer: both converter paths with bias and clock generator
 .include ../cells/vdl_array.spice
 
+* SOLVER
+* reltol 3e-4 and 1e-3 moved history_ps by 0.14 and 0.06 ps at ff_hot, more than a tenth of
+* its 0.22 ps margin there. A 50 ps step at 1e-3 moved it by 2 ps at tt.
+.option method=gear reltol=1e-4
+
 * SUPPLY
 vdd vdd 0 {vdd}
 
