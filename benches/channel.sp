@@ -58,17 +58,20 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 
 * SOLVER
 * The running channel's operating point failed at ff_hot by gmin and source stepping, even from
-* the bias nodesets, while a 200 ns transient with the sources held at their first values finds
-* it. The segments therefore go straight to that transient (optran below) at reltol 1e-3, because
-* it failed at ss_cold with 3e-3. A few ps of timing error is far below a code.
-.option klu reltol=1e-3
+* the bias nodesets, while a transient with the sources held at their first values finds it.
+* The segments therefore go straight to that transient (optran below). With trap its 1 ns steps
+* failed at ss_cold, and 0.1 ns steps solved every corner.
+* A channel cycle took 4,500 Newton iterations with gear at reltol 1e-3 and 2,400 with trap at
+* 3e-3, with the same codes. The 15 ps cap stops the step from growing into the next edge of the
+* delay line, which had a third of the time points rejected, and costs no iterations.
+.option klu method=trap reltol=3e-3
 
 .control
-optran 0 0 0 1n 200n 0
+optran 0 0 0 0.1n 200n 0
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
-tran 50p $&stop_time
+tran 50p $&stop_time 0 15p
 wrdata waves.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
 .endc
 .end

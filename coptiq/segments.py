@@ -1,7 +1,9 @@
+import fcntl
 import os
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,7 +15,6 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 ENCODER_LIBRARY = ROOT / "build" / "cosim" / "coptiq_encoder_cosim.so"
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-JOBS = 4
 
 _VALUE = r"(\"[^\"]*\"|'[^']*'|\{[^}]*\}|[^\s{'\"]+)"   # string, expression or plain value
 
@@ -70,17 +71,53 @@ def write_deck(folder, bench, values=None, nodesets=()):
     return deck
 
 
-def _run(deck):
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+# CORES
+# signoff counts a command bench as one core, while the channel runs its segments side by side
+# and three corners run at once. A run therefore starts only while fewer ngspice processes than
+# cores are going on the machine. Oversubscribed, a channel Newton iteration cost 49 ms of CPU
+# against 31 ms with one run a core, because the runs then share the caches.
+CORES = os.cpu_count() or 1
+POLL_SECONDS = 2.0
+
+
+def ngspice_processes():
+    count = 0
+    for name in Path("/proc").glob("[0-9]*/comm"):
+        try:
+            count += name.read_text().strip() == "ngspice"
+        except OSError:
+            continue
+    return count
+
+
+def _start(argv, folder, gated):
+    options = dict(cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if not gated:
+        return subprocess.Popen(argv, **options)
+    lock_path = ROOT / "build" / "cores.lock"
+    lock_path.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock_path, "w") as lock:
+        while True:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            try:
+                if ngspice_processes() < CORES:
+                    return subprocess.Popen(argv, **options)
+            finally:
+                fcntl.flock(lock, fcntl.LOCK_UN)
+            time.sleep(POLL_SECONDS)
+
+
+def _run(deck, gated=False):
+    process = _start(["ngspice", "-b", deck.name], deck.parent, gated)
+    log, _ = process.communicate()
     (deck.parent / "deck.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.startswith("Error") or "aborted" in line or line.startswith("Cannot open shared library")]
-    return result.returncode, failed, log
+    return process.returncode, failed, log
 
 
 def _simulate(deck):
-    code, failed, _ = _run(deck)
+    code, failed, _ = _run(deck, gated=True)
     if code != 0 or failed or not (deck.parent / "waves.txt").exists():
         reason = failed[0] if failed else f"exit code {code}"
         raise MeasurementError(f"{deck}: {reason}")
@@ -88,7 +125,7 @@ def _simulate(deck):
 
 
 def simulate_all(decks):
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         return list(pool.map(_simulate, decks))
 
 
