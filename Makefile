@@ -82,8 +82,8 @@ plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 -m coptiq.plots tt=$(PLOT_RUNS)/vtc/tt,ss_cold=$(PLOT_RUNS)/vtc/ss_cold,ff_hot=$(PLOT_RUNS)/vtc/ff_hot $(PLOT_RUNS)/channel/tt doc/plots
 
-# Unit benches with no row yet, each run at every corner into build/unit/BENCH
-UNIT_BENCHES := sampler_boost vernier_stage
+# Benches with no row yet, each run at every corner into build/unit/BENCH
+UNIT_BENCHES := sampler_boost vernier_stage wake_low
 UNIT_CORNERS := tt,ss_cold,ff_hot
 UNIT_JOBS ?= 3
 

@@ -73,5 +73,6 @@ set wr_vecnames
 save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
 tran 50p $&stop_time 0 15p
 wrdata waves.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.xstage1.outp) v(xchannel.xvdl.xstage1.outm) v(xchannel.xvdl.xstage64.outp) v(xchannel.xvdl.xstage64.outm)
+rusage all
 .endc
 .end
