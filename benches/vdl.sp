@@ -1,6 +1,9 @@
 Coptiq Vernier delay line: one full-scale conversion with bias and edge drivers
 
-.option klu
+* SOLVER
+* A 3 ps step cap in place of 2 ps holds every figure at tt within a tenth of its margin
+* (0.1 ps where there is no limit) with two thirds of the time points.
+.option klu method=gear reltol=1e-4
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -129,7 +132,13 @@ cload64 therm64 0 2f
 .nodeset v(xvdl.xstage57.xhold.q)=0 v(xvdl.xstage58.xhold.q)=0 v(xvdl.xstage59.xhold.q)=0 v(xvdl.xstage60.xhold.q)=0
 .nodeset v(xvdl.xstage61.xhold.q)=0 v(xvdl.xstage62.xhold.q)=0 v(xvdl.xstage63.xhold.q)=0 v(xvdl.xstage64.xhold.q)=0
 
+* OPERATING POINT
+* At ss_cold the direct operating point diverges to NaN, and gmin and source stepping stop on a
+* singular matrix (rppd internal nodes in the bias, sense amplifier tails), so every corner goes
+* straight to a transient with the sources held. It lasts 1 us because vn is still 10 mV low
+* after 200 ns.
 .control
+optran 0 0 0 1n 1u 0
 set wr_singlescale
 set wr_vecnames
 save v(edge_ref) v(edge_conv) v(xvdl.slow1) v(xvdl.xstage1.slow_mid) v(xvdl.xstage1.clk) v(xvdl.slow2)
@@ -165,7 +174,7 @@ save v(xvdl.xstage58.slow_mid) v(xvdl.xstage58.clk) v(xvdl.slow59) v(xvdl.xstage
 save v(xvdl.xstage60.slow_mid) v(xvdl.xstage60.clk) v(xvdl.slow61) v(xvdl.xstage61.slow_mid) v(xvdl.xstage61.clk) v(xvdl.slow62)
 save v(xvdl.xstage62.slow_mid) v(xvdl.xstage62.clk) v(xvdl.slow63) v(xvdl.xstage63.slow_mid) v(xvdl.xstage63.clk) v(xvdl.slow64)
 save v(xvdl.xstage64.slow_mid) v(xvdl.xstage64.clk) v(xvdl.xstage64.outp) v(xvdl.xstage64.outm)
-tran 2p 15.5n 8.4n
+tran 2p 15.5n 8.4n 3p
 wrdata vdl_edges.txt v(edge_ref) v(edge_conv) v(xvdl.slow1) v(xvdl.xstage1.slow_mid) v(xvdl.xstage1.clk) v(xvdl.slow2) v(xvdl.xstage2.slow_mid) v(xvdl.xstage2.clk) v(xvdl.slow3) v(xvdl.xstage3.slow_mid) v(xvdl.xstage3.clk) v(xvdl.slow4) v(xvdl.xstage4.slow_mid) v(xvdl.xstage4.clk) v(xvdl.slow5) v(xvdl.xstage5.slow_mid) v(xvdl.xstage5.clk) v(xvdl.slow6) v(xvdl.xstage6.slow_mid) v(xvdl.xstage6.clk) v(xvdl.slow7) v(xvdl.xstage7.slow_mid) v(xvdl.xstage7.clk) v(xvdl.slow8) v(xvdl.xstage8.slow_mid) v(xvdl.xstage8.clk) v(xvdl.slow9) v(xvdl.xstage9.slow_mid) v(xvdl.xstage9.clk) v(xvdl.slow10) v(xvdl.xstage10.slow_mid) v(xvdl.xstage10.clk) v(xvdl.slow11) v(xvdl.xstage11.slow_mid) v(xvdl.xstage11.clk) v(xvdl.slow12) v(xvdl.xstage12.slow_mid) v(xvdl.xstage12.clk) v(xvdl.slow13) v(xvdl.xstage13.slow_mid) v(xvdl.xstage13.clk) v(xvdl.slow14) v(xvdl.xstage14.slow_mid) v(xvdl.xstage14.clk) v(xvdl.slow15) v(xvdl.xstage15.slow_mid) v(xvdl.xstage15.clk) v(xvdl.slow16) v(xvdl.xstage16.slow_mid) v(xvdl.xstage16.clk) v(xvdl.slow17) v(xvdl.xstage17.slow_mid) v(xvdl.xstage17.clk) v(xvdl.slow18) v(xvdl.xstage18.slow_mid) v(xvdl.xstage18.clk) v(xvdl.slow19) v(xvdl.xstage19.slow_mid) v(xvdl.xstage19.clk) v(xvdl.slow20) v(xvdl.xstage20.slow_mid) v(xvdl.xstage20.clk) v(xvdl.slow21) v(xvdl.xstage21.slow_mid) v(xvdl.xstage21.clk) v(xvdl.slow22) v(xvdl.xstage22.slow_mid) v(xvdl.xstage22.clk) v(xvdl.slow23) v(xvdl.xstage23.slow_mid) v(xvdl.xstage23.clk) v(xvdl.slow24) v(xvdl.xstage24.slow_mid) v(xvdl.xstage24.clk) v(xvdl.slow25) v(xvdl.xstage25.slow_mid) v(xvdl.xstage25.clk) v(xvdl.slow26) v(xvdl.xstage26.slow_mid) v(xvdl.xstage26.clk) v(xvdl.slow27) v(xvdl.xstage27.slow_mid) v(xvdl.xstage27.clk) v(xvdl.slow28) v(xvdl.xstage28.slow_mid) v(xvdl.xstage28.clk) v(xvdl.slow29) v(xvdl.xstage29.slow_mid) v(xvdl.xstage29.clk) v(xvdl.slow30) v(xvdl.xstage30.slow_mid) v(xvdl.xstage30.clk) v(xvdl.slow31) v(xvdl.xstage31.slow_mid) v(xvdl.xstage31.clk) v(xvdl.slow32) v(xvdl.xstage32.slow_mid) v(xvdl.xstage32.clk) v(xvdl.slow33) v(xvdl.xstage33.slow_mid) v(xvdl.xstage33.clk) v(xvdl.slow34) v(xvdl.xstage34.slow_mid) v(xvdl.xstage34.clk) v(xvdl.slow35) v(xvdl.xstage35.slow_mid) v(xvdl.xstage35.clk) v(xvdl.slow36) v(xvdl.xstage36.slow_mid) v(xvdl.xstage36.clk) v(xvdl.slow37) v(xvdl.xstage37.slow_mid) v(xvdl.xstage37.clk) v(xvdl.slow38) v(xvdl.xstage38.slow_mid) v(xvdl.xstage38.clk) v(xvdl.slow39) v(xvdl.xstage39.slow_mid) v(xvdl.xstage39.clk) v(xvdl.slow40) v(xvdl.xstage40.slow_mid) v(xvdl.xstage40.clk) v(xvdl.slow41) v(xvdl.xstage41.slow_mid) v(xvdl.xstage41.clk) v(xvdl.slow42) v(xvdl.xstage42.slow_mid) v(xvdl.xstage42.clk) v(xvdl.slow43) v(xvdl.xstage43.slow_mid) v(xvdl.xstage43.clk) v(xvdl.slow44) v(xvdl.xstage44.slow_mid) v(xvdl.xstage44.clk) v(xvdl.slow45) v(xvdl.xstage45.slow_mid) v(xvdl.xstage45.clk) v(xvdl.slow46) v(xvdl.xstage46.slow_mid) v(xvdl.xstage46.clk) v(xvdl.slow47) v(xvdl.xstage47.slow_mid) v(xvdl.xstage47.clk) v(xvdl.slow48) v(xvdl.xstage48.slow_mid) v(xvdl.xstage48.clk) v(xvdl.slow49) v(xvdl.xstage49.slow_mid) v(xvdl.xstage49.clk) v(xvdl.slow50) v(xvdl.xstage50.slow_mid) v(xvdl.xstage50.clk) v(xvdl.slow51) v(xvdl.xstage51.slow_mid) v(xvdl.xstage51.clk) v(xvdl.slow52) v(xvdl.xstage52.slow_mid) v(xvdl.xstage52.clk) v(xvdl.slow53) v(xvdl.xstage53.slow_mid) v(xvdl.xstage53.clk) v(xvdl.slow54) v(xvdl.xstage54.slow_mid) v(xvdl.xstage54.clk) v(xvdl.slow55) v(xvdl.xstage55.slow_mid) v(xvdl.xstage55.clk) v(xvdl.slow56) v(xvdl.xstage56.slow_mid) v(xvdl.xstage56.clk) v(xvdl.slow57) v(xvdl.xstage57.slow_mid) v(xvdl.xstage57.clk) v(xvdl.slow58) v(xvdl.xstage58.slow_mid) v(xvdl.xstage58.clk) v(xvdl.slow59) v(xvdl.xstage59.slow_mid) v(xvdl.xstage59.clk) v(xvdl.slow60) v(xvdl.xstage60.slow_mid) v(xvdl.xstage60.clk) v(xvdl.slow61) v(xvdl.xstage61.slow_mid) v(xvdl.xstage61.clk) v(xvdl.slow62) v(xvdl.xstage62.slow_mid) v(xvdl.xstage62.clk) v(xvdl.slow63) v(xvdl.xstage63.slow_mid) v(xvdl.xstage63.clk) v(xvdl.slow64) v(xvdl.xstage64.slow_mid) v(xvdl.xstage64.clk) v(xvdl.xstage64.outp) v(xvdl.xstage64.outm)
 .endc
 .end
