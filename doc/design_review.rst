@@ -140,3 +140,35 @@ shows each, where the part exists.
        delays with a propagated clock. They are still provisional figures, not yet taken
        from the transistor channel, which is listed in signoff/pending.
      - encoder_flow setup and hold slack, channel capture_setup_ns and capture_hold_ns
+
+A review of the first transistor cut and of the revised Vernier plan found the faults
+below. Only those that the sign-off's running time depends on are closed here; the others
+stay in signoff/pending with the parts they need.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V11
+     - A clean-clone CI run took 101 minutes on 8 cores and ended SIGNOFF FAIL, with the
+       channel command at tt and the wakes at tt and ff_hot timed out, and five vdl samples
+       at ss_cold without an operating point.
+     - fatal
+     - Solver settings chosen per bench by comparing figures at two settings, trap at
+       reltol 3e-3 for the whole channel, runs started only on a free core, a held-source
+       transient for every vdl operating point, and the sampler fault aimed at a short bench.
+     - the ledger and settings comparisons in doc/review_runs.rst, the wall time of a
+       clean-clone CI run
+   * - W2
+     - The ramp and two wakes a corner cost 750 to 940 CPU-minutes at 80 to 100 s a channel
+       cycle, against 480 on 8 cores in an hour.
+     - fatal for CI
+     - A channel cycle now costs about 2,400 Newton iterations, half the former count. Each
+       segment and wake is in the ledger with its cycles and CPU. The second wake input is
+       still outside sign-off (wake_low).
+     - the ledger in doc/review_runs.rst

@@ -124,3 +124,39 @@ Delay line without an operating point
 
 The 66-stage line found no operating point by gmin or source stepping, even with nodesets on
 every node at rest. With KLU and rshunt=1e12 in the options, the vdl bench converges.
+
+Sign-off past its time limit
+----------------------------
+
+A clean-clone CI run took 101 minutes on 8 cores and ended with the channel command at tt
+and the wake commands at tt and ff_hot timed out at 60 minutes. Three things added up:
+
+- A channel cycle took 4,500 Newton iterations with gear at reltol 1e-3.
+- signoff counts a command bench as one core, but each channel command ran four segments at
+  once, so 15 ngspice runs shared the 8 cores. A channel Newton iteration then cost 49 ms of
+  CPU against 31 ms with one run a core, because the runs share the caches.
+- The vdl runs capped the step at 2 ps with reltol 1e-4 and took 8 to 20 minutes each.
+
+The channel and wake now run with trap at reltol 3e-3 (2,400 iterations a cycle), every
+segment and wake starts only while fewer ngspice runs than cores are going, ngspice gets
+transparent huge pages, and vdl caps the step at 3 ps. The cost of a channel cycle is now
+set by the Newton iterations of the delay line's edges, which looser tolerances did not
+reduce further (see the review runs).
+
+Transient operating point with trap
+-----------------------------------
+
+With trap, the ramp segments' transient operating point failed at ss_cold with "timestep
+too small" in its 1 ns steps, at reltol 1e-3 as well as 3e-3, while gear at 1e-3 solved it.
+Changing the method after the operating point is not possible in ngspice, since an option
+set before a resume changes the tolerances but not the method. Steps of 0.1 ns solved the
+operating point at tt, ss_cold and ff_hot with trap at 3e-3.
+
+Delay line operating point at ss_cold
+-------------------------------------
+
+Five of the fifteen vdl runs, all at ss_cold, failed their operating point in a sign-off
+run. The direct Newton iteration diverged to NaN, and gmin and source stepping stopped on a
+singular matrix at an rppd internal node of the bias and at sense amplifier tails, also from
+a clean start. Nodesets on the bias did not help. The vdl bench now goes straight to a
+transient with the sources held, for 1 us, because vn was still 10 mV low after 200 ns.

@@ -10,7 +10,8 @@ Sampler (R1)
 ------------
 
 ``sampler_ron`` forces the sampler to track 0.4, 0.6 and 0.8 V and reads the on-resistance
-and the capacitance that the sampler adds to the top plate. The limits are 300 ohm and 20 fF.
+and the capacitance that the sampler adds to the top plate. The limits are 300 ohm and 20 fF,
+held as rows of the project's own configuration (see Block rows in sign-off).
 
 .. list-table::
    :header-rows: 1
@@ -20,16 +21,16 @@ and the capacitance that the sampler adds to the top plate. The limits are 300 o
      - ron_max_ohm
      - top_parasitic_ff
    * - tt
-     - 125 / 138 / 150
-     - 155
+     - 128 / 142 / 155
+     - 155.1
      - 8.46
    * - ss_cold
-     - 180 / 208 / 236
-     - 244
+     - 184 / 214 / 244
+     - 243.9
      - 8.52
    * - ff_hot
-     - 115 / 122 / 127
-     - 130
+     - 117 / 124 / 130
+     - 130.3
      - 8.44
 
 ``sampler_boost`` runs clockgen and both samplers over several cycles and reads the largest
@@ -149,6 +150,457 @@ against high resistors, which sign-off does not reach.
 
 Both held-node limits hold with the corners crossed. The first transition moves by about
 +-9 LSB there, against the +-7 LSB offset budget, which binds nothing.
+
+Block rows in sign-off (R1, R12)
+--------------------------------
+
+Three short benches carry rows of their own in sign-off. The limits come from the block
+budgets of the architecture: the sampler's on-resistance at most 300 ohm over 0.4 to 0.8 V
+and its top-node parasitics at most 20 fF, the bottom-plate switches opening at least 30 ps
+ahead of the top switches, clockgen with its bootstrap drivers at most 0.20 mW at tt, and no
+code mismatch from the encoder in d_cosim. Every figure below is from ``signoff sim`` on the
+schematic netlist, with the solver settings that each deck now sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - sampler_on_resistance
+     - sampler_ron.ron_max_ohm
+     - at most 300 ohm
+     - 155.1
+     - 243.9
+     - 130.3
+   * - sampler_top_parasitics
+     - sampler_ron.top_parasitic_ff
+     - at most 20 fF
+     - 8.46
+     - 8.52
+     - 8.44
+   * - bottom_plate_lead
+     - clockgen.bot_to_trk_ps
+     - at least 30 ps
+     - 80.7
+     - 126.1
+     - 60.6
+   * - clockgen_power
+     - clockgen.clockgen_power_uw
+     - at most 200 uW, tt only
+     - 110.8
+     - 85.9
+     - 146.5
+   * - encoder_cosim
+     - cosim_smoke.smoke_mismatches
+     - at most 0
+     - 0
+     - 0
+     - 0
+
+The clockgen_power row is judged at tt, where the power budget is set. Its ss_cold and
+ff_hot figures come from the same bench and are shown for reference.
+
+``clockgen`` also prints the hold-edge sequence, timed from the clk crossing at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - t_bot_ps
+     - t_trk_ps
+     - t_lift_ps
+     - t_en_ps
+     - t_dis_ps
+     - t_enc_clk_ps
+   * - tt
+     - 93.0
+     - 173.8
+     - 275.8
+     - 278.9
+     - 381.6
+     - 310.3
+   * - ss_cold
+     - 142.9
+     - 269.0
+     - 426.7
+     - 430.5
+     - 595.8
+     - 495.9
+   * - ff_hot
+     - 66.4
+     - 127.1
+     - 206.0
+     - 205.1
+     - 277.5
+     - 222.1
+
+The lift edge comes 276 ps and the discharge enable (dis) 382 ps after the hold edge at tt,
+later than the typical 250 ps of the conversion timeline, which sets no limit on either. The
+lift leads dis by 106, 169 and 72 ps at tt, ss_cold and ff_hot. This bench does not show
+whether the plate has settled by then.
+
+CPU time of one run (user time of ``signoff sim``, one thread, seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - cosim_smoke
+     - 2.0
+     - 2.1
+     - 2.3
+   * - sampler_ron
+     - 8.0
+     - 8.1
+     - 8.2
+   * - clockgen
+     - 20.5
+     - 22.3
+     - 19.1
+
+Planted sampler fault
+---------------------
+
+The planted sampler fault takes the main track switch's gate from trk instead of the
+bootstrapped gate node, a wiring slip that leaves a plain NMOS. Sign-off reruns the
+sampler_on_resistance row with it, because sampler_ron is the shortest bench that the fault
+fails (about 8 s a corner, against about 400 s for vtc). We applied the patch to a copy of
+the project and ran ``sampler_ron`` there at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ron_max_ohm, clean
+     - ron_max_ohm, with the fault
+   * - tt
+     - 155
+     - 2387
+   * - ss_cold
+     - 244
+     - 2050
+   * - ff_hot
+     - 130
+     - 884
+
+The row fails at every corner with the fault and passes at every corner without it.
+
+Solver settings of the unit benches and vtc
+-------------------------------------------
+
+Each bench with a row, and vtc, was run at one corner with its former settings (signoff's
+method=gear and reltol 1e-4, and the deck's own step cap) and with cheaper ones. We keep the
+cheaper settings only where every printed figure moves by less than a tenth of its margin to
+its limit. Figures without a limit must agree within 1 ps (span_ps, step_ps and the
+clockgen edge times) or exactly (the codes of cosim_smoke).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - settings (gear)
+     - CPU (s)
+     - figures
+     - result
+   * - cosim_smoke, tt
+     - reltol 1e-4, 10 ps (former)
+     - 2.6
+     - all 15 codes as expected, smoke_mismatches 0
+     -
+   * - cosim_smoke, tt
+     - reltol 1e-3, 100 ps
+     - 1.5
+     - the same 15 codes, smoke_mismatches 0
+     - kept
+   * - sampler_ron, tt
+     - reltol 1e-4, 2 ps (former)
+     - 28.0
+     - Ron 128.25 / 142.06 / 155.20 ohm, top_parasitic_ff 8.460
+     -
+   * - sampler_ron, tt
+     - reltol 1e-3, 2 ps
+     - 19.6
+     - 128.25 / 142.06 / 155.19 ohm, 8.460 fF
+     -
+   * - sampler_ron, tt
+     - reltol 1e-4, 10 ps
+     - 8.0
+     - 128.28 / 142.10 / 155.27 ohm, 8.462 fF
+     -
+   * - sampler_ron, tt
+     - reltol 1e-3, 10 ps
+     - 6.8
+     - 128.16 / 141.96 / 155.10 ohm, 8.462 fF
+     - kept; a tenth of the margins is 14.5 ohm and 1.15 fF
+   * - clockgen, tt
+     - reltol 1e-4, 2 ps (former)
+     - 42.0
+     - bot_to_trk_ps 80.48, clockgen_power_uw 110.83, t_enc_clk_ps 309.31
+     -
+   * - clockgen, tt
+     - reltol 1e-3, 2 ps
+     - 45.8
+     - every figure within 0.01 ps and 0.01 uW
+     - no saving
+   * - clockgen, tt
+     - reltol 1e-3, 10 ps
+     - 12.1
+     - 81.44, 110.85, 313.50; r_enc_clk_ps 4.7 ps later
+     - rejected, edges moved over 1 ps
+   * - clockgen, tt
+     - reltol 1e-3, 5 ps
+     - 19.4
+     - 80.73, 110.80, 310.28; no edge moved by 1 ps
+     - kept
+   * - vtc, tt
+     - reltol 1e-4, 10 ps (former)
+     - 410
+     - linearity 2.00, span 636.8, step 10.48, held margin 177.6, headroom 235.1, history 0.356
+     - kept
+   * - vtc, tt
+     - reltol 1e-3, 10 ps
+     - 308
+     - 1.92, 636.6, 10.25, 177.6, 235.1, 0.386
+     - within a tenth at tt
+   * - vtc, tt
+     - reltol 1e-3, 50 ps
+     - 160
+     - 2.41, 639.9, 12.02, 178.1, 233.7, 2.454
+     - rejected
+   * - vtc, ff_hot
+     - reltol 1e-4, 10 ps (former)
+     - 400
+     - 1.94, 589.5, 6.98, 180.4, 332.0, 0.783
+     - kept
+   * - vtc, ff_hot
+     - reltol 1e-3, 10 ps
+     - 297
+     - 1.77, 589.5, 6.64, 180.5, 331.9, 0.846
+     - rejected, history moved 0.062 ps against 0.022
+   * - vtc, ff_hot
+     - reltol 3e-4, 10 ps
+     - 324
+     - 1.87, 589.6, 7.03, 180.5, 331.7, 0.927
+     - rejected, history moved 0.144 ps
+
+vtc stays at reltol 1e-4 with a 10 ps step. At reltol 1e-3 its history_ps moved by 0.06 ps
+at ff_hot, against a tenth of its 0.22 ps margin there. With a 50 ps step as well, history_ps
+moved by 2.1 ps and step_ps by 1.5 ps at tt, because the edges are read from the written waveform.
+history_ps at ff_hot moved by up to 0.14 ps with the tolerance alone, so its 0.78 ps there is
+known to about that much against the 1 ps limit. We compared vtc at ff_hot as well as tt
+because its history margin is smallest there.
+
+Unit benches outside sign-off
+-----------------------------
+
+``sampler_boost``, ``vernier_stage`` and ``wake_low`` have no row yet. ``make unit-benches``
+(or ``make unit-sampler_boost``, ``make unit-vernier_stage`` and ``make unit-wake_low``) runs
+each at tt, ss_cold and ff_hot through ``signoff sim`` on the schematic netlist and leaves
+each run's log in build/unit/BENCH. The first two use signoff's method=gear and reltol 1e-4
+with the deck's 2 ps step. Their last results follow, with ngspice's own analysis time as
+the CPU figure. ``wake_low`` wakes the whole channel near code 8 with the wake bench's
+settings, about 30 channel cycles a corner, and has not been run yet.
+
+``sampler_boost``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - boost_vmax_v
+     - boost_gate_max_v
+     - boost_vgs_min_v
+     - held_history_mv
+     - track_settle_error_mv
+     - CPU (s)
+   * - tt
+     - 1.264
+     - 1.819
+     - 0.995
+     - 0.029
+     - -0.24
+     - 173
+   * - ss_cold
+     - 1.309
+     - 1.733
+     - 0.911
+     - 0.0003
+     - -0.49
+     - 225
+   * - ff_hot
+     - 1.352
+     - 1.896
+     - 1.071
+     - 0.401
+     - -0.04
+     - 176
+
+boost_vmax_v misses 1.32 V at ff_hot, as in the sampler section, so the bench gets its row
+with the fix. boost_junction_max_v prints the same value as boost_gate_max_v at every corner,
+because its last term is the boosted gate against vss, which is oxide rather than a junction.
+
+``vernier_stage``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - slow_delay_ps
+     - fast_delay_ps
+     - delta_ps
+     - return_delay_ps
+     - arbiter_offset_ps
+     - ones
+     - starve margin slow / fast (mV)
+     - stage_charge_fc
+     - stage_leak_na
+     - CPU (s)
+   * - tt
+     - 75.5
+     - 63.6
+     - 11.82
+     - 107.7
+     - -81.4
+     - 8.6
+     - -65 / -121
+     - 95.2
+     - 0.019
+     - 158
+   * - ss_cold
+     - 107.5
+     - 91.0
+     - 16.55
+     - 172.7
+     - -91.6
+     - 31.0
+     - -137 / -163
+     - 109.8
+     - 0.0012
+     - 186
+   * - ff_hot
+     - 57.5
+     - 48.6
+     - 8.98
+     - 76.3
+     - -77.6
+     - 0.0
+     - -14 / -101
+     - 110.1
+     - 4.03
+     - 177
+
+These figures are those of the first-cut Vernier stage. The starving devices are
+out of saturation at every corner, and the offset sweep counts 31 ones at ss_cold and none at
+ff_hot, so arbiter_offset_ps there is the end of the grid and not a measurement.
+
+Vernier delay line solver (V5)
+------------------------------
+
+``vdl`` runs one full-scale conversion of the 64-stage line with its bias and edge drivers,
+and ``coptiq.vdl`` reads the thresholds from the edge arrivals. We compared solver settings
+at tt on the first sign-off sample (seed 1), schematic netlist. Every run is the deck that
+``signoff sim`` writes, with the settings of its row and ``rusage all``, on one thread. CPU
+is ngspice's user time from ``/usr/bin/time`` on a shared machine, and the time points are
+those of the transient itself. The first row is the bench as it was (the ``[spice]`` options
+gear and reltol 1e-4, a 2 ps step cap from ``tran 2p``, and a direct operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - method, reltol, step cap
+     - CPU (s)
+     - time points
+     - dnl_max_lsb
+     - dnl_min_lsb
+     - last_decision_ns
+     - delta_ps
+     - input_dt_ps
+     - first_threshold_ps
+   * - gear, 1e-4, 2 ps
+     - 702
+     - 7794
+     - 0.4097
+     - -0.6506
+     - 6.0549
+     - 12.168
+     - 641.850
+     - -23.122
+   * - gear, 1e-3, 10 ps
+     - 222
+     - 1596
+     - 0.4200
+     - -0.6464
+     - 6.2668
+     - 11.934
+     - 641.814
+     - -24.076
+   * - gear, 1e-3, 5 ps
+     - 351
+     - 3145
+     - 0.4094
+     - -0.6501
+     - 6.0944
+     - 12.103
+     - 641.804
+     - -23.330
+   * - gear, 1e-3, 3 ps
+     - 481
+     - 5212
+     - 0.4073
+     - -0.6505
+     - 6.0724
+     - 12.152
+     - 641.835
+     - -23.177
+   * - trap, 1e-3, 5 ps
+     - 336
+     - 3145
+     - 0.4108
+     - -0.6517
+     - 6.0633
+     - 12.160
+     - 641.823
+     - -23.176
+   * - gear, 1e-4, 3 ps, 1 us transient operating point (chosen)
+     - 550
+     - 5212
+     - 0.4079
+     - -0.6488
+     - 6.0731
+     - 12.150
+     - 641.835
+     - -23.154
+
+A setting is kept only where every figure agrees with the first row within a tenth of its
+margin to the limit, which at this seed is 0.029 LSB for dnl_max_lsb, 0.0049 LSB for
+dnl_min_lsb and 0.044 ns for last_decision_ns, and within 0.1 ps for the figures without a
+limit. The 10 ps cap misses on last_decision_ns, delta_ps and first_threshold_ps, and the
+5 ps cap with gear on first_threshold_ps. The 3 ps cap with gear and the 5 ps cap with trap
+both pass, but at reltol 1e-3 the transient operating point below does not solve at ss_cold
+(trap fails at once, gear was still stepping after 8 minutes), so the bench keeps gear at
+reltol 1e-4 and only raises the cap to 3 ps.
+
+At ss_cold the direct operating point of seed 1 diverged to NaN, and gmin and source stepping
+stopped on a singular matrix at an rppd internal node of the bias (xbias.xrl) and at sense
+amplifier tails, also when started from zero. An earlier sign-off lost all five ss_cold
+samples this way. The bench therefore takes every corner's operating point from a transient
+with the sources held. After 200 ns of it vn was still 10 mV below the DC level of the bias
+alone, and after 1 us it was within 0.1 mV, so the transient lasts 1 us and costs about
+2 minutes of the run. The chosen row of the table includes this start. At the chosen
+settings one run of seed 1 took 550 s of CPU at tt, 636 s at ss_cold and 620 s at ff_hot.
+
+All five ss_cold samples now reach the transient, but none gives figures, because the run
+stops at 15.5 ns and the slow edge reaches only stage 52 or 53 by then. Its arrivals at
+seed 1 step 125 ps a stage and would reach stage 64 near 17 ns, so the stop time would have
+to grow to about 18 ns for stage 64 to decide, which adds about a sixth to the transient's
+time points. We left the stop time, because the cheaper cap leaves too little room.
 
 Simulation time (R11)
 ---------------------
