@@ -54,15 +54,16 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 * SOLVER
 * In power-down the transient operating point alone failed at tt, and gmin and source stepping
 * failed at ss_cold with reltol 1e-3, so the wake runs try those steps first (optran below) at
-* 3e-3. trap and the 15 ps cap are the channel's, for the same reasons.
-.option klu method=trap reltol=3e-3
+* 3e-3. trap with a 15 ps cap took 17% fewer Newton iterations at tt, but its last code, the
+* settled reference, read one code lower and moved wake_ns by two cycles, so gear stays.
+.option klu method=gear reltol=3e-3
 
 .control
 optran 1 1 1 1n 200n 0
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
-tran 50p $&stop_time 0 15p
+tran 50p $&stop_time
 wrdata waves.txt v(pd) v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.vn) v(xchannel.vp) v(xchannel.vbn) v(xchannel.vbc) v(xchannel.vlift) v(xchannel.v0)
 rusage all
 .endc
