@@ -61,9 +61,10 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 * the bias nodesets, while a transient with the sources held at their first values finds it.
 * The segments therefore go straight to that transient (optran below). With trap its 1 ns steps
 * failed at ss_cold, and 0.1 ns steps solved every corner.
-* A channel cycle took 4,500 Newton iterations with gear at reltol 1e-3 and 2,400 with trap at
-* 3e-3, with the same codes. The 15 ps cap stops the step from growing into the next edge of the
-* delay line, which had a third of the time points rejected, and costs no iterations.
+* A channel cycle took 4,500 Newton iterations with gear at reltol 1e-3 and 2,300 with trap at
+* 3e-3. On a tt segment both gave the same power and capture margins, and the same codes but
+* for one sample on a code boundary. The 15 ps cap stops the step from growing into the next
+* edge of the delay line, which had a third of the time points rejected, and costs no iterations.
 .option klu method=trap reltol=3e-3
 
 .control
