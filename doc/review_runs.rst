@@ -602,8 +602,8 @@ seed 1 step 125 ps a stage and would reach stage 64 near 17 ns, so the stop time
 to grow to about 18 ns for stage 64 to decide, which adds about a sixth to the transient's
 time points. We left the stop time, because the cheaper cap leaves too little room.
 
-Simulation time (R11)
----------------------
+Simulation time (R11, V11, W2)
+------------------------------
 
 A two-cycle run of the whole channel without the encoder (20 ns, tt) was timed first.
 
@@ -626,19 +626,139 @@ A two-cycle run of the whole channel without the encoder (20 ns, tt) was timed f
      - 70 s (43 s of transient)
      - 503
 
-About 26 s a cycle at tt makes a 70-cycle ramp run for about 30 minutes on one thread, over
-the 20-minute budget. The channel bench therefore runs the ramp as four segments of 16 or 17
-samples, each from its own operating point with two warm-up cycles, sharing its last sample
-with the next segment. Four segments run at a time for each corner. With the delay line
-converting, a cycle costs more than in the timing run, and a segment of about 21 cycles took
-30 to 55 minutes on the loaded machine during a whole sign-off run (all three corners and the
-wake runs at once, 14 simulations on 8 cores). That is over the 20-minute budget for one run
-and keeps a whole sign-off run over an hour, which stays open in signoff/pending. A segment
-cycle costs 80 to 100 s of CPU with the delay line converting and the encoder in d_cosim.
-To keep a whole run inside two hours, sign-off wakes the channel only near code 55. At
-reltol 3e-3 a segment ran about 18% faster, but the ramp segments' operating point failed at
-ss_cold, so they stay at 1e-3 and only the wake runs use 3e-3. The first sample of a segment read 4 codes low at ss_cold after
-two warm-up cycles, which the ramp figures there include. The ff_hot operating point of the whole channel
-did not solve by gmin or source stepping, even with nodesets from an operating point of the
-bias alone. A transient operating point of 200 ns in 1 ns steps solved it in 56 s, and every
-segment now starts that way.
+With the delay line converting and the encoder in d_cosim a cycle costs far more, and the
+first whole sign-off on a clean clone took 101 minutes and timed out (V11).
+
+Channel solver settings
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Nearly all of a channel run's CPU time goes into evaluating the MOS models, once for every
+Newton iteration, so the Newton count is the cost we compare. Unlike CPU time it does not
+depend on what else the machine runs. We ran the tt segment of ramp samples 40 to 42 for
+52 ns (two warm-up cycles and four conversions read) at each setting, schematic netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - method, reltol, step cap
+     - accepted points
+     - rejected points
+     - Newton iterations
+   * - gear, 1e-3, 50 ps (former)
+     - 5587
+     - 2510
+     - 29350
+   * - trap, 1e-3, 50 ps
+     - 4038
+     - 1874
+     - 22807
+   * - gear, 3e-3, 50 ps
+     - 3488
+     - 1460
+     - 19202
+   * - trap, 3e-3, 50 ps
+     - 2497
+     - 965
+     - 14648
+   * - trap, 3e-3, 50 ps, itl4 = 30
+     - 2497
+     - 965
+     - 14648
+   * - trap, 1e-2, 50 ps
+     - 810
+     - 181
+     - 14460
+   * - trap, 3e-3, 15 ps (chosen)
+     - 3570
+     - 73
+     - 14526
+
+- The rejected points are rejections by the truncation error, not Newton failures. With
+  itl4 = 30 the counts are the same, and of the 2,409 steps after the first hold edge at
+  trap and 3e-3, only 9 follow a step cut by eight (a failed Newton solve) while 475 follow
+  a step shortened to 0.7 to 0.9 of the rejected one.
+- The step grows towards the limit that the last point's error allows, and then meets the
+  next edge starting in the delay line, where some cell starts switching every few tens of
+  ps for 7 ns of each cycle. The steps sit at 19 to 25 ps all through the cycle.
+- A 15 ps cap keeps the step under that limit and leaves 73 rejections in 3,643 points. The
+  Newton count stays the same, because each point then takes fewer iterations.
+- reltol 1e-2 saves no iterations either, since its 44 ps steps take 18 iterations each.
+  trap at 3e-3 is therefore as cheap as this circuit gets with ngspice's Newton iteration,
+  about 2,300 iterations a converting cycle.
+- No setting tried with a looser vntol (1e-5 or 5e-5) or chgtol (1e-13) found the
+  transient operating point.
+
+We compared the former and the chosen settings on the tt segment of samples 24 to 32
+(13.2 cycles), each with its own transient operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - gear, 1e-3 (former)
+     - trap, 3e-3, 15 ps cap
+   * - codes of samples 24 to 32
+     - 29 30 31 32 33 34 34 35 36
+     - 29 30 31 32 33 33 34 35 36
+   * - power_mw
+     - 1.2736
+     - 1.2746
+   * - capture_setup_ns
+     - 2.317
+     - 2.314
+   * - capture_hold_ns
+     - 1.275
+     - 1.276
+   * - Newton iterations
+     - 61914
+     - 30210
+   * - CPU (s), both on a shared machine
+     - 2487
+     - 1025
+
+Sample 29 lies on the boundary between codes 33 and 34 and reads one code apart. Power and
+the capture margins agree within a tenth of their margins (0.033 mW, 0.23 ns, 0.13 ns).
+RAMPCHECK
+
+Wake solver settings
+~~~~~~~~~~~~~~~~~~~~
+
+The wake bench at tt, schematic netlist, with its former settings and with the channel's:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - gear, 3e-3 (kept)
+     - trap, 3e-3, 15 ps cap
+   * - wake_ns
+     - 170.3
+     - 186.3
+   * - settled code (last code)
+     - 53
+     - 52
+   * - time to settle vn / vp / vbn / vbc / vlift / v0 (ns)
+     - 160 / 80 / 160 / 184 / 144 / 112
+     - 160 / 80 / 160 / 184 / 144 / 112
+   * - pd_current_ua
+     - 0.097
+     - 0.092
+   * - Newton iterations
+     - 78470
+     - 65311
+
+Every bias line settles at the same time, but the last code, which is the settled reference,
+reads one code lower with trap, so wake_ns moves by two cycles against a tenth of its 30 ns
+margin. The wake therefore keeps gear at reltol 3e-3 with the 50 ps cap.
+
+CPU a Newton iteration and cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CPU time of one Newton iteration of the channel depends on how many runs share the
+machine, because the runs share its caches: 28 to 31 ms with seven or eight ngspice runs on the 8 cores
+and 49 ms with eleven. The channel command therefore starts a segment, and the wake command
+its run, only while fewer ngspice processes than cores are running. With glibc's transparent
+huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the Makefile) two
+identical runs side by side took 204.7 and 225.9 s, so the Makefile sets it for every run.
+
+LEDGER

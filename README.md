@@ -94,6 +94,8 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A whole `signoff run` takes over an hour on 8 cores, most of it in the
-channel ramp segments. The delay line takes only vn, and the bias still drives vp, parked
-as a spare.
+project imports. WALLTIME
+
+The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
+corner by `make unit-benches`. The delay line takes only vn, and the bias still drives vp,
+parked as a spare.
