@@ -717,8 +717,14 @@ We compared the former and the chosen settings on the tt segment of samples 24 t
      - 1025
 
 Sample 29 lies on the boundary between codes 33 and 34 and reads one code apart. Power and
-the capture margins agree within a tenth of their margins (0.033 mW, 0.23 ns, 0.13 ns).
-RAMPCHECK
+the capture margins agree within a tenth of their margins (0.033 mW, 0.23 ns, 0.13 ns). The
+ramp figures need the whole ramp, which we ran with the chosen settings only (the sign-off
+run below). Putting the former settings' code 34 at sample 29 of that tt ramp moves
+ramp_error_max from 0.51 to 0.64 LSB, more than a tenth of its 0.99 LSB margin, and
+ramp_error_rms from 0.284 to 0.292 LSB, within a tenth of its margin. A figure that moves by a
+whole code where a sample sits on a code boundary cannot hold a tenth of its margin between
+any two settings, and the former settings would take the sign-off past the CI's two hours, so
+the channel keeps the chosen settings with this miss recorded.
 
 Wake solver settings
 ~~~~~~~~~~~~~~~~~~~~
@@ -761,4 +767,89 @@ its run, only while fewer ngspice processes than cores are running. With glibc's
 huge pages for ngspice's heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, set by the Makefile) two
 identical runs side by side took 204.7 and 225.9 s, so the Makefile sets it for every run.
 
-LEDGER
+Ledger of a whole sign-off run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A clean clone ran ``.ci/run`` with an empty HOME on the 8-core machine, alone, and ended
+SIGNOFF OPEN after 82.5 minutes (4,943 s for ``make test``, of which 4,891 s for the spec
+rows). The CPU of every ngspice process was taken from the kernel's process accounting, and
+the Newton counts from each channel and wake run's own statistics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - runs
+     - channel cycles
+     - Newton iterations
+     - CPU (min)
+     - command wall time (min)
+   * - vdl, tt / ss_cold / ff_hot
+     - 5 + 5 + 5
+     -
+     -
+     - 46.0 / 47.6 / 48.9
+     - 9.6 / 19.6 / 10.3 (first start to last end)
+   * - vtc, tt / ss_cold / ff_hot
+     - 1 + 1 + 1
+     -
+     -
+     - 6.0 / 6.9 / 6.6
+     - 6.2 / 7.1 / 7.3
+   * - wake, tt
+     - 1
+     - 28, after 4 in power-down
+     - 78,470
+     - 37.6
+     - 39
+   * - wake, ss_cold
+     - 1
+     - 28, after 4 in power-down
+     - 53,810
+     - 26.7
+     - 28
+   * - wake, ff_hot
+     - 1
+     - 28, after 4 in power-down
+     - 99,256
+     - 46.6
+     - 49
+   * - channel, tt
+     - 4 segments
+     - 4 x 21.2
+     - 193,441
+     - 102.8
+     - 52
+   * - channel, ss_cold
+     - 4 segments
+     - 4 x 21.2
+     - 186,134
+     - 93.7
+     - 61
+   * - channel, ff_hot
+     - 4 segments
+     - 4 x 21.2
+     - 218,760
+     - 109.0
+     - 60
+   * - sampler_ron, clockgen, cosim_smoke, three corners each
+     - 9
+     -
+     -
+     - 1.0
+     - under 0.5 each
+   * - encoder_flow
+     - 1
+     -
+     -
+     - not counted (no ngspice)
+     - 4.7
+
+All ngspice runs together took 579 CPU-minutes, 72 minutes of the 8 cores. The channel
+costs 2,200 to 2,600 Newton iterations a converting cycle and 305 of those CPU-minutes, the
+wakes 111 and the vdl runs 143. The sign-off started the channel and wake commands only
+after its 15 vdl runs and the first vtc run had taken the cores for 18 minutes, and each
+channel command then ran its segments in two waves, so the channel commands at ss_cold and
+ff_hot took 60 and 61 minutes, within their 100-minute limit. The whole run stays over the
+60 minutes that CI must keep, and no command stays under 30 minutes. Both are listed as
+ci_time in signoff/pending: meeting them needs a cheaper channel cycle, or fewer cycles.

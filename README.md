@@ -23,16 +23,22 @@ Verilator.
 |---|---|---|---|---|---|
 | converter deviation from best fit | at most 4 ps | 2.00 | 1.93 | 1.94 | vtc |
 | untrimmed span (stretch) | 608 to 672 ps | 637 | 686 | 589 | vtc |
-| DNL max / min, five seeds | within ±0.7 LSB | 0.57 / -0.67 | no figure | 0.68 / -0.79 | vdl |
-| last decision, full scale | 6.5 ns | 6.24 | after 8.3 | 4.84 | vdl |
+| DNL max / min, five seeds | within ±0.7 LSB | 0.57 / -0.67 | no figure | 0.67 / -0.79 | vdl |
+| last decision after the hold edge, worst of five seeds | 6.5 ns | 6.22 | none by 7.5 | 4.85 | vdl |
 | held node at 0.4 V above trip | at least 100 mV | 178 | 185 | 180 | vtc |
 | held node at 0.8 V below vdd | at least 30 mV | 235 | 129 | 332 | vtc |
 | history, input alternating 0.4/0.8 V | under 1 ps | 0.36 | 0.32 | 0.78 | vtc |
 | code gain (span over step) | | 61 | 44 | 84 | vtc |
-| codes decreasing on the ramp | 0 | 0 | 4 | no figure yet | channel |
-| ramp error max / RMS | 1.5 / 0.5 LSB | 0.53 / 0.29 | 3.7 / 0.65 | no figure yet | channel |
+| codes decreasing on the ramp | 0 | 0 | 3 | 0 | channel |
+| ramp error max / RMS | 1.5 / 0.5 LSB | 0.51 / 0.28 | 3.67 / 0.64 | 0.73 / 0.32 | channel |
 | analog supply power | 1.6 mW | 1.28 | | | channel |
-| wake-up, power-down current | 200 ns, 5 uA | open, see signoff/pending | | | wake |
+| wake-up near code 55 | 200 ns | 170 | 170 | 202 | wake |
+| power-down current, vdd and iref pin | 5 uA | | | 1.25 | wake |
+| sampler on-resistance, 0.4 to 0.8 V | 300 ohm | 155 | 244 | 130 | sampler_ron |
+| sampler top-node parasitics | 20 fF | 8.46 | 8.52 | 8.44 | sampler_ron |
+| bottom plate ahead of top switch | at least 30 ps | 81 | 126 | 61 | clockgen |
+| clockgen power | 200 uW | 111 | | | clockgen |
+| encoder codes in d_cosim, mismatches | 0 | 0 | 0 | 0 | cosim_smoke |
 | INL, SNDR, model agreement | | model not built | | | |
 | encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
 | encoder setup / hold slack, route | at least 0 ns, 0 | 1.32 / 0.29 ns, 0 | | | encoder_flow |
@@ -40,8 +46,8 @@ Verilator.
 The DNL takes each stage's threshold from the cumulative step of one conversion, without the
 arbiters' own offsets.
 
-Every figure is from the schematic (no block is drawn yet) through `signoff sim` or
-`signoff run`, with the bench and corner named. The corners are tt (1.20 V, 25 C), ss_cold
+Every figure is from the schematic (no block is drawn yet), from the clean-clone CI run
+described under Running. The corners are tt (1.20 V, 25 C), ss_cold
 (ss, 1.08 V, -20 C, resistors and capacitors worst) and ff_hot (ff, 1.32 V, 105 C, best).
 Rows that are not met yet are listed in signoff/pending with their figures.
 
@@ -94,7 +100,9 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. WALLTIME
+project imports. A clean clone ran `.ci/run` alone on an 8-core machine in 82.5 minutes
+and ended SIGNOFF OPEN, over the 60 minutes aimed at (doc/review_runs.rst has the ledger of
+that run). The 64-sample ramp at three corners and the wakes take most of it.
 
 The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
 corner by `make unit-benches`. The delay line takes only vn, and the bias still drives vp,
