@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from coptiq.post import HOLD_OFFSET, PERIOD, VTC_STEPPED, _columns, _edge, arrival, code_at
-from coptiq.segments import WARM_UP, channel_segments
+from coptiq.post import HOLD_OFFSET, PERIOD, VTC_STEPPED, _columns, _edge, code_at
+from coptiq.timing import channel_segments, read_instant, segment_holds
 
 
 def vtc_points(folder, vdd):
@@ -23,9 +23,8 @@ def ramp_codes(folder, vddd):
     codes = {}
     for index, (first, count) in enumerate(channel_segments()):
         columns = _columns(Path(folder) / f"segment{index}" / "waves.txt")
-        for offset in range(count):
-            hold = (WARM_UP + offset) * PERIOD + HOLD_OFFSET
-            codes.setdefault(first + offset, code_at(columns, arrival(hold) + PERIOD / 2, vddd))
+        for offset, hold in enumerate(segment_holds(count)):
+            codes.setdefault(first + offset, code_at(columns, read_instant(hold), vddd))
     return np.array([codes[sample] for sample in sorted(codes)])
 
 

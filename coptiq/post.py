@@ -7,7 +7,8 @@ import numpy as np
 
 from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
 from coptiq.readers import read_wrdata
-from coptiq.timing import CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, segment_holds
+from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, read_instant,
+                           segment_holds)
 from coptiq.waveform import first_crossing, value_at
 
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
@@ -160,7 +161,7 @@ def channel(waves, vdd, vddd):
         columns = _columns(path)
         holds = segment_holds(count)
         for index, hold in enumerate(holds):
-            code = code_at(columns, arrival(hold) + PERIOD / 2, vddd)
+            code = code_at(columns, read_instant(hold), vddd)
             sample = first + index
             if sample in codes:
                 overlap = max(overlap, abs(code - codes[sample]))
@@ -229,11 +230,11 @@ def wake(waves, vdd, vddd):
         columns = _columns(path)
         end = columns["time"][-1]
         holds = np.arange(0, end, PERIOD) + HOLD_OFFSET
-        holds = holds[(holds > PD_FALL) & (arrival(holds) + PERIOD / 2 < end)]
+        holds = holds[(holds > PD_FALL) & (read_instant(holds) < end)]
         if holds.size < 8:
             raise MeasurementError(f"wake {index} has only {holds.size} codes")
         arrivals = arrival(holds)
-        codes = [code_at(columns, instant + PERIOD / 2, vddd) for instant in arrivals]
+        codes = [code_at(columns, instant, vddd) for instant in read_instant(holds)]
         found = wake_time(arrivals, codes, PD_FALL)
         figures[f"wake{index}_ns"] = found * 1e9
         figures[f"wake{index}_settled_code"] = codes[-1]

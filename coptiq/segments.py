@@ -9,7 +9,7 @@ from pathlib import Path
 
 from coptiq import post
 from coptiq.measure import MeasurementError
-from coptiq.timing import PERIOD, WARM_UP, arrival, channel_segments, segment_holds
+from coptiq.timing import WARM_UP, channel_segments, read_instant, segment_holds
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -153,7 +153,7 @@ def bias_nodesets(folder):
 
 def _last_read(last_hold):
     """Time by which the code of the conversion held at last_hold has been read."""
-    return arrival(last_hold) + PERIOD / 2 + 1e-9
+    return read_instant(last_hold) + 1e-9
 
 
 def segment_values(first, count):

@@ -18,6 +18,11 @@ def arrival(hold):
     return hold + CAPTURE + (latency() - 1) * PERIOD
 
 
+def read_instant(hold):
+    """Middle of the cycle in which the code of the conversion held at hold stands on the output."""
+    return arrival(hold) + PERIOD / 2
+
+
 def segment_holds(count):
     """Hold edges of a segment's ramp samples, after its warm-up cycles."""
     return [(WARM_UP + index) * PERIOD + HOLD_OFFSET for index in range(count)]
