@@ -853,3 +853,51 @@ channel command then ran its segments in two waves, so the channel commands at s
 ff_hot took 60 and 61 minutes, within their 100-minute limit. The whole run stays over the
 60 minutes that CI must keep, and no command stays under 30 minutes. Both are listed as
 ci_time in signoff/pending: meeting them needs a cheaper channel cycle, or fewer cycles.
+
+Settings tried after the ledger run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three attempts at the hour are on record: the first-cut settings (101 minutes, SIGNOFF FAIL
+on time-outs), the settings of the ledger above (82.5 minutes, SIGNOFF OPEN), and the runs
+below, each on one corner with the schematic netlist, none of which cut the cost with every
+figure kept. Each was run by hand with the same decks that sign-off writes, one thread a run.
+
+- Where the time goes. ``perf`` on an 18 ns tt segment of the channel, run alone, put 54% of
+  the samples in the PSP model's eval function, 8% in its Jacobian and right-hand-side
+  loads and 17% in libm (pow, log, exp) that the model calls. ngspice's OSDI loader
+  evaluates every instance at every Newton iteration, with no bypass of quiet devices, so
+  one iteration costs all 2,535 MOS of the bench (2,311 of them in the Vernier array): 25 ms
+  of CPU alone (160.7 s for 6,364 iterations), 9.9 us a device, and 28 to 31 ms with eight
+  runs on the machine.
+- Shorter operating-point transient for the channel. Each segment's transient operating
+  point runs twice, because the encoder's outputs change after the first solve, and its
+  2 x 200 ns take 5,100 to 5,400 Newton iterations, about 2 minutes of CPU a run. With
+  2 x 50 ns the solution agreed within 2.5 mV at ss_cold but not at tt (the reference
+  sampler's boost node at 4.85 V in place of 1.15 V) or ff_hot (v0 at 1.55 V in place of
+  0.45 V), and 2 x 20 ns failed at tt. The 200 ns stay. Whether 200 ns is itself settled was
+  not checked; the two warm-up cycles follow it.
+- Separate settings for the operating point and the transient. The vdl deck needs reltol
+  1e-4 for its operating point at ss_cold, while trap at 1e-3 with a 5 ps cap held its
+  figures at tt. After an ``op`` at gear and 1e-4, which solved, a ``tran`` at trap and
+  1e-3 failed its own operating point at tt, and a ``tran`` with ``uic`` failed at its first
+  time point at tt and ss_cold, so neither took over that solution. Stopping the transient at 0.5 ns,
+  setting new options and resuming gave the same Newton count whatever the options
+  (16,129 for trap at 1e-3, trap at 3e-4 and no change at all), so ngspice keeps a run's
+  options through ``resume``; the same held for vntol 1e-5 and abstol 1e-10 on the channel
+  segment of samples 40 to 42 (16,123 iterations in every case). One run has one setting.
+- A 5 ps cap for the vdl runs at gear 1e-4 cut one tt run from 585 s to 408 s of CPU and
+  moved first_threshold_ps from -23.15 to -23.34 ps, more than the 0.1 ps allowed for a
+  figure without a limit, as in the settings table above.
+- The vdl operating point in 10 ns steps in place of 1 ns took 3,325 Newton iterations in
+  place of 5,045 at tt, and the nodes agreed within 0.12 mV at tt and 3 uV at ff_hot, but at
+  ss_cold some hold latches came up set (q at 1.08 V) in place of clear. The 1 ns steps stay.
+
+So the sign-off's cost is its count of channel cycles times about 2,300 to 3,100 Newton
+iterations a cycle times 25 to 31 ms an iteration. With 255 ramp cycles and 96 wake cycles
+at three corners, 143 CPU-minutes of vdl runs and 20 of vtc runs, that is about 580
+CPU-minutes, 72 minutes of the 8 cores before any packing loss. An hour needs the channel
+cycle about a third cheaper, through fewer MOS evaluated an iteration or fewer iterations a
+time point, since the 64-sample ramp at every corner, the warm-up rule and the wakes stay;
+the ff_hot wake alone is 47 CPU-minutes in one run, so a 30-minute command needs its cycle
+40% cheaper. ci_time stays in signoff/pending with the 82.5 minutes of the ledger run as its
+best figure.
