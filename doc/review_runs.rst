@@ -883,7 +883,7 @@ figure kept. Each was run by hand with the same decks that sign-off writes, one 
   time point at tt and ss_cold, so neither took over that solution. Stopping the transient at 0.5 ns,
   setting new options and resuming gave the same Newton count whatever the options
   (16,129 for trap at 1e-3, trap at 3e-4 and no change at all), so ngspice keeps a run's
-  options through ``resume``; the same held for vntol 1e-5 and abstol 1e-10 on the channel
+  options through ``resume``; the same held for reltol 1e-3, vntol 1e-5 and abstol 1e-10 on the channel
   segment of samples 40 to 42 (16,123 iterations in every case). One run has one setting.
 - A 5 ps cap for the vdl runs at gear 1e-4 cut one tt run from 585 s to 408 s of CPU and
   moved first_threshold_ps from -23.15 to -23.34 ps, more than the 0.1 ps allowed for a
