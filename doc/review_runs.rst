@@ -891,6 +891,16 @@ figure kept. Each was run by hand with the same decks that sign-off writes, one 
 - The vdl operating point in 10 ns steps in place of 1 ns took 3,325 Newton iterations in
   place of 5,045 at tt, and the nodes agreed within 0.12 mV at tt and 3 uV at ff_hot, but at
   ss_cold some hold latches came up set (q at 1.08 V) in place of clear. The 1 ns steps stay.
+- trtol. With the encoder's XSPICE devices in a deck, ngspice lowers trtol from 7 to 1 for
+  the whole circuit (its log says 'Reducing trtol to 1 for xspice 'A' devices'), so a trtol
+  option has no effect on the channel and wake decks; the control variable xtrtol sets it.
+  On the tt segment of samples 40 to 42 (52 ns) with xtrtol 7 and the 15 ps cap, the
+  transient took 15,947 Newton iterations in place of 16,117, with the same codes (42 44 45),
+  power 1.2650 against 1.2649 mW and capture margins within 1 ps. With a 30 ps cap it took
+  10,129 and read 45 46 47, with a 50 ps cap 9,122 and 47 48 50. The 15 ps cap, not the
+  truncation error, holds the codes, so trtol saves nothing. The first 100 ns of the tt wake
+  took 9,264 iterations with xtrtol 7 against 16,099, at the wake's 50 ps cap, the cap that
+  moved the channel's codes by up to five; it was not taken.
 
 So the sign-off's cost is its count of channel cycles times about 2,300 to 3,100 Newton
 iterations a cycle times 25 to 31 ms an iteration. With 255 ramp cycles and 96 wake cycles
@@ -899,5 +909,11 @@ CPU-minutes, 72 minutes of the 8 cores before any packing loss. An hour needs th
 cycle about a third cheaper, through fewer MOS evaluated an iteration or fewer iterations a
 time point, since the 64-sample ramp at every corner, the warm-up rule and the wakes stay;
 the ff_hot wake alone is 47 CPU-minutes in one run, so a 30-minute command needs its cycle
-40% cheaper. ci_time stays in signoff/pending with the 82.5 minutes of the ledger run as its
-best figure.
+40% cheaper. The runs also miss the 20 minutes a run of the verification plan: each ramp segment
+takes 22 to 28 CPU-minutes and each wake 27 to 47. ci_time stays in signoff/pending with its best figure.
+
+A clean clone of these settings (the same decks as the ledger run) ran ``.ci/run`` alone on
+the 8 cores with an empty HOME in 80.3 minutes (4,816 s) and ended SIGNOFF OPEN with the
+same figures and the same Newton counts of every channel and wake run as the ledger run, as
+its decks are the same and the runs are deterministic. Process accounting was not running
+for it, so it gave no CPU per run.

@@ -100,9 +100,10 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A clean clone ran `.ci/run` alone on an 8-core machine in 82.5 minutes
+project imports. A clean clone ran `.ci/run` alone on an 8-core machine in 80.3 minutes
 and ended SIGNOFF OPEN, over the 60 minutes aimed at (doc/review_runs.rst has the ledger of
-that run). The 64-sample ramp at three corners and the wakes take most of it.
+an identical run of 82.5 minutes and the settings tried since). The 64-sample ramp at three
+corners and the wakes take most of it.
 
 The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
 corner by `make unit-benches`. The delay line takes only vn, and the bias still drives vp,
