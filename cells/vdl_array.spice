@@ -13,35 +13,44 @@ xp out in vddv vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=
 xn out in vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u $ return edge
 .ends trip_inverter
 
-* SENSE AMPLIFIER
-.subckt sense_amp clk inp inn outp outm vddv vdd vss
-xtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ decides within 30 ps
-xin_p node_p inp tail vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.12 um2 each, offset under 0.5 ps
-xin_m node_m inn tail vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ 0.12 um2 each, offset under 0.5 ps
-xlatch_np outm outp node_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regeneration
-xlatch_nm outp outm node_m vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regeneration
-xlatch_pp outm outp vddv vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regeneration
-xlatch_pm outp outm vddv vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ regeneration
-xreset_op outp clk vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge within the return edge
-xreset_om outm clk vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge
-xreset_np node_p clk vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge, no history
-xreset_nm node_m clk vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ precharge, no history
-.ends sense_amp
+* ARBITER
+* A mutual-exclusion latch whose precharge on each side is gated by the other input, so it keeps
+* its decision until both inputs are low and cannot re-decide on the trailing edges. A filter
+* passes only a split above a PMOS threshold to the hold latch. The devices are a quarter of the
+* widths that gave 0.62 ps offset sigma, because at those widths the array alone drew 0.5 mW more.
+.subckt arbiter slow fast therm pd vddv vdd vss
+
+* CORE
+xc_slow_in a slow sa vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ 0.85 um of gate on each tap with the precharge device
+xc_slow_xn sa b vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u $ source at vss, so the loop gain is not degenerated
+xc_slow_xp a b vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ restores the losing node before the filter opens
+xc_slow_pre a fast vddv vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ gated by the other input, minimum against the pull-down
+xc_fast_in b fast sb vss sg13_lv_nmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u
+xc_fast_xn sb a vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+xc_fast_xp b a vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc_fast_pre b slow vddv vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* FILTER
+xf_slow_p win_slow a b vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ source on b, opens once b exceeds a by a PMOS threshold
+xf_slow_n win_slow a vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ holds win_slow low during precharge
+xf_fast_p win_fast b a vdd sg13_lv_pmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xf_fast_n win_fast b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * HOLD LATCH
-.subckt hold_latch set_b reset_b q_out pd vddv vdd vss
-xq_pa q set_b vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum NAND
-xq_pb q qb vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum NAND
-xq_na q set_b q_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
-xq_nb q_x qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
-xqb_pa qb reset_b vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum NAND
-xqb_pb qb q vddv vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum NAND
-xqb_na qb reset_b qb_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
-xqb_nb qb_x q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ stacked pair
-xclear q pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ clears the bit while pd is high
-xout_p q_out qb vddv vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the wire to the encoder
-xout_n q_out qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives the wire to the encoder
-.ends hold_latch
+xh_set therm_b win_slow vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ no fight, the pull-up stack opens with it
+xh_bitb_n therm_b bit vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xh_bitb_p bitb_stack bit vddv vdd sg13_lv_pmos w=0.62u l=0.13u as=0.211p ad=0.211p ps=1.92u pd=1.92u $ a write of 0 rises through this stack
+xh_set_p therm_b win_slow bitb_stack vdd sg13_lv_pmos w=0.62u l=0.13u as=0.211p ad=0.211p ps=1.92u pd=1.92u $ cuts the pull-up while setting
+xh_reset bit win_fast vss vss sg13_lv_nmos w=0.25u l=0.13u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ same load on win_fast as xh_set on win_slow
+xh_bit_n bit therm_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xh_bit_p bit_stack therm_b vddv vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xh_reset_p bit win_fast bit_stack vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ cuts the pull-up while resetting
+xh_clear bit pd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ overpowers the two-PMOS stack once, then no current
+
+* OUTPUT
+xo_p therm therm_b vddv vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 17 fF of wire and flip-flop pin
+xo_n therm therm_b vss vss sg13_lv_nmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2.18u
+.ends arbiter
 
 * VERNIER STAGE
 .subckt vernier_stage slow_in fast_in slow_out fast_out therm pd vn vp vddv vdd vss
@@ -49,12 +58,8 @@ xslow_a slow_in slow_mid vn vddv vdd vss starved_inverter
 xslow_b slow_mid slow_out vddv vdd vss trip_inverter
 xfast_a fast_in fast_mid vn vddv vdd vss starved_inverter
 xfast_b fast_mid fast_out vddv vdd vss trip_inverter
-xdelta slow_mid vss cap_cmim w=1.78u l=1.78u $ 5.1 fF, trimmed for a 10 ps step at tt in the converter bench
-xclock_p clk fast_mid vddv vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate area of one sense amplifier input
-xclock_n clk fast_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate area of one sense amplifier input
-xdummy vss fast_out vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the sense amplifier input on slow_out
-xsense clk slow_out slow_mid outp outm vddv vdd vss sense_amp
-xhold outm outp therm pd vddv vdd vss hold_latch
+xdelta slow_mid vss cap_cmim w=1.37u l=1.37u $ 3.0 fF, a 9.6 ps line-average step at tt
+xarb slow_out fast_out therm pd vddv vdd vss arbiter
 cwire_slow slow_out vss 0.5f $ wire
 cwire_fast fast_out vss 0.5f $ wire
 .ends vernier_stage
@@ -66,11 +71,7 @@ xslow_a slow_in slow_mid vn vddv vdd vss starved_inverter
 xslow_b slow_mid slow_out vddv vdd vss trip_inverter
 xfast_a fast_in fast_mid vn vddv vdd vss starved_inverter
 xfast_b fast_mid fast_out vddv vdd vss trip_inverter
-xclock_p clk fast_mid vddv vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ gate area of one sense amplifier input
-xclock_n clk fast_mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ gate area of one sense amplifier input
-xdummy vss fast_out vss vss sg13_lv_nmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches the sense amplifier input on slow_out
-xsense clk slow_out slow_mid outp outm vddv vdd vss sense_amp
-xhold outm outp therm pd vddv vdd vss hold_latch
+xarb slow_out fast_out therm pd vddv vdd vss arbiter
 cwire_slow slow_out vss 0.5f $ wire
 cwire_fast fast_out vss 0.5f $ wire
 .ends vernier_end
@@ -85,7 +86,7 @@ cwire_fast fast_out vss 0.5f $ wire
 + therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63 therm64
 + vdd vss
-xheader vddv pd vdd vdd sg13_lv_pmos w=170u l=0.25u ng=1 as=57.8p ad=57.8p ps=340.7u pd=340.7u $ 22 ohm, 0.25 um leaks a sixth of minimum length per um
+xheader vddv pd vdd vdd sg13_lv_pmos w=2040u l=0.25u ng=24 as=310p ad=310p ps=2100u pd=2100u $ about 2 ohm against the conversion burst, about 0.1 uA off at ff_hot
 xdecouple1 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple2 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple3 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst

@@ -136,12 +136,24 @@ def _average_current(columns, name, start, stop):
 # CHANNEL
 
 def _decision(columns, stage, vdd, start, stop):
-    """Time at which a stage's sense amplifier resolves, from whichever output falls first."""
-    found = []
-    for side in ("outp", "outm"):
-        name = f"v(xchannel.xvdl.xstage{stage}.{side})"
+    """Time at which a stage's arbiter resolves the leading edges, from whichever filter output rises first.
+
+    The arbiter also re-decides on the trailing edges, which never reach its held bit, so only
+    a rise after the earlier of the two leading edges at its inputs counts.
+    """
+    leading = []
+    for chain in ("slow", "fast"):
         try:
-            found.append(_edge(columns, name, vdd / 2, start, stop, "fall"))
+            leading.append(_edge(columns, f"v(xchannel.xvdl.{chain}{stage})", vdd / 2, start, stop, "rise"))
+        except MeasurementError:
+            pass
+    if not leading:
+        raise MeasurementError(f"no leading edge reaches stage {stage} between {start:g} and {stop:g}")
+    found = []
+    for side in ("win_slow", "win_fast"):
+        name = f"v(xchannel.xvdl.xstage{stage}.xarb.{side})"
+        try:
+            found.append(_edge(columns, name, vdd / 2, min(leading), stop, "rise"))
         except MeasurementError:
             pass
     if not found:

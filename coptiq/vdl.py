@@ -1,28 +1,413 @@
 import os
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from coptiq.measure import MeasurementError
+from coptiq import segments
+from coptiq.measure import MeasurementError, dnl_from_thresholds
 from coptiq.readers import read_wrdata
-from coptiq.waveform import crossings
+from coptiq.waveform import crossings, value_at
 
+# ARRAY NAMES
+# Instance, port and node names that the code takes from the array. The rest is read from
+# the netlist, so a redesigned stage or arbiter needs changes here at most.
+ARRAY = "xvdl"
+ARRAY_CELL = "vdl_array"
+STAGE = "xstage{}"
+ARBITER = "xarb"
+ARBITER_SLOW = "slow"
+ARBITER_FAST = "fast"
+ARBITER_HELD = "therm"
+ARBITER_DECISION = ("a", "b")  # equal in reset, apart by vdd once decided
+ARBITER_START = {"bit": 0.0}
+MOS_DEVICES = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
+REPLAYED = ("delvto", "factuo", "w", "l")
 STAGES = 64
+
+# LINE RUN
+LINE_DECK = segments.BENCHES / "vdl.sp"
 HOLD_EDGE = 8e-9  # hold edge of the measured conversion, the reference for the last decision
+SAVE_FROM = 8.4e-9
+LINE_LIMIT = 30e-9
+EXTENSION = 0.2e-9
+# The stop on stage 64 is armed after 10 ns and once its taps are low and its arbiter is reset.
+# A line that meets its 6.5 ns last decision has decided the first conversion there by 8 ns, and
+# the measured edges need more than 1 ns for 64 stages. A slower line stops early and then fails
+# on an edge that never reaches a stage.
+STOP_ARMED_FROM = 10e-9
+
+# ARBITER SEARCH
+# Each search step is one short transient of all 64 arbiters, split over SEARCH_PARTS decks.
+# Every arbiter sits in a nominal stage with its own draw replayed, loaded by a nominal next
+# stage. A first pulse leaves the decision that the line run held before the measured
+# conversion. The span is taken about the line's mean step, so it is centred on tap differences
+# near zero.
+# At tt, reltol 1e-3 moved the flip points by up to 0.09 ps and a 2.5 ps step cap by up to 0.05 ps,
+# the DNL by under 0.003 LSB in both cases. reltol 1e-3 saved no time, and the finer cap doubled it.
+ARBITER_OPTIONS = "klu method=gear reltol=1e-4"
+SEARCH_SPAN = 8e-12  # more than five times the offset sigma at tt
+SEARCH_STEPS = 8
+SEARCH_PARTS = 2  # decks run side by side for each step
+# The two ends of a final bracket saw tap differences up to 0.12 ps apart although their inputs
+# differ by 0.02 ps, from the interpolated crossings and the decision's kickback onto the taps.
+SEARCH_TOLERANCE = 0.25e-12
+UNDECIDED = -1
+PREVIOUS_MARGIN = 30e-12
+FIRST_EDGE = 0.05e-9
+PULSE = 0.5e-9
+SECOND_EDGE = 1.05e-9
+SEARCH_STOP = 2.0e-9
+EDGE_RISE = 40e-12
+# Steps of 20 ps moved the interpolated tap crossings by up to 0.7 ps, so the step is capped at 5 ps.
+SEARCH_STEP_CAP = 5e-12
+
 EDGES_FILE = "vdl_edges.txt"
+TAPS_FILE = "vdl_taps.txt"
 THRESHOLDS_FILE = "vdl_thresholds.txt"
 
+_DRAW = re.compile(r"^@n\.(\S+)\.(n\w+)\[(\w+)\]\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
-def _first(time, value, level, direction, missing):
+
+def _first(time, value, level, direction, missing, after=None):
     found = crossings(time, value, level, direction)
+    if after is not None:
+        found = found[found > after]
     if found.size == 0:
         raise MeasurementError(missing)
     return float(found[0])
 
 
+# NETLIST
+
+class Instance(NamedTuple):
+    name: str
+    nets: tuple
+    cell: str
+    parameters: str
+
+
+class Cell(NamedTuple):
+    name: str
+    ports: tuple
+    instances: tuple
+    elements: tuple
+
+
+def _logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$(\s|$)", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("the netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def _instance(line):
+    tokens = line.lower().split()
+    named = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
+    if named < 3:
+        raise MeasurementError(f"cannot read the instance line: {line}")
+    return Instance(tokens[0], tuple(tokens[1:named - 1]), tokens[named - 1], " ".join(tokens[named:]))
+
+
+def read_cells(text):
+    """{name: Cell} of every subcircuit in a netlist."""
+    cells = {}
+    current = None
+    for line in _logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise MeasurementError(f"subcircuit {current[0]} has no .ends")
+            tokens = line.lower().split()
+            if len(tokens) < 2:
+                raise MeasurementError(f"cannot read the subcircuit line: {line}")
+            ports = tuple(token for token in tokens[2:] if "=" not in token and token != "params:")
+            current = (tokens[1], ports, [], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasurementError(".ends without .subckt")
+            name, ports, instances, elements = current
+            cells[name] = Cell(name, ports, tuple(instances), tuple(elements))
+            current = None
+        elif current is not None:
+            if keyword.startswith("x"):
+                current[2].append(_instance(line))
+            else:
+                current[3].append(line)
+    if current is not None:
+        raise MeasurementError(f"subcircuit {current[0]} has no .ends")
+    return cells
+
+
+def _find(cell, name):
+    found = [instance for instance in cell.instances if instance.name == name]
+    if len(found) != 1:
+        raise MeasurementError(f"{cell.name} holds {len(found)} instances named {name}, not one")
+    return found[0]
+
+
+def _connections(instance, cells):
+    if instance.cell not in cells:
+        raise MeasurementError(f"the netlist has no subcircuit {instance.cell}")
+    ports = cells[instance.cell].ports
+    if len(ports) != len(instance.nets):
+        raise MeasurementError(f"{instance.name} connects {len(instance.nets)} nets to the {len(ports)} ports of {instance.cell}")
+    return dict(zip(ports, instance.nets))
+
+
+class Layout(NamedTuple):
+    stage_cell: str
+    ports: tuple  # stage ports in order
+    held_port: str
+    inputs: tuple  # stage ports of the slow and the fast chain input
+    taps: tuple  # stage ports that the arbiter compares, slow then fast
+    shared: dict  # stage port: top-level net, the same for every stage
+    own: tuple  # stage ports with a net of each stage's own
+    slow: tuple  # top-level tap node of the slow chain, stage 0 to 64
+    fast: tuple
+    held: tuple  # top-level node of the held bit, stage 1 to 64
+    loads: tuple  # array-level elements on a stage's own nets, with {port} fields
+
+
+def array_layout(cells, bench_text):
+    """Where the taps, the held bits and the shared nets of every stage are."""
+    if ARRAY_CELL not in cells:
+        raise MeasurementError(f"the netlist has no subcircuit {ARRAY_CELL}")
+    array = cells[ARRAY_CELL]
+    top = [_instance(line) for line in _logical_lines(bench_text) if line.lower().startswith(ARRAY + " ")]
+    if len(top) != 1:
+        raise MeasurementError(f"the bench deck holds {len(top)} instances named {ARRAY}, not one")
+    outer = dict(zip(array.ports, top[0].nets))
+    if len(array.ports) != len(top[0].nets):
+        raise MeasurementError(f"{ARRAY} does not connect every port of {ARRAY_CELL}")
+
+    def top_level(net):
+        return outer.get(net, f"{ARRAY}.{net}")
+
+    stages = [_find(array, STAGE.format(stage)) for stage in range(1, STAGES + 1)]
+    kinds = {stage.cell for stage in stages}
+    if len(kinds) != 1:
+        raise MeasurementError(f"the stages are not all one cell: {sorted(kinds)}")
+    stage_cell = cells[stages[0].cell]
+    nets = [_connections(stage, cells) for stage in stages]
+    arbiter = _connections(_find(stage_cell, ARBITER), cells)
+    for port in (ARBITER_SLOW, ARBITER_FAST, ARBITER_HELD):
+        if port not in arbiter:
+            raise MeasurementError(f"the arbiter has no port {port}")
+        if arbiter[port] not in stage_cell.ports:
+            raise MeasurementError(f"the arbiter's {port} is not a port of {stage_cell.name}")
+    taps = (arbiter[ARBITER_SLOW], arbiter[ARBITER_FAST])
+
+    inputs = []
+    for tap in taps:
+        found = [port for port in stage_cell.ports if nets[1][port] == nets[0][tap]]
+        if len(found) != 1:
+            raise MeasurementError(f"stage 2 does not take its input from the {tap} of stage 1")
+        inputs.append(found[0])
+    shared = {port: top_level(nets[0][port]) for port in stage_cell.ports
+              if all(net[port] == nets[0][port] for net in nets)}
+    own = tuple(port for port in stage_cell.ports if port not in shared)
+
+    # ARRAY-LEVEL LOADS
+    ports_of = {nets[0][port]: port for port in own if port not in inputs}
+    shared_ports = {nets[0][port]: port for port in shared}
+    loads = []
+    for line in array.elements:
+        tokens = line.split()
+        if tokens[0][0].lower() not in "crl" or len(tokens) < 4:
+            continue
+        nodes = [token.lower() for token in tokens[1:3]]
+        if any(node in ports_of for node in nodes) and all(node in ports_of or node in shared_ports for node in nodes):
+            fields = ["{" + ports_of.get(node, shared_ports.get(node)) + "}" for node in nodes]
+            loads.append(" ".join([tokens[0] + "_{copy}"] + fields + tokens[3:]))
+
+    slow = [top_level(nets[0][inputs[0]])] + [top_level(net[taps[0]]) for net in nets]
+    fast = [top_level(nets[0][inputs[1]])] + [top_level(net[taps[1]]) for net in nets]
+    held = [top_level(net[arbiter[ARBITER_HELD]]) for net in nets]
+    return Layout(stage_cell.name, stage_cell.ports, arbiter[ARBITER_HELD], tuple(inputs), taps, shared, own, tuple(slow), tuple(fast), tuple(held), tuple(loads))
+
+
+def arbiter_devices(cells, layout):
+    """Paths of the MOS devices inside the arbiter, from the arbiter instance down, with their model instance."""
+    arbiter = cells[_find(cells[layout.stage_cell], ARBITER).cell]
+    devices = []
+
+    def walk(cell, prefix):
+        for instance in cell.instances:
+            path = prefix + instance.name
+            if instance.cell in cells:
+                walk(cells[instance.cell], path + ".")
+            elif instance.cell in MOS_DEVICES:
+                devices.append((path, MOS_DEVICES[instance.cell]))
+            else:
+                raise MeasurementError(f"{path} in the arbiter is a {instance.cell}, whose mismatch draw is not replayed")
+
+    walk(arbiter, "")
+    if not devices:
+        raise MeasurementError("the arbiter holds no MOS device")
+    return devices
+
+
+def _nominal_line(instance, cells):
+    if instance.cell in cells:
+        return f"{instance.name} {' '.join(instance.nets)} {instance.cell}_nominal {instance.parameters}".rstrip()
+    return f"{instance.name} {' '.join(instance.nets)} {instance.cell} {instance.parameters} mm_ok=0"
+
+
+def nominal_cells(cells, top):
+    """Copies of top and every cell below it, named NAME_nominal, with every kit device's draw off.
+
+    A copy of top without its arbiter, named TOP_load, loads the taps of each copy in the search.
+    """
+    order = []
+
+    def visit(name):
+        if name in order:
+            return
+        for instance in cells[name].instances:
+            if instance.cell in cells:
+                visit(instance.cell)
+        order.append(name)
+
+    visit(top)
+    lines = []
+    for name in order:
+        cell = cells[name]
+        lines.append(f".subckt {name}_nominal {' '.join(cell.ports)}")
+        lines += [_nominal_line(instance, cells) for instance in cell.instances]
+        lines += list(cell.elements)
+        lines.append(f".ends {name}_nominal")
+
+    cell = cells[top]
+    lines.append(f".subckt {top}_load {' '.join(cell.ports)}")
+    lines += [_nominal_line(instance, cells) for instance in cell.instances if instance.name != ARBITER]
+    lines += list(cell.elements)
+    lines.append(f".ends {top}_load")
+    return lines
+
+
+# DRAWN DEVICE VALUES
+
+def _arbiter_path(stage):
+    return f"{ARRAY}.{STAGE.format(stage)}.{ARBITER}"
+
+
+def draw_prints(devices):
+    return [f"print @n.{_arbiter_path(stage)}.{path}.{model}[{name}]"
+            for stage in range(1, STAGES + 1) for path, model in devices for name in REPLAYED]
+
+
+def read_draws(log, devices):
+    """[{(path, model, parameter): value}] of every stage's arbiter, from the prints in a run log."""
+    printed = {}
+    for line in log.splitlines():
+        found = _DRAW.match(line.strip())
+        if found:
+            try:
+                printed[(found.group(1).lower(), found.group(2).lower(), found.group(3).lower())] = float(found.group(4))
+            except ValueError:
+                raise MeasurementError(f"cannot read the drawn value in: {line.strip()}") from None
+    draws = []
+    for stage in range(1, STAGES + 1):
+        draw = {}
+        for path, model in devices:
+            for name in REPLAYED:
+                key = (f"{_arbiter_path(stage)}.{path}", model, name)
+                if key not in printed or not np.isfinite(printed[key]):
+                    raise MeasurementError(f"the line run printed no {name} of {key[0]}")
+                draw[(path, model, name)] = printed[key]
+        draws.append(draw)
+    return draws
+
+
+# LINE RUN
+
+def _vector(node):
+    return f"v({node})"
+
+
+def line_vectors(layout):
+    vectors = ["v(edge_ref)", "v(edge_conv)"]
+    vectors += [_vector(node) for node in layout.slow + layout.fast + layout.held]
+    for stage in range(1, STAGES + 1):
+        vectors += [_vector(f"{_arbiter_path(stage)}.{node}") for node in ARBITER_DECISION]
+    vectors += [_vector(net) for net in layout.shared.values() if net not in ("0", "gnd")]
+    return vectors
+
+
+def line_deck(bench_text, header, netlist, layout, devices):
+    """The line run's deck: the bench circuit, a stop on stage 64's decision and the draw prints."""
+    lines = bench_text.rstrip().splitlines()
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise MeasurementError(f"{LINE_DECK.name} does not end with .end")
+    lines = lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:-1]
+
+    # LATCH START
+    lines.append("")
+    for stage in range(1, STAGES + 1):
+        for node, level in ARBITER_START.items():
+            lines.append(f".nodeset v({_arbiter_path(stage)}.{node})={level:g}")
+
+    # STOP ON THE LAST STAGE
+    # A set-only flag arms the stop, so the first conversion's decision at stage 64 cannot end the run.
+    # The stop also waits for both edges, because the arbiter decides on the first one and the
+    # thresholds need the arrival of the second.
+    slow, fast = layout.slow[-1], layout.fast[-1]
+    plus, minus = (f"{_arbiter_path(STAGES)}.{node}" for node in ARBITER_DECISION)
+    lines += [
+        "",
+        f"barm 0 stop_armed i = (time > {STOP_ARMED_FROM:g} && v({slow}) < vdd/4 && v({fast}) < vdd/4"
+        f" && abs(v({plus}) - v({minus})) < vdd/4) ? 0.01*(1 - v(stop_armed)) : 0",
+        "carm stop_armed 0 1p",
+        f"bdecided last_decided 0 v = (v(stop_armed) > 0.5 && v({slow}) > vdd/2 && v({fast}) > vdd/2)"
+        f" ? abs(v({plus}) - v({minus}))/vdd : 0",
+    ]
+
+    # CONTROL
+    vectors = line_vectors(layout)
+    control = [
+        "",
+        "* OPERATING POINT",
+        "* The direct operating point diverges at ss_cold and stepping stops on a singular matrix,",
+        "* so every corner starts from a 1 us transient with the sources held.",
+        ".control",
+        "set numdgt=12",
+        "optran 0 0 0 1n 1u 0",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    control += [f"save {' '.join(vectors[start:start + 8])}" for start in range(0, len(vectors), 8)]
+    control += [
+        "save v(last_decided)",
+        "stop when v(last_decided) > 0.5",
+        f"tran 2p {LINE_LIMIT:g} {SAVE_FROM:g} 3p",
+        "let stopped = time[length(time) - 1]",
+        f"if stopped < {LINE_LIMIT * 0.9999:g}",
+        "delete all",
+        f"let until = stopped + {EXTENSION:g}",
+        "stop when time > until",
+        "resume",
+        "end",
+        f"wrdata {EDGES_FILE} {' '.join(vectors)}",
+    ]
+    control += draw_prints(devices)
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
 def read_edges(path):
-    """{vector name: column} of the waveform file that the vdl bench writes."""
+    """{vector name: column} of a waveform file that the vdl bench writes."""
     names, table = read_wrdata(Path(path))
     if names is None:
         raise MeasurementError(f"{path} has no vector names")
@@ -32,85 +417,309 @@ def read_edges(path):
     return columns
 
 
-def thresholds(columns, vdd):
-    """Input time differences at which each arbiter would see both edges together, and the input difference."""
-    time = columns["time"]
+class LineEdges(NamedTuple):
+    reference: float
+    converter: float
+    slow: np.ndarray  # arrival at each slow tap, stage 0 to 64
+    fast: np.ndarray
+    decided: np.ndarray  # decision of each stage, 1 to 64
+    previous: np.ndarray  # held bit of each stage before the measured conversion
+    levels: dict  # stage port: level of its shared net at the start of the saved data
+
+
+def line_edges(columns, vdd, layout):
+    """Arrival times of the measured conversion at every tap, and each stage's decision."""
     half = vdd / 2
 
-    def wave(name):
+    def wave(node):
+        name = _vector(node).lower()
         if name not in columns:
             raise MeasurementError(f"the waveform file has no {name}")
         return columns[name]
 
-    def edge(label, value, level):
-        return _first(time, value, level, "rise", f"{label} never rises through {level:g} V")
-
-    # INPUT TIME DIFFERENCE
-    reference = edge("edge_ref", wave("v(edge_ref)"), half)
-    converter = edge("edge_conv", wave("v(edge_conv)"), half)
-    difference = converter - reference
-
-    # EDGE ARRIVALS
-    # The slow edge reaches arbiter k where its differential input crosses zero, and the fast
-    # edge where its clock crosses vdd/2. The sense amplifier's own time offset is not included,
-    # so this is the DNL of the cumulative step. The offset spread is the vernier_stage bench's.
-    levels = []
-    for stage in range(1, STAGES + 1):
-        slow_input = wave(f"v(xvdl.slow{stage})") - wave(f"v(xvdl.xstage{stage}.slow_mid)")
-        slow = edge(f"the slow edge of stage {stage}", slow_input, 0.0)
-        fast = edge(f"the clock of stage {stage}", wave(f"v(xvdl.xstage{stage}.clk)"), half)
-        levels.append(difference - (fast - slow))
-    return np.array(levels), difference
-
-
-def last_decision(columns, vdd):
-    """Instant at which the last sense amplifier has decided, one of its outputs below vdd/2."""
-    for name in ("v(xvdl.xstage64.outp)", "v(xvdl.xstage64.outm)"):
-        if name not in columns:
-            raise MeasurementError(f"the waveform file has no {name}")
-    lower = np.minimum(columns["v(xvdl.xstage64.outp)"], columns["v(xvdl.xstage64.outm)"])
     time = columns["time"]
-    return _first(time, lower, vdd / 2, "fall", f"stage {STAGES} has not decided by {time[-1] * 1e9:.3f} ns")
+    reference = _first(time, wave("edge_ref"), half, "rise", "edge_ref never rises")
+    converter = _first(time, wave("edge_conv"), half, "rise", "edge_conv never rises")
+
+    # TAP ARRIVALS
+    # Each edge is tracked from the tap before it, so an edge of the previous conversion still
+    # in the line is never taken for the measured one.
+    slow, fast = [], []
+    for stage in range(STAGES + 1):
+        after_slow = reference if stage == 0 else slow[-1]
+        after_fast = converter if stage == 0 else fast[-1]
+        slow.append(_first(time, wave(layout.slow[stage]), half, "rise",
+                           f"the slow edge never reaches stage {stage}", after_slow))
+        fast.append(_first(time, wave(layout.fast[stage]), half, "rise",
+                           f"the fast edge never reaches stage {stage}", after_fast))
+
+    # DECISIONS
+    decided, previous = [], []
+    for stage in range(1, STAGES + 1):
+        arrival = min(slow[stage], fast[stage])
+        plus, minus = (wave(f"{_arbiter_path(stage)}.{node}") for node in ARBITER_DECISION)
+        apart = np.abs(plus - minus)
+        if value_at(time, apart, arrival) > half:
+            raise MeasurementError(f"the arbiter of stage {stage} still holds a decision when the measured edges arrive")
+        decided.append(_first(time, apart, half, "rise",
+                              f"stage {stage} has not decided by {time[-1] * 1e9:.3f} ns", arrival))
+        held = value_at(time, wave(layout.held[stage - 1]), arrival)
+        if 0.25 * vdd < held < 0.75 * vdd:
+            raise MeasurementError(f"the held bit of stage {stage} is at {held:.3f} V when the measured edges arrive")
+        previous.append(held > half)
+
+    levels = {}
+    for port, net in layout.shared.items():
+        levels[port] = 0.0 if net in ("0", "gnd") else float(wave(net)[0])
+    return LineEdges(reference, converter, np.array(slow), np.array(fast), np.array(decided), np.array(previous), levels)
 
 
-def figures(columns, vdd):
-    """The vdl figures, and the threshold and step of every stage."""
-    levels, difference = thresholds(columns, vdd)
+# FIGURES
+# Tap difference: t_fast - t_slow at an arbiter's inputs, positive when the slow edge comes first.
+# An arbiter's offset is the tap difference at which it flips, and it holds a 1 for any larger
+# difference. A stage's threshold is the input difference (edge_conv after edge_ref) at which its
+# tap difference equals its offset.
+
+def figures(edges, offsets):
+    """The vdl figures, the thresholds and their DNL."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (STAGES,) or not np.all(np.isfinite(offsets)):
+        raise MeasurementError(f"expected {STAGES} finite arbiter offsets")
+    difference = edges.converter - edges.reference
+    taps = edges.fast - edges.slow
+    levels = difference - taps[1:] + offsets
+    dnl, highest, lowest = dnl_from_thresholds(levels)
     lsb = (levels[-1] - levels[0]) / (STAGES - 1)
-    if not lsb > 0:
-        raise MeasurementError("the thresholds do not increase from the first stage to the last")
-    steps = np.diff(levels) / lsb
-    dnl = steps - 1
-    decided = last_decision(columns, vdd)
+
+    # STEP FROM ARRIVALS
+    steps = taps[:-1] - taps[1:]
+    first, last = np.mean(steps[:8]), np.mean(steps[-8:])
+    if not last > 0:
+        raise MeasurementError("the last eight stages have no positive mean step")
     results = {
-        "dnl_max_lsb": float(dnl.max()),
-        "dnl_min_lsb": float(dnl.min()),
-        "last_decision_ns": (decided - HOLD_EDGE) * 1e9,
+        "dnl_max_lsb": highest,
+        "dnl_min_lsb": lowest,
         "delta_ps": lsb * 1e12,
-        "input_dt_ps": difference * 1e12,
-        "first_threshold_ps": levels[0] * 1e12,
+        "first8_last8_ratio": first / last,
+        "last_decision_ns": (edges.decided[-1] - HOLD_EDGE) * 1e9,
+        "arbiter_offset_mean_ps": float(np.mean(offsets)) * 1e12,
+        "arbiter_offset_sigma_ps": float(np.std(offsets, ddof=1)) * 1e12,
     }
-    return results, levels, steps
+    return results, levels, dnl
 
 
-def write_thresholds(path, levels, steps):
-    lines = ["stage threshold_ps step_lsb"]
+def write_thresholds(path, levels, dnl, offsets):
+    lines = ["stage threshold_ps dnl_lsb offset_ps"]
     for stage, level in enumerate(levels, start=1):
-        step = steps[stage - 2] if stage > 1 else float("nan")
-        lines.append(f"{stage} {level * 1e12:.4f} {step:.4f}")
+        step = dnl[stage - 2] if stage > 1 else float("nan")
+        lines.append(f"{stage} {level * 1e12:.4f} {step:.4f} {offsets[stage - 1] * 1e12:.4f}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# ARBITER SEARCH
+
+def search_flips(decide, low, high, steps=SEARCH_STEPS):
+    """Flip point of every arbiter, in tap difference, by bisection of all of them at once.
+
+    decide(differences) returns for each arbiter 1 or 0 for the bit it held, or UNDECIDED, and
+    the tap difference it saw. low and high are input differences that must give 0 and 1 at
+    every arbiter. Returns the flip points and the width of each final bracket.
+    """
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    held, tap_low = decide(low)
+    wrong = np.flatnonzero(held != 0)
+    held, tap_high = decide(high)
+    wrong = np.union1d(wrong, np.flatnonzero(held != 1))
+    if wrong.size:
+        names = " ".join(str(index + 1) for index in wrong)
+        raise MeasurementError(f"the search range does not bracket the flip point of arbiters {names}")
+
+    # BISECTION
+    # An arbiter still metastable at the end of a step sits at its flip point, so its bracket
+    # closes on that step.
+    for _ in range(steps):
+        middle = (low + high) / 2
+        held, taps = decide(middle)
+        ones, zeros, open_ = held == 1, held == 0, low < high
+        high = np.where(open_ & ~zeros, middle, high)
+        tap_high = np.where(open_ & ~zeros, taps, tap_high)
+        low = np.where(open_ & ~ones, middle, low)
+        tap_low = np.where(open_ & ~ones, taps, tap_low)
+
+    spread = np.flatnonzero(np.abs(tap_high - tap_low) > SEARCH_TOLERANCE)
+    if spread.size:
+        names = " ".join(str(index + 1) for index in spread)
+        raise MeasurementError(f"the final brackets of arbiters {names} span more than {SEARCH_TOLERANCE * 1e12:g} ps of tap difference")
+    return (tap_low + tap_high) / 2, tap_high - tap_low
+
+
+def _node(port, copy, role="copy"):
+    return f"{port}_{role}{copy}"
+
+
+def arbiter_deck(header, nominal, layout, levels, draws, previous, differences, centre, copies, options=ARBITER_OPTIONS):
+    """One search step: every arbiter in a nominal stage, with its own draw and input difference."""
+    lines = ["Coptiq Vernier arbiters alone, each with its own mismatch draw replayed",
+             f".include {header}", f".option {options}", ""]
+    lines += nominal
+
+    # SHARED NETS
+    lines.append("")
+    for port, net in layout.shared.items():
+        if net not in ("0", "gnd"):
+            lines.append(f"vshared_{port} shared_{port} 0 {levels[port]:.6g}")
+
+    def shared(port):
+        return "0" if layout.shared[port] in ("0", "gnd") else f"shared_{port}"
+
+    # COPIES
+    vectors = []
+    for copy in copies:
+        before = centre + (PREVIOUS_MARGIN if previous[copy - 1] else -PREVIOUS_MARGIN)
+        times = {
+            layout.inputs[0]: (FIRST_EDGE, SECOND_EDGE),
+            layout.inputs[1]: (FIRST_EDGE + before, SECOND_EDGE + differences[copy - 1]),
+        }
+        lines.append("")
+        fall = FIRST_EDGE + PULSE
+        for port, (first, second) in times.items():
+            corners = [0, 0, first, 0, first + EDGE_RISE, "{vdd}", fall, "{vdd}", fall + EDGE_RISE, 0,
+                       second, 0, second + EDGE_RISE, "{vdd}"]
+            points = " ".join(value if isinstance(value, str) else f"{value:.6g}" for value in corners)
+            lines.append(f"v{_node(port, copy)} {_node(port, copy)} 0 pwl({points})")
+        nets = [shared(port) if port in layout.shared else _node(port, copy) for port in layout.ports]
+        lines.append(f"xcopy{copy} {' '.join(nets)} {layout.stage_cell}_nominal")
+        load = []
+        for port in layout.ports:
+            if port in layout.shared:
+                load.append(shared(port))
+            elif port in layout.inputs:
+                load.append(_node(layout.taps[layout.inputs.index(port)], copy))
+            else:
+                load.append(_node(port, copy, "load"))
+        lines.append(f"xload{copy} {' '.join(load)} {layout.stage_cell}_load")
+        fields = {port: (shared(port) if port in layout.shared else _node(port, copy)) for port in layout.ports}
+        for template in layout.loads:
+            lines.append(template.format(copy=copy, **fields))
+        for node, level in ARBITER_START.items():
+            lines.append(f".nodeset v(xcopy{copy}.{ARBITER}.{node})={level:g}")
+        vectors += [_vector(_node(port, copy)) for port in layout.taps]
+        vectors.append(_vector(_node(layout.held_port, copy)))
+
+    # CONTROL
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for copy in copies:
+        for (path, model, name), value in draws[copy - 1].items():
+            lines.append(f"alter @n.xcopy{copy}.{ARBITER}.{path}.{model}[{name}] = {value:.12g}")
+    lines += [f"save {' '.join(vectors[start:start + 8])}" for start in range(0, len(vectors), 8)]
+    lines += [f"tran 1p {SEARCH_STOP:g} 0 {SEARCH_STEP_CAP:g}", f"wrdata {TAPS_FILE} {' '.join(vectors)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def arbiter_outcome(columns, vdd, layout, previous, copies):
+    """The bit each copy held after the measured edges (1, 0 or UNDECIDED), and the tap difference it saw."""
+    time = columns["time"]
+    half = vdd / 2
+
+    def wave(port, copy):
+        name = _vector(_node(port, copy)).lower()
+        if name not in columns:
+            raise MeasurementError(f"the search waveform file has no {name}")
+        return columns[name]
+
+    ones, taps = [], []
+    for copy in copies:
+        arrivals = [_first(time, wave(port, copy), half, "rise",
+                           f"the {port} edge of arbiter {copy} never arrives", SECOND_EDGE)
+                    for port in layout.taps]
+        taps.append(arrivals[1] - arrivals[0])
+        held = wave(layout.held_port, copy)
+        before = value_at(time, held, SECOND_EDGE)
+        if (before > 0.75 * vdd) != bool(previous[copy - 1]) or 0.25 * vdd < before < 0.75 * vdd:
+            raise MeasurementError(f"arbiter {copy} does not hold the previous decision of the line run")
+        after = held[-1]
+        ones.append(UNDECIDED if 0.25 * vdd < after < 0.75 * vdd else int(after > half))
+    return np.array(ones), np.array(taps)
+
+
+# RUNS
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
+    return value
+
+
+def _simulate(folder, text, waves):
+    """Run one deck in its own folder and return its log; a failed run is an error."""
+    segments.write_spiceinit(folder)
+    deck = folder / "deck.sp"
+    deck.write_text(text)
+    (folder / waves).unlink(missing_ok=True)
+    code, failed, log = segments._run(deck, gated=True)
+    if code != 0 or failed or not (folder / waves).exists():
+        reason = failed[0] if failed else f"exit code {code}" if code else f"no {waves}"
+        raise MeasurementError(f"{deck}: {reason}")
+    return log
+
+
+def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, options=ARBITER_OPTIONS):
+    """Flip point of every arbiter with its own draw, and the width of its final bracket."""
+    centre = float(np.mean((edges.fast - edges.slow)[:-1] - (edges.fast - edges.slow)[1:]))
+    count = 0
+
+    parts = np.array_split(np.arange(1, STAGES + 1), SEARCH_PARTS)
+
+    def run(step, copies, differences):
+        text = arbiter_deck(header, nominal, layout, edges.levels, draws, edges.previous, differences, centre,
+                            copies, options)
+        _simulate(step, text, TAPS_FILE)
+        return arbiter_outcome(read_edges(step / TAPS_FILE), vdd, layout, edges.previous, copies)
+
+    def decide(differences):
+        nonlocal count
+        count += 1
+        steps = [folder / f"step{count}" / f"part{index}" for index in range(len(parts))]
+        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+            found = list(pool.map(lambda job: run(*job, differences), zip(steps, parts)))
+        return np.concatenate([ones for ones, _ in found]), np.concatenate([taps for _, taps in found])
+
+    low = np.full(STAGES, centre - SEARCH_SPAN)
+    high = np.full(STAGES, centre + SEARCH_SPAN)
+    return search_flips(decide, low, high)
+
+
+def measure(folder, vdd):
+    header = _environment("SIGNOFF_HEADER")
+    netlist = _environment("SIGNOFF_NETLIST")
+    cells = read_cells(Path(netlist).read_text())
+    bench = LINE_DECK.read_text()
+    layout = array_layout(cells, bench)
+    devices = arbiter_devices(cells, layout)
+
+    log = _simulate(folder / "line", line_deck(bench, header, netlist, layout, devices), EDGES_FILE)
+    edges = line_edges(read_edges(folder / "line" / EDGES_FILE), vdd, layout)
+    if "condition met" not in log:
+        raise MeasurementError(f"the stop on stage {STAGES} never fired within {LINE_LIMIT * 1e9:g} ns")
+    draws = read_draws(log, devices)
+
+    nominal = nominal_cells(cells, layout.stage_cell)
+    offsets, _ = arbiter_offsets(folder / "arbiters", header, nominal, layout, edges, draws, vdd)
+    results, levels, dnl = figures(edges, offsets)
+    write_thresholds(folder / THRESHOLDS_FILE, levels, dnl, offsets)
+    return results
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError):
-        sys.stderr.write("vdl: SIGNOFF_VDD is not set to a number\n")
-        return 1
-    try:
-        results, levels, steps = figures(read_edges(folder / EDGES_FILE), vdd)
-        write_thresholds(folder / THRESHOLDS_FILE, levels, steps)
+        folder = Path(_environment("SIGNOFF_DIR"))
+        try:
+            vdd = float(_environment("SIGNOFF_VDD"))
+        except ValueError:
+            raise MeasurementError("SIGNOFF_VDD is not a number") from None
+        results = measure(folder, vdd)
     except (MeasurementError, OSError) as error:
         sys.stderr.write(f"vdl: {error}\n")
         return 1

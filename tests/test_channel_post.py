@@ -28,11 +28,17 @@ def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 
     columns["v(enc_clk)"] = np.where(phase < PERIOD / 2, VDD, 0.0)
     columns["i(vdd)"] = np.full_like(time, current)
 
-    # stage 1 decides early and stage 64 late in every period; outp falls, outm stays high
+    # stage 1 decides early and stage 64 late in every period, 150 ps after its leading edges;
+    # win_fast also rises on the trailing edges, which must not count as a decision
     for stage, delay in zip((1, 64), decisions):
         since = (time - HOLD_OFFSET) % PERIOD
-        columns[f"v(xchannel.xvdl.xstage{stage}.outp)"] = np.where((since >= delay) & (since < 6e-9), 0.0, VDD)
-        columns[f"v(xchannel.xvdl.xstage{stage}.outm)"] = np.full_like(time, VDD)
+        leading = delay - 150e-12
+        pulse = (since >= leading) & (since < leading + 3.3e-9)
+        columns[f"v(xchannel.xvdl.slow{stage})"] = np.where(pulse, VDD, 0.0)
+        columns[f"v(xchannel.xvdl.fast{stage})"] = np.where((since >= leading + 20e-12) & (since < leading + 3.3e-9), VDD, 0.0)
+        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.win_slow)"] = np.where((since >= delay) & (since < leading + 3.3e-9), VDD, 0.0)
+        trailing = (since - leading - 3.4e-9) % PERIOD
+        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.win_fast)"] = np.where(trailing < 0.2e-9, VDD, 0.0)
 
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
