@@ -142,8 +142,7 @@ shows each, where the part exists.
      - encoder_flow setup and hold slack, channel capture_setup_ns and capture_hold_ns
 
 A review of the first transistor cut and of the revised Vernier plan found the faults
-below. Only those that the sign-off's running time depends on are closed here; the others
-stay in signoff/pending with the parts they need.
+below. Those not in this table stay in signoff/pending with the parts they need.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +171,24 @@ stay in signoff/pending with the parts they need.
        segment and wake is in the ledger with its cycles and CPU. The second wake input is
        still outside sign-off (wake_low).
      - the ledger in doc/review_runs.rst
+   * - V3
+     - The sense amplifier compared slow_out with slow_mid below its input pair's threshold,
+       with an unreset tail, so every arbiter carried -81 ps of offset and 7 ps of history.
+     - fatal
+     - A mutual-exclusion latch on slow_out and fast_out, whose precharge is gated by the
+       other input so it never re-decides on the trailing edges, a filter and a hold latch
+       without a ratio fight. Common offset and history cancel by construction. Still open:
+       the decision time (543 ps at ss_cold against 50 ps), the offset sigma (1.2 to 1.5 ps
+       against 0.5 ps, at the width that keeps the channel's power) and the kickback onto
+       the next cell (about 3.5 ps).
+     - vdl arbiter_offset_mean_ps (every corner, replayed draws), the arbiter runs in
+       doc/review_runs.rst
+   * - V5
+     - The DNL left the arbiter offsets out, vdl stopped before the ss_cold slow edge arrived,
+       and the stage bench's offset grid clipped at the other corners.
+     - serious
+     - vdl finds each arbiter's flip point on the arbiter alone with its own draw replayed,
+       by a search that fails unless it brackets every flip point, runs the line until
+       stage 64 has decided, and times a conversion past the last threshold. Still open: vtc
+       takes its code gain from one stage, and the stage bench has no offset search.
+     - vdl dnl_max_lsb, dnl_min_lsb and last_decision_ns at every corner

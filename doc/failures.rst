@@ -160,3 +160,52 @@ run. The direct Newton iteration diverged to NaN, and gmin and source stepping s
 singular matrix at an rppd internal node of the bias and at sense amplifier tails, also from
 a clean start. Nodesets on the bias did not help. The vdl bench now goes straight to a
 transient with the sources held, for 1 us, because vn was still 10 mV low after 200 ns.
+
+Vernier cell with rail switches too slow
+----------------------------------------
+
+The revised cell, with the switches at the rails and the starving devices next to the
+starved node on both sides, tracked over the corners but its fast cell took 100 ps at tt and
+132 ps at ss_cold at the first sizes near the mismatch budget. Between edges each starving
+device floats its source up to about its gate voltage less a threshold. Every edge must
+first pull that tail back down (about 30 ps), while the other side's tail drains 50 to 65 uA
+into the starved node, and the restoring inverter crossed only with its input near 0.2 V.
+Only minimum starving devices came near 78 ps at ss_cold, and then the replicas ran out of
+range and the pulse died within 20 cells. There is no fix yet, so the array keeps the
+first-cut cells.
+
+Arbiter too slow at ss_cold
+---------------------------
+
+The mutual-exclusion arbiter needs 427 ps at ss_cold to write a 5 ps decision at its first
+widths, against 50 ps, because at 1.08 V and -20 C its cross-coupled pair balances near
+threshold with a 110 ps regeneration time constant. Gating each precharge by the other input
+removed the write's ratio fight and saved 10 to 18%. There is no fix for the rest.
+
+Arbiter power
+-------------
+
+At its first widths the arbiter put 157 fC a conversion on a stage against 95 fC for the
+first cut's sense amplifier and latch, and the tt ramp drew 1.78 mW against 1.6 mW. The
+arbiter now has a quarter of those widths (110 fC a stage, 1.31 mW on the tt ramp), which
+raises its offset sigma from 0.62 to 1.19 ps and its decision time at ss_cold to 543 ps.
+
+Step moved with the order of the edges
+--------------------------------------
+
+Once the fast edge led at a stage, that stage stepped 5 ps in place of 12 ps. The input that
+reaches the arbiter first swings its side's node through the input device's gate-drain
+capacitance, and the first-cut cell's switch passes the changed edge shape on to the next
+cell. The vdl bench now times a conversion past the last threshold, so every stage is timed
+with the slow edge ahead, as in the conversions that set its threshold. The kickback itself
+is not fixed.
+
+Virtual rail sag bent the line
+------------------------------
+
+With the 170 um header, vddv fell from 1.18 to 1.105 V during a conversion at tt (hand runs of
+the vdl deck, nominal devices, schematic). The fast edge crosses each early stage up to 600 ps
+after the slow one and sees a lower rail, so the first eight stages stepped 8.6 ps against 12.5
+ps in the middle. A 680 um header cut the sag to 25 mV and a 2040 um one, which still leaks
+only about 0.1 uA at ff_hot, brought the ratio of the first eight steps to the last eight to
+0.83 and 0.91 (vdl, tt, two seeds).

@@ -917,3 +917,271 @@ the 8 cores with an empty HOME in 80.3 minutes (4,816 s) and ended SIGNOFF OPEN 
 same figures and the same Newton counts of every channel and wake run as the ledger run, as
 its decks are the same and the runs are deterministic. Process accounting was not running
 for it, so it gave no CPU per run.
+
+Vernier cell with switches at the rails (V1, V2, V4, W1, W3, W4)
+----------------------------------------------------------------
+
+We sized the revised cell (rail switch, starving device next to the output on both sides,
+restoring inverter, slow cell with 3 fF more on its starved node) in hand runs of two chains
+of seven cells with the fourth cell probed. vn and vp came from one-finger replicas above a
+switch finger fed by ideal currents, each output carried a stand-in arbiter input, and every
+run was one thread on the schematic netlist. Delays run from the cell's input to its output
+at vdd/2, on the leading (rising) edge unless marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fast cell tt / ss_cold / ff_hot (ps)
+     - step tt / ss_cold / ff_hot (ps)
+     - trailing edge, fast cell tt / ss_cold (ps)
+     - step sigma, 12 seeds, tt (ps)
+   * - minimum devices: starving 1/0.13 um (N) and 1/0.13 um (P), switches 1.5 and 0.5 um,
+       restoring 0.3/0.13 and 2.5/0.13 um, 250 and 150 uA
+     - 62.2 / 80.3 / 52.4
+     - 11.7 / 12.3 / 10.5
+     - 215 / 358
+     - 1.67
+   * - starving 2 x 1.5/0.2 um (N) and 2 x 3/0.13 um (P), switches 2 and 2 um, restoring
+       0.4/0.13 and 3/0.13 um, 300 and 250 uA
+     - 99.7 / 132.0 / 84.5
+     - 9.7 / 9.2 / 8.9
+     - 190 / 297
+     - 2.18
+   * - as above with 4 N fingers, a 3.5 um switch, a 7 um restoring PMOS and 600 uA
+     - 82.4 / 96.4 / 67.9
+     - 4.5 / 4.2 / 4.2
+     - 325 / 531
+     - not run
+   * - PMOS side widened for the pulse (2 x 4/0.13 um, 4 um switch, 450 uA), arbiter load
+       of 3.5 um
+     - 121.7 / 161.0 / not run
+     - 8.5 / 7.9 / not run
+     - 152 / 232
+     - not run
+   * - first-cut order (starving devices at the rails, switches next to the output),
+       starving 4 x 2/0.5 um (N) and 4 x 4/0.3 um (P), 300 uA, arbiter load of 3.5 um
+     - 62.1 / 86.1 / not run
+     - 7.0 / 9.1 / not run
+     - 157 / 224
+     - not run
+
+The rail switches make the step track (within 5% over the corners in the second row,
+against 29% with the starving devices at the rails), but the cell is slow. At tt the second
+row's 100 ps split into three nearly equal parts:
+
+- 32 ps from the input crossing vdd/2 until mid leaves 1.1 V. The switch must first pull the
+  starving NMOS's source down from about vn - Vt, where it floats between edges, and the
+  input edge lifts mid by 80 mV through the PMOS side.
+- 35 ps for mid to fall from 1.1 to 0.6 V, with the starving PMOS's source draining 50 to
+  65 uA into mid until it reaches vp + |Vtp|.
+- 33 ps from mid at 0.6 V to the output at vdd/2, because the restoring PMOS has little
+  gate drive against about 15 fF of switch gates, arbiter input and drains, and the output
+  crosses only when mid is near 0.2 V.
+
+Both tails are the other side's starving device, so their charge grows with the starving
+devices' gate area, which the mismatch budget wants three to five times larger. The only
+cell near the 78 ps of the fast cell at ss_cold uses minimum starving devices, runs its
+replicas out of range (vn at 1.35 V and vp below 0 V at ss_cold), and shrinks the pulse by
+170 ps a cell. Its step sigma, 1.7 ps, is set by the restoring inverter's 0.3/0.13 um NMOS,
+not by the starving devices. No cell of this order met the fast-cell delay, the pulse width
+and the step sigma together, so the array keeps the first-cut cells, and V1, V2, V4, W1, W3
+and W4 stay open in signoff/pending.
+
+Arbiter (V3)
+------------
+
+The arbiter compares slow_out with fast_out, the like nodes of the two chains. It is a
+mutual-exclusion latch whose precharge on each side is gated by the other input, so it holds
+its decision until both inputs are low and never re-decides on the trailing edges, followed by
+a filter and a hold latch without a ratio fight (23 MOS). We sized it alone in hand runs: each
+input through an inverter (2/0.13 and 4/0.13 um) from a linear ramp of 60 ps (tt), 80 ps
+(ss_cold) or 45 ps (ff_hot), with the next cell's switch gates and 1 fF on each tap. Each flip
+point is a bisection over +-30 ps, at the taps, that fails unless its ends decide differently.
+Decision time runs from the later input at vdd/2 to therm at vdd/2. Schematic.
+
+At its first widths (2.8 um inputs, 3 um cross-coupled NMOS) it met every arbiter figure but
+the decision time and the offset sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, first widths
+     - tt
+     - ss_cold
+     - ff_hot
+   * - flip point after 0 / after 1 (ps)
+     - 0.022 / 0.008
+     - 0.036 / 0.022
+     - 0.023 / 0.008
+   * - history (ps)
+     - 0.015
+     - 0.015
+     - 0.015
+   * - decision at 5 ps, writing 1 / 0 (ps)
+     - 234 / 264
+     - 427 / 476
+     - 161 / 182
+   * - largest kickback at the tap crossing (ps)
+     - 0.008
+     - 0.001
+     - 0.008
+   * - offset sigma, seeds 1 to 30 (ps)
+     - 0.62
+     - 0.95
+     - not run
+
+History and kickback are at the resolution of the search. A first form with a plain
+cross-coupled NAND, whose write was qualified by the other input, decided in 471 ps at 5 ps
+and ss_cold with offset sigma 0.76 and 1.21 ps (tt, ss_cold). The 50 ps at ss_cold is out of
+reach for either: a 1/1 um cross-coupled pair started 1 mV off balance needs 72, 254 and 39 ps
+to reach 10 mV at tt, ss_cold and ff_hot, because at ss_cold it balances at 0.53 V on 1.08 V
+with both devices near threshold, and the filter, hold latch and output add about 250 ps.
+
+The first widths cost too much power. The tt channel ramp read 1.78 mW against 1.6 mW
+(channel bench, tt, schematic), and the vernier_stage bench at tt put 157 fC a conversion on
+the stage under test against 95 fC for the first cut's sense amplifier and latch. Narrower
+forms gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arbiter in the stage
+     - charge a conversion, stage under test (fC)
+     - step of that stage (ps)
+   * - first cut (sense amplifier and SR latch)
+     - 95
+     - 11.8
+   * - NAND with qualified write
+     - 134
+     - 10.1
+   * - gated precharge, first widths
+     - 157
+     - 9.8
+   * - gated precharge, precharge cut by both inputs in series
+     - 154
+     - 10.6
+   * - gated precharge, half widths
+     - 123
+     - 8.5
+   * - gated precharge, quarter widths (0.7 um inputs)
+     - 110
+     - 7.7
+
+All rows are hand runs of the vernier_stage deck at tt with the 2.4 fF step cap and the stage
+under test on its own rail, schematic. The array takes the quarter widths. In the arbiter-alone
+runs they decide a 5 ps difference in 286 / 333 ps at tt, 543 / 618 ps at ss_cold and
+195 / 226 ps at ff_hot (writing 1 / 0), and their offset sigma is 1.19 ps at tt over seeds 1 to
+16 (9 halvings). Both stay in signoff/pending.
+
+Step and the order of the edges
+-------------------------------
+
+In the line the step of a stage depends on which edge reaches its arbiter first. With the
+input difference at 320 ps, so that the fast edge overtakes near stage 29, the steps at tt
+were 11.8 ps over stages 1 to 8 and 12.3 ps over 8 to 16, but 6.2 ps over 32 to 48 and 5.0 ps
+over 56 to 64 (hand run of the vdl deck, first arbiter widths, 680 um header, nominal devices,
+schematic). The input that reaches the arbiter first pulls its side's node down through the
+input device's gate-drain capacitance, and the first-cut cell's switch follows the shape of its
+input edge, so the next cell moves by about 3.5 ps either way although the tap's own vdd/2
+crossing moves by under 0.01 ps. A conversion only uses the stages up to its crossing, where the
+slow edge leads, so every threshold is set in one regime. The vdl bench therefore times a
+conversion with the input difference at 1 ns, past the last threshold at every corner, in
+place of a full-scale one. The kickback requirement of 0.5 ps on a chain edge is not met and
+stays in signoff/pending.
+
+Vernier delay line with arbiter offsets (V5)
+--------------------------------------------
+
+``vdl`` is now a command bench (``coptiq.vdl``) with two simulations a sample.
+
+- The line run stops by count. A flag arms after 10 ns, once stage 64's inputs are low and
+  its arbiter is reset, and ngspice's ``stop when`` then waits for stage 64's decision and
+  both of its leading edges, with 0.2 ns more and a 30 ns bound. The measured conversion has
+  edge_conv 1 ns after edge_ref, past the last threshold. The run also prints the drawn
+  delvto, factuo, w and l of every arbiter device.
+- The search holds all 64 arbiters alone, each in a nominal stage with its own draw set by
+  ``alter`` and loaded by a nominal next stage, after a first pulse that leaves the decision
+  the line run held. Two ends and eight halvings over +-8 ps about the mean step, each a 2 ns
+  transient split over two decks, find every flip point at once, and the bench fails unless
+  every arbiter reads 0 at the low end and 1 at the high end.
+- Each threshold is the input difference less the tap difference of the line run plus that
+  arbiter's offset, and the DNL comes from ``coptiq.measure.dnl_from_thresholds``.
+
+A replayed device carried the original's current within 2e-8 (NMOS) and to 13 digits
+(PMOS) at tt, against 5.8% off with nominal values. On a development arbiter at tt (seed 1),
+the search at reltol 1e-3 moved the flip points by 0.085 ps at most (0.028 ps RMS) and a
+2.5 ps cap by 0.051 ps (0.024 ps RMS) against reltol 1e-4 and a 5 ps cap, and the DNL by under
+0.003 LSB in both. reltol 1e-3 saved no time and the finer cap doubled it, so the search keeps
+reltol 1e-4 and the 5 ps cap. That search, with ten halvings over +-12 ps, took 748 s of CPU
+against about 480 s for the line run. The line run keeps gear at reltol 1e-4 with the 3 ps cap
+and the 1 us operating-point transient, which the ss_cold operating point needs.
+
+With the array as committed, two seeds at tt (``signoff sim``, ten halvings over +-12 ps,
+schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - seed
+     - dnl_max_lsb
+     - dnl_min_lsb
+     - delta_ps
+     - first8_last8_ratio
+     - last_decision_ns
+     - arbiter_offset_mean_ps
+     - arbiter_offset_sigma_ps
+   * - 1
+     - 1.059
+     - -0.533
+     - 9.530
+     - 0.830
+     - 5.319
+     - -0.054
+     - 1.499
+   * - 2
+     - 0.696
+     - -0.578
+     - 9.610
+     - 0.911
+     - 5.281
+     - -0.043
+     - 1.346
+
+The largest DNL of seed 1 sits at stage 58, whose arbiter offset is +2.1 ps against -3.2 ps
+at stage 57. At this arbiter width the offsets, not the steps, set the DNL.
+
+Stage and channel with this array
+---------------------------------
+
+The vernier_stage bench (stage under test between two neighbours on its own rail, first
+conversion with the slow edge 100 ps ahead, schematic) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - slow / fast cell (ps)
+     - 68.5 / 59.1
+     - 98.4 / 85.7
+     - 51.7 / 44.2
+   * - step (ps)
+     - 9.47
+     - 12.76
+     - 7.55
+   * - trailing edge, slow cell (ps)
+     - 94.5
+     - 150.3
+     - 67.8
+   * - charge a conversion (fC)
+     - 111
+     - 97
+     - 97
+
+The step of the first-cut cells still moves by +35% and -20% from tt. The tt channel ramp
+with this array (``signoff sim``, schematic) read codes 0 to 63 with none decreasing, a ramp
+error of 0.67 LSB max and 0.29 LSB RMS over 59 fitted samples, 1.31 mW and capture margins of
+2.60 ns before and 0.99 ns after enc_clk.

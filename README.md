@@ -5,9 +5,9 @@ optical-link SerDes, built as a hard macro with power-down on IHP SG13G2 (sg13_l
 and rppd at 1.2 V). The input is sampled on a 200 fF capacitor whose bottom plate is then
 lifted, a constant current discharges the held node into a skewed-inverter comparator, and the
 comparator's edge is timed against the edge of an identical reference path by a 64-stage
-Vernier delay line with sense-amplifier arbiters. A SystemVerilog encoder turns the
-thermometer into a binary code. It runs inside the ngspice transient through d_cosim and
-Verilator.
+Vernier delay line whose arbiters compare like nodes of its two chains. A SystemVerilog encoder
+turns the thermometer into a binary code. It runs inside the ngspice transient through d_cosim
+and Verilator.
 
 ```
  vin ─50Ω─► sampler ─top─► discharge ─► comparator ─edge_conv─► fast chain ┐
@@ -43,8 +43,9 @@ Verilator.
 | encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
 | encoder setup / hold slack, route | at least 0 ns, 0 | 1.32 / 0.29 ns, 0 | | | encoder_flow |
 
-The DNL takes each stage's threshold from the cumulative step of one conversion, without the
-arbiters' own offsets.
+The DNL takes each stage's threshold from the edge arrivals of one conversion past full scale
+and that stage's arbiter offset, which is found on the arbiter alone with the same mismatch
+draw.
 
 Every figure is from the schematic (no block is drawn yet), from the clean-clone CI run
 described under Running. The corners are tt (1.20 V, 25 C), ss_cold
