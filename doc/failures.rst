@@ -209,3 +209,11 @@ after the slow one and sees a lower rail, so the first eight stages stepped 8.6 
 ps in the middle. A 680 um header cut the sag to 25 mV and a 2040 um one, which still leaks
 only about 0.1 uA at ff_hot, brought the ratio of the first eight steps to the last eight to
 0.83 and 0.91 (vdl, tt, two seeds).
+
+Arbiter search span too narrow at ss_cold
+-----------------------------------------
+
+The vdl search looks for each flip point within 8 ps of the mean step. At ss_cold the
+quarter-width arbiters spread by 2.2 to 2.5 ps, so one of 64 arbiters in one seed fell
+outside the span, and the bench failed for that sample as it must. The span has to grow with
+the spread at that corner, which costs one more transient a doubling. It is not widened yet.

@@ -1185,3 +1185,17 @@ The step of the first-cut cells still moves by +35% and -20% from tt. The tt cha
 with this array (``signoff sim``, schematic) read codes 0 to 63 with none decreasing, a ramp
 error of 0.67 LSB max and 0.29 LSB RMS over 59 fitted samples, 1.31 mW and capture margins of
 2.60 ns before and 0.99 ns after enc_clk.
+
+Clean-clone run with the arbiter offsets
+----------------------------------------
+
+A clean clone of this array (commit 1a9afb5) ran ``.ci/run`` alone on the 8 cores with an
+empty HOME in about 108 minutes, the spec check taking 6,407 s, and ended SIGNOFF OPEN with
+exit 0 and both faults caught. The vdl runs, which previously took about 18 minutes before
+the channel and wake commands started, now took about 40, because each sample adds its
+arbiter search (ten transients of 64 arbiters in two decks). At ss_cold, sample 2's search
+did not bracket arbiter 16 within +-8 ps, since the offset sigma there is 2.2 to 2.5 ps, and
+sample 5 printed nothing within its 45 minutes: its last search deck waited for a free core
+while the channel segments held all eight. Both need a wider span at ss_cold and a search
+that does not wait behind the channel. Process accounting ran for this run, but its CPU per
+row was not read out. Figures from this run are in the README and the datasheet.

@@ -21,19 +21,19 @@ and Verilator.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| converter deviation from best fit | at most 4 ps | 2.00 | 1.93 | 1.94 | vtc |
+| converter deviation from best fit | at most 4 ps | 2.01 | 1.96 | 1.92 | vtc |
 | untrimmed span (stretch) | 608 to 672 ps | 637 | 686 | 589 | vtc |
-| DNL max / min, five seeds | within ±0.7 LSB | 0.57 / -0.67 | no figure | 0.67 / -0.79 | vdl |
-| last decision after the hold edge, worst of five seeds | 6.5 ns | 6.22 | none by 7.5 | 4.85 | vdl |
+| DNL max / min, five seeds | within ±0.7 LSB | 1.06 / -0.61 | 1.04 / -0.59, three seeds | 1.17 / -0.68 | vdl |
+| last decision after the hold edge, worst of five seeds | 6.5 ns | 5.39 | 7.48 | 4.24 | vdl |
 | held node at 0.4 V above trip | at least 100 mV | 178 | 185 | 180 | vtc |
 | held node at 0.8 V below vdd | at least 30 mV | 235 | 129 | 332 | vtc |
-| history, input alternating 0.4/0.8 V | under 1 ps | 0.36 | 0.32 | 0.78 | vtc |
-| code gain (span over step) | | 61 | 44 | 84 | vtc |
-| codes decreasing on the ramp | 0 | 0 | 3 | 0 | channel |
-| ramp error max / RMS | 1.5 / 0.5 LSB | 0.51 / 0.28 | 3.67 / 0.64 | 0.73 / 0.32 | channel |
-| analog supply power | 1.6 mW | 1.28 | | | channel |
-| wake-up near code 55 | 200 ns | 170 | 170 | 202 | wake |
-| power-down current, vdd and iref pin | 5 uA | | | 1.25 | wake |
+| history, input alternating 0.4/0.8 V | under 1 ps | 0.37 | 0.31 | 0.87 | vtc |
+| code gain (span over line-average step) | | 65 | 50 | 78 | vtc, vdl |
+| codes decreasing on the ramp | 0 | 0 | no figure | 0 | channel |
+| ramp error max / RMS | 1.5 / 0.5 LSB | 0.67 / 0.29 | no figure | 0.76 / 0.33 | channel |
+| analog supply power | 1.6 mW | 1.31 | | | channel |
+| wake-up near code 55 | 200 ns | 162 | 114 | 202 | wake |
+| power-down current, vdd and iref pin | 5 uA | | | 1.31 | wake |
 | sampler on-resistance, 0.4 to 0.8 V | 300 ohm | 155 | 244 | 130 | sampler_ron |
 | sampler top-node parasitics | 20 fF | 8.46 | 8.52 | 8.44 | sampler_ron |
 | bottom plate ahead of top switch | at least 30 ps | 81 | 126 | 61 | clockgen |
@@ -101,10 +101,11 @@ The tests, the pytest suite and then `signoff run signoff/coptiq.toml`, whole:
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A clean clone ran `.ci/run` alone on an 8-core machine in 80.3 minutes
-and ended SIGNOFF OPEN, over the 60 minutes aimed at (doc/review_runs.rst has the ledger of
-an identical run of 82.5 minutes and the settings tried since). The 64-sample ramp at three
-corners and the wakes take most of it.
+project imports. A clean clone of the present design ran `.ci/run` alone on an 8-core machine
+in about 108 minutes and ended SIGNOFF OPEN, over the 60 minutes aimed at. The fastest clean
+run so far took 80.3 minutes, before the vdl bench searched every arbiter's offset
+(doc/review_runs.rst has the ledger of an 82.5-minute run and the settings tried since). The
+64-sample ramp at three corners, the wakes and the vdl searches take most of it.
 
 The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
 corner by `make unit-benches`. The delay line takes only vn, and the bias still drives vp,
