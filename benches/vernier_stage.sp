@@ -51,7 +51,7 @@ vleak leak_supply 0 {vdd}
 voff_n off_n 0 0
 voff_p off_p 0 {vdd}
 vpd_on pd_on 0 {vdd}
-xshare leak_rail pd_on leak_supply leak_supply sg13_lv_pmos w=2.58u l=0.25u as=0.88p ad=0.88p ps=5.84u pd=5.84u
+xshare leak_rail pd_on leak_supply leak_supply sg13_lv_pmos w=30.9u l=0.25u as=10.5p ad=10.5p ps=62.5u pd=62.5u
 xshare_decouple leak_rail 0 cap_cmim w=7.4u l=7.4u $ its share of the virtual-rail decoupling, 82 fF
 xasleep 0 0 leak_slow leak_fast leak_therm pd_on off_n off_p leak_rail leak_supply 0 vernier_stage
 
