@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
-from coptiq.readers import read_wrdata
+from coptiq.readers import read_columns
 from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, read_instant,
                            segment_holds)
 from coptiq.waveform import first_crossing, value_at
@@ -16,13 +16,7 @@ CODE_BITS = 6
 
 
 def _columns(path):
-    names, table = read_wrdata(Path(path).read_text())
-    if names is None:
-        raise MeasurementError(f"{path} has no vector names")
-    columns = {name: table[:, index] for index, name in enumerate(names)}
-    if "time" not in columns:
-        raise MeasurementError(f"{path} has no time column")
-    return columns
+    return read_columns(path)
 
 
 def _parameter(name):

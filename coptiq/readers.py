@@ -67,3 +67,14 @@ def read_wrdata(source):
     if not np.all(np.isfinite(table)):
         raise MeasurementError("the wrdata file holds NaN or infinity")
     return names, table
+
+
+def read_columns(path):
+    """{vector name: column} of a wrdata file written with wr_vecnames, which must hold a time column."""
+    names, table = read_wrdata(Path(path))
+    if names is None:
+        raise MeasurementError(f"{path} has no vector names")
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    if "time" not in columns:
+        raise MeasurementError(f"{path} has no time column")
+    return columns

@@ -9,7 +9,7 @@ import numpy as np
 
 from coptiq import segments
 from coptiq.measure import MeasurementError, dnl_from_thresholds
-from coptiq.readers import read_wrdata
+from coptiq.readers import read_columns
 from coptiq.waveform import crossings, value_at
 
 # ARRAY NAMES
@@ -407,14 +407,8 @@ def line_deck(bench_text, header, netlist, layout, devices):
 
 
 def read_edges(path):
-    """{vector name: column} of a waveform file that the vdl bench writes."""
-    names, table = read_wrdata(Path(path))
-    if names is None:
-        raise MeasurementError(f"{path} has no vector names")
-    columns = {name.lower(): table[:, index] for index, name in enumerate(names)}
-    if "time" not in columns:
-        raise MeasurementError(f"{path} has no time column")
-    return columns
+    """{vector name in lower case: column} of a waveform file that the vdl bench writes."""
+    return {name.lower(): column for name, column in read_columns(path).items()}
 
 
 class LineEdges(NamedTuple):
