@@ -1,9 +1,7 @@
-import fcntl
 import os
 import re
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -71,45 +69,15 @@ def write_deck(folder, bench, values=None, nodesets=()):
     return deck
 
 
-# CORES
-# signoff counts a command bench as one core, while the channel runs its segments side by side
-# and three corners run at once. A run therefore starts only while fewer ngspice processes than
-# cores are going on the machine. Oversubscribed, a channel Newton iteration cost 49 ms of CPU
-# against 31 ms with one run a core, because the runs then share the caches.
-CORES = os.cpu_count() or 1
-POLL_SECONDS = 2.0
+# PARALLEL RUNS
+# signoff runs one job a core (-j in the Makefile), and a command that runs decks side by side
+# declares how many on its command line (--parallel), so the sign-off's cores are shared by
+# count. Every run is waited for, and a run that fails or leaves no waveform fails its bench.
 
-
-def ngspice_processes():
-    count = 0
-    for name in Path("/proc").glob("[0-9]*/comm"):
-        try:
-            count += name.read_text().strip() == "ngspice"
-        except OSError:
-            continue
-    return count
-
-
-def _start(argv, folder, gated):
-    options = dict(cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if not gated:
-        return subprocess.Popen(argv, **options)
-    lock_path = ROOT / "build" / "cores.lock"
-    lock_path.parent.mkdir(parents=True, exist_ok=True)
-    with open(lock_path, "w") as lock:
-        while True:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            try:
-                if ngspice_processes() < CORES:
-                    return subprocess.Popen(argv, **options)
-            finally:
-                fcntl.flock(lock, fcntl.LOCK_UN)
-            time.sleep(POLL_SECONDS)
-
-
-def _run(deck, gated=False):
-    process = _start(["ngspice", "-b", deck.name], deck.parent, gated)
-    log, _ = process.communicate()
+def _run(deck):
+    process = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True)
+    log = process.stdout
     (deck.parent / "deck.log").write_text(log)
     failed = [line for line in log.splitlines()
               if line.startswith("Error") or "aborted" in line or line.startswith("Cannot open shared library")]
@@ -117,15 +85,17 @@ def _run(deck, gated=False):
 
 
 def _simulate(deck):
-    code, failed, _ = _run(deck, gated=True)
+    code, failed, _ = _run(deck)
     if code != 0 or failed or not (deck.parent / "waves.txt").exists():
         reason = failed[0] if failed else f"exit code {code}"
         raise MeasurementError(f"{deck}: {reason}")
     return deck.parent / "waves.txt"
 
 
-def simulate_all(decks):
-    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+def simulate_all(decks, parallel):
+    if parallel < 1:
+        raise MeasurementError(f"{parallel} parallel runs")
+    with ThreadPoolExecutor(max_workers=min(parallel, len(decks))) as pool:
         return list(pool.map(_simulate, decks))
 
 
@@ -167,13 +137,13 @@ def segment_values(first, count):
     }
 
 
-def run_channel(folder):
+def run_channel(folder, parallel):
     nodesets = bias_nodesets(folder / "bias_op")
     decks = [
         write_deck(folder / f"segment{index}", "channel.sp", segment_values(first, count), nodesets)
         for index, (first, count) in enumerate(channel_segments())
     ]
-    return simulate_all(decks)
+    return simulate_all(decks, parallel)
 
 
 # A late bias shows as a gain error that grows with the code, so sign-off wakes the channel
@@ -182,32 +152,45 @@ WAKE_HIGH = [0.744]
 WAKE_LOW = [0.45]
 
 
-def run_wake(folder, inputs=WAKE_HIGH):
+def run_wake(folder, parallel, inputs=WAKE_HIGH):
     nodesets = bias_nodesets(folder / "bias_op")
     decks = [
         write_deck(folder / f"wake{index}", "wake.sp",
                    {"encoder_library": f'"{ENCODER_LIBRARY}"', "wake_input": level}, nodesets)
         for index, level in enumerate(inputs, start=1)
     ]
-    return simulate_all(decks)
+    return simulate_all(decks, parallel)
+
+
+def parse_parallel(argv):
+    """The bench name and the declared count of parallel runs from [NAME, --parallel, N]."""
+    if len(argv) == 3 and argv[1] == "--parallel" and argv[2].isdigit() and int(argv[2]) >= 1:
+        return argv[0], int(argv[2])
+    if len(argv) == 1:
+        return argv[0], 1
+    raise MeasurementError(f"cannot read the arguments {' '.join(argv)}")
 
 
 def main(argv):
     runs = {
         "channel": (run_channel, post.channel),
         "wake": (run_wake, post.wake),
-        "wake_low": (lambda folder: run_wake(folder, WAKE_LOW), post.wake),
+        "wake_low": (lambda folder, parallel: run_wake(folder, parallel, WAKE_LOW), post.wake),
     }
-    if len(argv) != 1 or argv[0] not in runs:
-        sys.stderr.write(f"usage: python3 -m coptiq.segments {{{','.join(runs)}}}\n")
+    try:
+        name, parallel = parse_parallel(argv)
+    except MeasurementError:
+        name, parallel = None, 0
+    if name not in runs:
+        sys.stderr.write(f"usage: python3 -m coptiq.segments {{{','.join(runs)}}} [--parallel N]\n")
         return 2
-    simulate, measure = runs[argv[0]]
+    simulate, measure = runs[name]
 
     def figures():
-        waves = simulate(Path(_environment("SIGNOFF_DIR")))
+        waves = simulate(Path(_environment("SIGNOFF_DIR")), parallel)
         return measure(waves, float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_VDDD")))
 
-    return post.report(argv[0], figures)
+    return post.report(name, figures)
 
 
 if __name__ == "__main__":

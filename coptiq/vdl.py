@@ -41,7 +41,8 @@ EXTENSION = 0.2e-9
 STOP_ARMED_FROM = 10e-9
 
 # ARBITER SEARCH
-# Each search step is one short transient of all 64 arbiters, split over SEARCH_PARTS decks.
+# Each search step is one short transient of all 64 arbiters, split over the declared count of
+# parallel runs.
 # Every arbiter sits in a nominal stage with its own draw replayed, loaded by a nominal next
 # stage. A first pulse leaves the decision that the line run held before the measured
 # conversion. The span is taken about the line's mean step, so it is centred on tap differences
@@ -51,7 +52,6 @@ STOP_ARMED_FROM = 10e-9
 ARBITER_OPTIONS = "klu method=gear reltol=1e-4"
 SEARCH_SPAN = 8e-12  # more than five times the offset sigma at tt
 SEARCH_STEPS = 8
-SEARCH_PARTS = 2  # decks run side by side for each step
 # The two ends of a final bracket saw tap differences up to 0.12 ps apart although their inputs
 # differ by 0.02 ps, from the interpolated crossings and the decision's kickback onto the taps.
 SEARCH_TOLERANCE = 0.25e-12
@@ -652,19 +652,19 @@ def _simulate(folder, text, waves):
     deck = folder / "deck.sp"
     deck.write_text(text)
     (folder / waves).unlink(missing_ok=True)
-    code, failed, log = segments._run(deck, gated=True)
+    code, failed, log = segments._run(deck)
     if code != 0 or failed or not (folder / waves).exists():
         reason = failed[0] if failed else f"exit code {code}" if code else f"no {waves}"
         raise MeasurementError(f"{deck}: {reason}")
     return log
 
 
-def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, options=ARBITER_OPTIONS):
+def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, parallel, options=ARBITER_OPTIONS):
     """Flip point of every arbiter with its own draw, and the width of its final bracket."""
     centre = float(np.mean((edges.fast - edges.slow)[:-1] - (edges.fast - edges.slow)[1:]))
     count = 0
 
-    parts = np.array_split(np.arange(1, STAGES + 1), SEARCH_PARTS)
+    parts = np.array_split(np.arange(1, STAGES + 1), parallel)
 
     def run(step, copies, differences):
         text = arbiter_deck(header, nominal, layout, edges.levels, draws, edges.previous, differences, centre,
@@ -685,7 +685,7 @@ def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, options=
     return search_flips(decide, low, high)
 
 
-def measure(folder, vdd):
+def measure(folder, vdd, parallel):
     header = _environment("SIGNOFF_HEADER")
     netlist = _environment("SIGNOFF_NETLIST")
     cells = read_cells(Path(netlist).read_text())
@@ -700,20 +700,21 @@ def measure(folder, vdd):
     draws = read_draws(log, devices)
 
     nominal = nominal_cells(cells, layout.stage_cell)
-    offsets, _ = arbiter_offsets(folder / "arbiters", header, nominal, layout, edges, draws, vdd)
+    offsets, _ = arbiter_offsets(folder / "arbiters", header, nominal, layout, edges, draws, vdd, parallel)
     results, levels, dnl = figures(edges, offsets)
     write_thresholds(folder / THRESHOLDS_FILE, levels, dnl, offsets)
     return results
 
 
-def main():
+def main(argv):
     try:
+        _, parallel = segments.parse_parallel(["vdl"] + argv)
         folder = Path(_environment("SIGNOFF_DIR"))
         try:
             vdd = float(_environment("SIGNOFF_VDD"))
         except ValueError:
             raise MeasurementError("SIGNOFF_VDD is not a number") from None
-        results = measure(folder, vdd)
+        results = measure(folder, vdd, parallel)
     except (MeasurementError, OSError) as error:
         sys.stderr.write(f"vdl: {error}\n")
         return 1
@@ -723,4 +724,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -79,3 +79,20 @@ def test_run_outside_signoff_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasurementError, match="SIGNOFF_HEADER"):
         segments.write_deck(tmp_path, "wake.sp")
+
+
+def test_parallel_count_is_read_from_the_command_line():
+    assert segments.parse_parallel(["channel", "--parallel", "3"]) == ("channel", 3)
+    assert segments.parse_parallel(["wake"]) == ("wake", 1)
+
+
+@pytest.mark.parametrize("argv", [["channel", "--parallel"], ["channel", "--parallel", "0"],
+                                  ["channel", "--parallel", "two"], ["channel", "-j", "2"], []])
+def test_garbled_parallel_count_fails(argv):
+    with pytest.raises(MeasurementError):
+        segments.parse_parallel(argv)
+
+
+def test_no_runs_side_by_side_fails():
+    with pytest.raises(MeasurementError):
+        segments.simulate_all([], 0)

@@ -406,7 +406,7 @@ def test_the_search_fails_unless_it_brackets_every_flip_point():
 def test_main_fails_without_signoff(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
-    assert vdl.main() == 1
+    assert vdl.main([]) == 1
     assert capsys.readouterr().out == ""
 
 
@@ -415,7 +415,7 @@ def test_main_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    assert vdl.main() == 1
+    assert vdl.main([]) == 1
     assert capsys.readouterr().out == ""
 
 
