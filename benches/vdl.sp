@@ -21,20 +21,21 @@ rpd pdsrc pd 1k
 xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
 
 * EDGE DRIVERS
-* The first conversion sets every latch from a decision. The second, which the figures come
-* from, has edge_conv 1 ns after edge_ref (hold edge at 8 ns), past the last threshold at every
-* corner. An arbiter loads the input that reaches it first more than the other one, so a
-* stage steps differently once the fast edge leads, and every stage must still see the slow
-* edge first for its arrivals to give its threshold.
-* coptiq.vdl adds the control section, which runs until stage 64 has decided.
+* Each edge is held until the release, as the comparators hold theirs. The first conversion
+* leaves the history. The second, which the figures come from, has edge_conv lagging past the
+* last threshold at every corner (hold edge at 8 ns), so every stage sees the slow edge first.
+* coptiq.vdl sets these times and adds the control section, which runs until stage 64 has decided.
+.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 measured_reference=9.1e-9 measured_lag=1e-9
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2 out mid vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends edge_driver
-vref_src ref_src 0 pwl(0 0 0.67n 0 0.70n {vdd} 4n {vdd} 4.03n 0 8.67n 0 8.70n {vdd} 12n {vdd} 12.03n 0)
-vconv_src conv_src 0 pwl(0 0 0.99n 0 1.02n {vdd} 4n {vdd} 4.03n 0 9.67n 0 9.70n {vdd} 12n {vdd} 12.03n 0)
+vref_src ref_src 0 pwl(0 0 {first_reference-3e-11} 0 {first_reference} {vdd} {release-3e-11} {vdd} {release} 0
++ {measured_reference-3e-11} 0 {measured_reference} {vdd})
+vconv_src conv_src 0 pwl(0 0 {first_reference+first_lag-3e-11} 0 {first_reference+first_lag} {vdd}
++ {release-3e-11} {vdd} {release} 0 {measured_reference+measured_lag-3e-11} 0 {measured_reference+measured_lag} {vdd})
 rref ref_src ref_in 100
 rconv conv_src conv_in 100
 xdrive_ref ref_in edge_ref vdd 0 edge_driver

@@ -118,6 +118,35 @@ def dnl_from_thresholds(thresholds):
     return dnl, float(np.max(dnl)), float(np.min(dnl))
 
 
+def inl_from_thresholds(thresholds):
+    """Endpoint-corrected INL in LSB of each stage threshold, and its largest magnitude.
+
+    The line through the first and last thresholds is the reference, so both ends read 0.
+    """
+    thresholds = _vector(thresholds, "thresholds", 3)
+    lsb = (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
+    if lsb <= 0:
+        raise MeasurementError("the last threshold is not later than the first, so the LSB is not positive")
+    inl = (thresholds - thresholds[0]) / lsb - np.arange(thresholds.size)
+    return inl, float(np.max(np.abs(inl)))
+
+
+class StepProfile(NamedTuple):
+    mean: float
+    spread: float  # largest |step / mean - 1|
+    first_last: float  # mean of the first eight steps over the mean of the last eight
+
+
+def step_profile(steps, group=8):
+    """Line-average step, the largest deviation of one step from it, and first eight against last eight."""
+    steps = _vector(steps, "steps", 2 * group)
+    mean = float(np.mean(steps))
+    last = float(np.mean(steps[-group:]))
+    if mean <= 0 or last <= 0:
+        raise MeasurementError("the steps have no positive mean")
+    return StepProfile(mean, float(np.max(np.abs(steps / mean - 1.0))), float(np.mean(steps[:group])) / last)
+
+
 def wake_time(times, codes, pd_fall, settle_count=1):
     """Time from PD falling to the first code after which every code stays within 1 LSB of settled.
 

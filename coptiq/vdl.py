@@ -8,7 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from coptiq import segments
-from coptiq.measure import MeasurementError, dnl_from_thresholds
+from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
 from coptiq.readers import read_columns
 from coptiq.waveform import crossings, value_at
 
@@ -22,6 +22,7 @@ ARBITER = "xarb"
 ARBITER_SLOW = "slow"
 ARBITER_FAST = "fast"
 ARBITER_HELD = "therm"
+STARVED = ("slow_mid", "fast_mid")  # starved nodes of a stage's slow and fast cell
 ARBITER_DECISION = ("a", "b")  # equal in reset, apart by vdd once decided
 ARBITER_START = {"bit": 0.0}
 MOS_DEVICES = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
@@ -29,16 +30,26 @@ REPLAYED = ("delvto", "factuo", "w", "l")
 STAGES = 64
 
 # LINE RUN
+# Two conversions, each edge held until the release as the comparators hold theirs. The first
+# leaves the history that the second, measured one sees; the measured converter edge lags by
+# more than the last threshold at every corner. The times go into the deck's .param line.
 LINE_DECK = segments.BENCHES / "vdl.sp"
+EDGE_TIMES = {
+    "first_reference": 0.7e-9,
+    "first_lag": 0.3e-9,
+    "release": 8.2e-9,
+    "measured_reference": 9.1e-9,
+    "measured_lag": 1.0e-9,
+}
 HOLD_EDGE = 8e-9  # hold edge of the measured conversion, the reference for the last decision
-SAVE_FROM = 8.4e-9
+PREVIOUS_READ = EDGE_TIMES["release"] - 0.1e-9  # the first conversion's decisions, just before release
+SAVE_FROM = PREVIOUS_READ - 0.1e-9
 LINE_LIMIT = 30e-9
 EXTENSION = 0.2e-9
-# The stop on stage 64 is armed after 10 ns and once its taps are low and its arbiter is reset.
-# A line that meets its 6.5 ns last decision has decided the first conversion there by 8 ns, and
-# the measured edges need more than 1 ns for 64 stages. A slower line stops early and then fails
-# on an edge that never reaches a stage.
-STOP_ARMED_FROM = 10e-9
+# The stop on stage 64 is armed after the release, once its taps are low and its arbiter is reset,
+# so the first conversion's decision there cannot end the run.
+STOP_ARMED_FROM = EDGE_TIMES["release"] + 0.1e-9
+MIDDLE_STAGE = 32  # where the restoring inverter's trip point is read
 
 # ARBITER SEARCH
 # Each search step is one short transient of all 64 arbiters, split over the declared count of
@@ -343,6 +354,7 @@ def line_vectors(layout):
     for stage in range(1, STAGES + 1):
         vectors += [_vector(f"{_arbiter_path(stage)}.{node}") for node in ARBITER_DECISION]
     vectors += [_vector(net) for net in layout.shared.values() if net not in ("0", "gnd")]
+    vectors += [_vector(f"{ARRAY}.{STAGE.format(MIDDLE_STAGE)}.{node}") for node in STARVED]
     return vectors
 
 
@@ -351,6 +363,7 @@ def line_deck(bench_text, header, netlist, layout, devices):
     lines = bench_text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{LINE_DECK.name} does not end with .end")
+    lines = segments.set_parameters(lines, {name: f"{value:g}" for name, value in EDGE_TIMES.items()})
     lines = lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:-1]
 
     # LATCH START
@@ -417,8 +430,9 @@ class LineEdges(NamedTuple):
     slow: np.ndarray  # arrival at each slow tap, stage 0 to 64
     fast: np.ndarray
     decided: np.ndarray  # decision of each stage, 1 to 64
-    previous: np.ndarray  # held bit of each stage before the measured conversion
+    previous: np.ndarray  # each stage's bit in the first conversion, before the release
     levels: dict  # stage port: level of its shared net at the start of the saved data
+    swing: float  # vddv - Vm, the starved node's fall to the restoring inverter's trip point
 
 
 def line_edges(columns, vdd, layout):
@@ -448,6 +462,8 @@ def line_edges(columns, vdd, layout):
                            f"the fast edge never reaches stage {stage}", after_fast))
 
     # DECISIONS
+    # Each arbiter holds the first conversion's decision until the release and must be back at
+    # rest, its bit low, when the measured edges arrive.
     decided, previous = [], []
     for stage in range(1, STAGES + 1):
         arrival = min(slow[stage], fast[stage])
@@ -457,15 +473,31 @@ def line_edges(columns, vdd, layout):
             raise MeasurementError(f"the arbiter of stage {stage} still holds a decision when the measured edges arrive")
         decided.append(_first(time, apart, half, "rise",
                               f"stage {stage} has not decided by {time[-1] * 1e9:.3f} ns", arrival))
-        held = value_at(time, wave(layout.held[stage - 1]), arrival)
+        bit = wave(layout.held[stage - 1])
+        if value_at(time, bit, arrival) > 0.25 * vdd:
+            raise MeasurementError(f"the bit of stage {stage} is not back at rest when the measured edges arrive")
+        held = value_at(time, bit, PREVIOUS_READ)
         if 0.25 * vdd < held < 0.75 * vdd:
-            raise MeasurementError(f"the held bit of stage {stage} is at {held:.3f} V when the measured edges arrive")
+            raise MeasurementError(f"the bit of stage {stage} is at {held:.3f} V before the release")
         previous.append(held > half)
 
     levels = {}
     for port, net in layout.shared.items():
         levels[port] = 0.0 if net in ("0", "gnd") else float(wave(net)[0])
-    return LineEdges(reference, converter, np.array(slow), np.array(fast), np.array(decided), np.array(previous), levels)
+
+    # SUPPLY TERM
+    # The trip point is the starved node's level as its restoring inverter's output crosses
+    # vdd/2, on both cells of the middle stage, against vddv as the measured edges enter.
+    trips = []
+    for chain, node in zip((slow, fast), STARVED):
+        starved = wave(f"{ARRAY}.{STAGE.format(MIDDLE_STAGE)}.{node}")
+        trips.append(value_at(time, starved, chain[MIDDLE_STAGE]))
+    rail = [net for port, net in layout.shared.items() if port == "vddv"]
+    if len(rail) != 1:
+        raise MeasurementError("the stage has no shared vddv port")
+    swing = value_at(time, wave(rail[0]), reference) - float(np.mean(trips))
+    return LineEdges(reference, converter, np.array(slow), np.array(fast), np.array(decided), np.array(previous),
+                     levels, swing)
 
 
 # FIGURES
@@ -483,19 +515,21 @@ def figures(edges, offsets):
     taps = edges.fast - edges.slow
     levels = difference - taps[1:] + offsets
     dnl, highest, lowest = dnl_from_thresholds(levels)
+    _, inl = inl_from_thresholds(levels)
     lsb = (levels[-1] - levels[0]) / (STAGES - 1)
 
     # STEP FROM ARRIVALS
-    steps = taps[:-1] - taps[1:]
-    first, last = np.mean(steps[:8]), np.mean(steps[-8:])
-    if not last > 0:
-        raise MeasurementError("the last eight stages have no positive mean step")
+    profile = step_profile(taps[:-1] - taps[1:])
     results = {
         "dnl_max_lsb": highest,
         "dnl_min_lsb": lowest,
+        "array_inl_lsb": inl,
         "delta_ps": lsb * 1e12,
-        "first8_last8_ratio": first / last,
+        "line_step_ps": profile.mean * 1e12,
+        "stage_step_spread": profile.spread,
+        "first8_last8_ratio": profile.first_last,
         "last_decision_ns": (edges.decided[-1] - HOLD_EDGE) * 1e9,
+        "supply_term_v": edges.swing,
         "arbiter_offset_mean_ps": float(np.mean(offsets)) * 1e12,
         "arbiter_offset_sigma_ps": float(np.std(offsets, ddof=1)) * 1e12,
     }

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from coptiq import measure
 from coptiq.measure import (
     MeasurementError,
     best_fit_deviation,
@@ -290,3 +291,57 @@ def test_wake_time_rejects_inconsistent_runs():
         wake_time(TIMES, codes, TIMES[-1] + 1e-9)
     with pytest.raises(MeasurementError):
         wake_time(TIMES, codes, PD_FALL, settle_count=0)
+
+
+# ENDPOINT INL AND STEP PROFILE
+
+def test_inl_of_a_bowed_line():
+    thresholds = np.arange(9.0) * 10.0
+    thresholds[4] += 5.0  # half an LSB late in the middle
+    inl, worst = measure.inl_from_thresholds(thresholds)
+    assert inl[0] == pytest.approx(0) and inl[-1] == pytest.approx(0)
+    assert worst == pytest.approx(0.5)
+    assert inl[4] == pytest.approx(0.5)
+
+
+def test_inl_takes_the_largest_magnitude_in_either_order():
+    early = np.arange(9.0) * 10.0
+    early[2] -= 7.0
+    early[6] += 3.0
+    late = early.copy()
+    late[2], late[6] = 20.0 + 3.0, 60.0 - 7.0
+    assert measure.inl_from_thresholds(early)[1] == pytest.approx(0.7)
+    assert measure.inl_from_thresholds(late)[1] == pytest.approx(0.7)
+
+
+@pytest.mark.parametrize("bad", [None, [1.0, 2.0], [3.0, 2.0, 1.0], [0.0, float("nan"), 2.0], "abc"])
+def test_inl_rejects_bad_thresholds(bad):
+    with pytest.raises(MeasurementError):
+        measure.inl_from_thresholds(bad)
+
+
+def test_step_profile_of_a_graded_line():
+    steps = np.full(64, 10.0)
+    steps[:8] = 10.5
+    steps[-8:] = 9.5
+    steps[30] = 12.0
+    profile = measure.step_profile(steps)
+    assert profile.mean == pytest.approx(10.0 + 2.0 / 64)
+    assert profile.spread == pytest.approx(12.0 / profile.mean - 1.0)
+    assert profile.first_last == pytest.approx(10.5 / 9.5)
+
+
+def test_step_profile_takes_the_largest_deviation_in_either_direction():
+    low = np.full(16, 10.0)
+    low[3] = 7.0
+    low[9] = 12.0
+    high = low.copy()
+    high[3], high[9] = 12.0, 7.0
+    assert measure.step_profile(low).spread == pytest.approx(measure.step_profile(high).spread)
+    assert measure.step_profile(low).spread == pytest.approx(1.0 - 7.0 / (159.0 / 16))
+
+
+@pytest.mark.parametrize("bad", [None, np.full(15, 10.0), np.full(16, -1.0), [10.0] * 15 + [float("inf")]])
+def test_step_profile_rejects_bad_steps(bad):
+    with pytest.raises(MeasurementError):
+        measure.step_profile(bad)

@@ -18,6 +18,7 @@ FIRST = 4.6e-12
 STEP = 10e-12
 SLOW_DELAY = 65.3e-12
 DECISION = 13.6137e-9
+SWING = 0.6
 
 
 def thresholds(first=FIRST, step=STEP, bumps=None):
@@ -34,7 +35,7 @@ def line_edges(levels, offsets, first_tap=None):
     decided = slow[1:] + 30e-12
     decided[-1] = DECISION
     return vdl.LineEdges(REFERENCE, REFERENCE + DIFFERENCE, slow, slow + taps, decided,
-                         np.zeros(vdl.STAGES, dtype=bool), {})
+                         np.zeros(vdl.STAGES, dtype=bool), {}, SWING)
 
 
 # FIGURES
@@ -46,6 +47,10 @@ def test_figures_of_a_known_line():
     assert results["dnl_max_lsb"] == pytest.approx(0.4, abs=1e-6)
     assert results["dnl_min_lsb"] == pytest.approx(-0.2, abs=1e-6)
     assert results["last_decision_ns"] == pytest.approx(5.6137, abs=1e-6)
+    assert results["array_inl_lsb"] == pytest.approx(0.4, abs=1e-6)
+    assert results["line_step_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert results["stage_step_spread"] == pytest.approx(0.4, abs=1e-6)
+    assert results["supply_term_v"] == pytest.approx(SWING)
     assert levels[19] == pytest.approx(FIRST + 190e-12 + 4e-12, abs=1e-18)
     assert dnl[18:21] == pytest.approx([0.4, -0.2, -0.2], abs=1e-6)
 
@@ -269,7 +274,9 @@ def test_a_missing_draw_fails(which):
 
 # WAVEFORMS
 
-TIME = np.arange(8.4e-9, 15.5e-9, 1e-12)
+TIME = np.arange(7.9e-9, 15.5e-9, 1e-12)
+RELEASED = 8.3e-9  # the first conversion's bits are low from here
+TRIP_LEAD = 10e-12  # the starved node crosses vdd/2 this long before its tap
 
 
 def ramp(centre, falling=False):
@@ -278,18 +285,14 @@ def ramp(centre, falling=False):
     return VDD - rising if falling else rising
 
 
-def pulse(rise, fall):
-    return np.minimum(ramp(rise), ramp(fall, falling=True))
-
-
-def columns(taps, edges=None, late_previous=True, undecided=None, held_level=None):
+def columns(taps, edges=None, late_previous=True, undecided=None, held_level=None, resting=True):
     """Waveforms as the line run writes them, for arrivals given as tap differences."""
     edges = line_edges(thresholds(), np.zeros(vdl.STAGES)) if edges is None else edges
     found = layout()
     waves = {
         "time": TIME,
-        "v(edge_ref)": ramp(edges.reference),
-        "v(edge_conv)": ramp(edges.converter),
+        "v(edge_ref)": np.maximum(ramp(8.2e-9, falling=True), ramp(edges.reference)),
+        "v(edge_conv)": np.maximum(ramp(8.2e-9, falling=True), ramp(edges.converter)),
         "v(pd)": np.zeros(TIME.size),
         "v(vn)": np.full(TIME.size, 0.45),
         "v(vp)": np.full(TIME.size, 0.71),
@@ -298,12 +301,13 @@ def columns(taps, edges=None, late_previous=True, undecided=None, held_level=Non
     }
     for stage in range(vdl.STAGES + 1):
         slow, fast = edges.slow[stage], edges.fast[stage]
-        waves[f"v({found.slow[stage]})"] = ramp(slow)
-        waves[f"v({found.fast[stage]})"] = ramp(fast)
-        if late_previous and stage > 50:
-            # the previous conversion's pulse still passes the far end of the line
-            waves[f"v({found.slow[stage]})"] = np.maximum(pulse(8.45e-9, 8.6e-9), ramp(slow))
-            waves[f"v({found.fast[stage]})"] = np.maximum(pulse(8.46e-9, 8.62e-9), ramp(fast))
+        # the first conversion's pulse until its return wave passes, later at the far end
+        back = 8.25e-9 + (0.35e-9 if late_previous and stage > 50 else 0.0)
+        waves[f"v({found.slow[stage]})"] = np.maximum(ramp(back, falling=True), ramp(slow))
+        waves[f"v({found.fast[stage]})"] = np.maximum(ramp(back + 1e-12, falling=True), ramp(fast))
+        if stage == vdl.MIDDLE_STAGE:
+            for chain, node in zip((slow, fast), vdl.STARVED):
+                waves[f"v(xvdl.xstage{stage}.{node})"] = ramp(chain - TRIP_LEAD, falling=True)
         if stage == 0:
             continue
         decided = edges.decided[stage - 1]
@@ -312,7 +316,8 @@ def columns(taps, edges=None, late_previous=True, undecided=None, held_level=Non
         waves[f"v(xvdl.xstage{stage}.{vdl.ARBITER}.{first})"] = plus
         waves[f"v(xvdl.xstage{stage}.{vdl.ARBITER}.{second})"] = np.full(TIME.size, VDD)
         level = held_level if held_level is not None and stage == 30 else VDD * (stage < 33)
-        waves[f"v(therm{stage})"] = np.full(TIME.size, level)
+        rest = 0.0 if resting or stage != 40 else VDD
+        waves[f"v(therm{stage})"] = np.where(TIME < RELEASED, level, rest)
     return waves
 
 
@@ -325,8 +330,15 @@ def test_arrivals_and_decisions_are_read():
     assert found.decided == pytest.approx(edges.decided, abs=1e-16)
     assert list(found.previous) == [stage < 33 for stage in range(1, vdl.STAGES + 1)]
     assert found.levels == {"pd": 0.0, "vn": 0.45, "vp": 0.71, "vddv": 1.19, "vdd": VDD, "vss": 0.0}
+    # the trip point sits TRIP_LEAD before the tap crossing on the falling starved node
+    assert found.swing == pytest.approx(1.19 - VDD * (0.5 - TRIP_LEAD / RISE), abs=1e-9)
     results, _, _ = vdl.figures(found, np.zeros(vdl.STAGES))
     assert results["dnl_max_lsb"] == pytest.approx(0.4, abs=1e-4)
+
+
+def test_a_bit_that_is_not_back_at_rest_fails():
+    with pytest.raises(MeasurementError, match="stage 40 is not back at rest"):
+        vdl.line_edges(columns(None, resting=False), VDD, layout())
 
 
 def test_an_undecided_stage_fails_by_name():
