@@ -71,9 +71,9 @@ xencoder therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 
 optran 0 0 0 0.1n 200n 0
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.slow1) v(xchannel.xvdl.fast1) v(xchannel.xvdl.xstage1.xarb.win_slow) v(xchannel.xvdl.xstage1.xarb.win_fast) v(xchannel.xvdl.slow64) v(xchannel.xvdl.fast64) v(xchannel.xvdl.xstage64.xarb.win_slow) v(xchannel.xvdl.xstage64.xarb.win_fast)
+save v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.slow1) v(xchannel.xvdl.fast1) v(xchannel.xvdl.xstage1.xarb.decision_slow) v(xchannel.xvdl.xstage1.xarb.decision_fast) v(xchannel.xvdl.slow64) v(xchannel.xvdl.fast64) v(xchannel.xvdl.xstage64.xarb.decision_slow) v(xchannel.xvdl.xstage64.xarb.decision_fast)
 tran 50p $&stop_time 0 15p
-wrdata waves.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.slow1) v(xchannel.xvdl.fast1) v(xchannel.xvdl.xstage1.xarb.win_slow) v(xchannel.xvdl.xstage1.xarb.win_fast) v(xchannel.xvdl.slow64) v(xchannel.xvdl.fast64) v(xchannel.xvdl.xstage64.xarb.win_slow) v(xchannel.xvdl.xstage64.xarb.win_fast)
+wrdata waves.txt v(clk) v(enc_clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) i(vdd) i(viref) v(xchannel.xvdl.slow1) v(xchannel.xvdl.fast1) v(xchannel.xvdl.xstage1.xarb.decision_slow) v(xchannel.xvdl.xstage1.xarb.decision_fast) v(xchannel.xvdl.slow64) v(xchannel.xvdl.fast64) v(xchannel.xvdl.xstage64.xarb.decision_slow) v(xchannel.xvdl.xstage64.xarb.decision_fast)
 rusage all
 .endc
 .end

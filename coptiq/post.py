@@ -129,12 +129,19 @@ def _average_current(columns, name, start, stop):
 
 # CHANNEL
 
-def _decision(columns, stage, vdd, start, stop):
-    """Time at which a stage's arbiter resolves the leading edges, from whichever filter output rises first.
+ARBITER_DECISION = ("decision_slow", "decision_fast")  # equal at rest, apart by vdd once decided
 
-    The arbiter also re-decides on the trailing edges, which never reach its held bit, so only
-    a rise after the earlier of the two leading edges at its inputs counts.
-    """
+
+def _apart(columns, stage):
+    names = [f"v(xchannel.xvdl.xstage{stage}.xarb.{node})" for node in ARBITER_DECISION]
+    for name in names:
+        if name not in columns:
+            raise MeasurementError(f"the waveform file has no {name}")
+    return np.abs(columns[names[0]] - columns[names[1]])
+
+
+def _decision(columns, stage, vdd, start, stop):
+    """Time at which a stage's arbiter resolves the leading edges that reach it between start and stop."""
     leading = []
     for chain in ("slow", "fast"):
         try:
@@ -143,16 +150,18 @@ def _decision(columns, stage, vdd, start, stop):
             pass
     if not leading:
         raise MeasurementError(f"no leading edge reaches stage {stage} between {start:g} and {stop:g}")
-    found = []
-    for side in ("win_slow", "win_fast"):
-        name = f"v(xchannel.xvdl.xstage{stage}.xarb.{side})"
-        try:
-            found.append(_edge(columns, name, vdd / 2, min(leading), stop, "rise"))
-        except MeasurementError:
-            pass
-    if not found:
-        raise MeasurementError(f"stage {stage} makes no decision between {start:g} and {stop:g}")
-    return min(found)
+    try:
+        return first_crossing(columns["time"], _apart(columns, stage), vdd / 2, "rise", min(leading), stop)
+    except MeasurementError:
+        raise MeasurementError(f"stage {stage} makes no decision between {start:g} and {stop:g}") from None
+
+
+def _release(columns, stage, vdd, start, stop):
+    """Time at which a stage's arbiter gives up its decision, as both of its inputs return to rest."""
+    try:
+        return first_crossing(columns["time"], _apart(columns, stage), vdd / 2, "fall", start, stop)
+    except MeasurementError:
+        raise MeasurementError(f"stage {stage} holds its decision from {start:g} to {stop:g}") from None
 
 
 def channel(waves, vdd, vddd):
@@ -175,11 +184,11 @@ def channel(waves, vdd, vddd):
                 codes[sample] = code
         powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
-        # capture: a conversion's last decision and the next one's first, against enc_clk
+        # capture: a conversion's last decision, and the first stage to give its decision up, against enc_clk
         for hold in holds[:-1]:
             capture = _edge(columns, "v(enc_clk)", vdd / 2, hold + CAPTURE - 0.5e-9, hold + CAPTURE + 0.5e-9)
             setup.append(capture - _decision(columns, 64, vdd, hold, hold + PERIOD))
-            hold_margin.append(_decision(columns, 1, vdd, hold + PERIOD, hold + 2 * PERIOD) - capture)
+            hold_margin.append(_release(columns, 1, vdd, capture - 0.5e-9, hold + PERIOD + CAPTURE + 2e-9) - capture)
 
     ramp = [codes[sample] for sample in sorted(codes)]
     if len(ramp) != RAMP_SAMPLES:

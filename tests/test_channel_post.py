@@ -7,6 +7,7 @@ from coptiq.segments import WARM_UP, channel_segments
 
 VDD = 1.2
 STEP = 5e-12
+RELEASE = 0.25e-9  # stage 1 gives its decision up this long after the capture
 
 
 def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 5.0e-9)):
@@ -28,17 +29,18 @@ def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 
     columns["v(enc_clk)"] = np.where(phase < PERIOD / 2, VDD, 0.0)
     columns["i(vdd)"] = np.full_like(time, current)
 
-    # stage 1 decides early and stage 64 late in every period, 150 ps after its leading edges;
-    # win_fast also rises on the trailing edges, which must not count as a decision
+    # stage 1 decides early and stage 64 late in every period, 150 ps after its leading edges,
+    # and both hold until the release, RELEASE after the next capture and a little later at 64
     for stage, delay in zip((1, 64), decisions):
         since = (time - HOLD_OFFSET) % PERIOD
         leading = delay - 150e-12
-        pulse = (since >= leading) & (since < leading + 3.3e-9)
-        columns[f"v(xchannel.xvdl.slow{stage})"] = np.where(pulse, VDD, 0.0)
-        columns[f"v(xchannel.xvdl.fast{stage})"] = np.where((since >= leading + 20e-12) & (since < leading + 3.3e-9), VDD, 0.0)
-        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.win_slow)"] = np.where((since >= delay) & (since < leading + 3.3e-9), VDD, 0.0)
-        trailing = (since - leading - 3.4e-9) % PERIOD
-        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.win_fast)"] = np.where(trailing < 0.2e-9, VDD, 0.0)
+        back = CAPTURE - PERIOD + RELEASE + (0.3e-9 if stage == 64 else 0.0)
+        held = (since >= leading) | (since < back)
+        columns[f"v(xchannel.xvdl.slow{stage})"] = np.where(held, VDD, 0.0)
+        columns[f"v(xchannel.xvdl.fast{stage})"] = np.where(held & ~((since >= leading) & (since < leading + 20e-12)), VDD, 0.0)
+        decided = (since >= delay) | (since < back)
+        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.decision_slow)"] = np.where(decided, 0.0, VDD)
+        columns[f"v(xchannel.xvdl.xstage{stage}.xarb.decision_fast)"] = np.full_like(time, VDD)
 
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])
@@ -76,12 +78,25 @@ def test_ideal_ramp_is_exact(tmp_path):
 
 
 def test_capture_margins_follow_the_decisions(tmp_path):
-    # enc_clk rises 8.3 ns after a hold edge: 8.3 - 5.0 = 3.3 ns after the last decision,
-    # and the next conversion's first decision comes 1.5 - 0.3 = 1.2 ns after it
+    # enc_clk rises CAPTURE after a hold edge, CAPTURE - 5.0 ns after the last decision,
+    # and stage 1 gives its decision up RELEASE after it
     waves = write_ramp(tmp_path, lambda sample: sample)
     figures = channel(waves, VDD, VDD)
-    assert figures["capture_setup_ns"] == pytest.approx(3.3, abs=0.01)
-    assert figures["capture_hold_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["capture_setup_ns"] == pytest.approx(CAPTURE * 1e9 - 5.0, abs=0.01)
+    assert figures["capture_hold_ns"] == pytest.approx(RELEASE * 1e9, abs=0.01)
+
+
+def test_a_stage_that_never_decides_fails(tmp_path):
+    waves = write_ramp(tmp_path, lambda sample: sample)
+    text = waves[1].read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(xchannel.xvdl.xstage64.xarb.decision_slow)")
+    rows = [line.split() for line in text[1:]]
+    for row in rows:
+        row[column] = f"{VDD:.6e}"
+    waves[1].write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(MeasurementError, match="stage 64 makes no decision"):
+        channel(waves, VDD, VDD)
 
 
 def test_one_decrease_is_counted_and_fitted(tmp_path):
