@@ -31,7 +31,8 @@ rclk clksrc clk 50
 
 * RAMP
 * Ramp sample n sits at 0.4 + 0.4 n / 63 V. The segment holds its first sample's level through
-* the warm-up cycles, and that sample is held at the clock edge that follows them.
+* the warm-up cycles, and that sample is held at the clock edge that follows them. The under-range
+* run sets ramp_start and ramp_end itself, a near-full-scale sample followed by a 0.2 V one.
 .param ramp_start = {0.4 + 0.4*first_sample/63}
 .param ramp_end = {0.4 + 0.4*(first_sample + segment_samples - 1)/63}
 .param ramp_hold = {warm_up*8e-9 + 4e-9}

@@ -165,10 +165,11 @@ def _release(columns, stage, vdd, start, stop):
 
 
 def channel(waves, vdd, vddd):
-    """Ramp, power and capture figures of the channel segments, in ramp order."""
+    """Ramp, power and capture figures of the channel segments, in ramp order, then the under-range run's code."""
     segments = channel_segments()
-    if len(waves) != len(segments):
-        raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments")
+    if len(waves) != len(segments) + 1:
+        raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments and the under-range run")
+    waves, under_range = waves[:-1], waves[-1]
     codes = {}
     overlap = 0
     powers, setup, hold_margin = [], [], []
@@ -204,6 +205,7 @@ def channel(waves, vdd, vddd):
         "power_mw": float(np.mean(powers)) * 1e3,
         "capture_setup_ns": min(setup) * 1e9,
         "capture_hold_ns": min(hold_margin) * 1e9,
+        "under_range_after_full": code_at(_columns(under_range), read_instant(segment_holds(2)[-1]), vddd),
     })
     return figures
 

@@ -137,12 +137,25 @@ def segment_values(first, count):
     }
 
 
+# An input below range trips its comparator as soon as it is enabled, so right after a high code
+# it shows whether both chains are back at rest in time (design review X3). The last of the
+# channel's runs holds such a pair.
+UNDER_RANGE = (0.79, 0.2)
+
+
+def under_range_values():
+    values = segment_values(0, 2)
+    values.update({"ramp_start": UNDER_RANGE[0], "ramp_end": UNDER_RANGE[1]})
+    return values
+
+
 def run_channel(folder, parallel):
     nodesets = bias_nodesets(folder / "bias_op")
     decks = [
         write_deck(folder / f"segment{index}", "channel.sp", segment_values(first, count), nodesets)
         for index, (first, count) in enumerate(channel_segments())
     ]
+    decks.append(write_deck(folder / "under_range", "channel.sp", under_range_values(), nodesets))
     return simulate_all(decks, parallel)
 
 

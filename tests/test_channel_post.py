@@ -50,11 +50,14 @@ def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 
     return path
 
 
-def write_ramp(tmp_path, code_of, **keywords):
-    return [
+def write_ramp(tmp_path, code_of, under_range=(61, 0), **keywords):
+    """The four ramp segments and the under-range run, whose two samples read under_range."""
+    waves = [
         segment_file(tmp_path / f"segment{index}.txt", first, count, code_of, **keywords)
         for index, (first, count) in enumerate(channel_segments())
     ]
+    waves.append(segment_file(tmp_path / "under_range.txt", 0, 2, lambda sample: under_range[sample], **keywords))
+    return waves
 
 
 def test_segments_cover_the_ramp_with_one_shared_sample():
@@ -73,6 +76,7 @@ def test_ideal_ramp_is_exact(tmp_path):
     assert figures["decreasing_steps"] == 0
     assert figures["ramp_error_max_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert figures["segment_overlap_lsb"] == 0
+    assert figures["under_range_after_full"] == 0
     # 1 mA from 1.2 V is 1.2 mW, and the sign of the supply current is undone
     assert figures["power_mw"] == pytest.approx(1.2, rel=1e-3)
 
@@ -97,6 +101,11 @@ def test_a_stage_that_never_decides_fails(tmp_path):
     waves[1].write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
     with pytest.raises(MeasurementError, match="stage 64 makes no decision"):
         channel(waves, VDD, VDD)
+
+
+def test_an_under_range_sample_that_repeats_the_code_before_it_is_read(tmp_path):
+    waves = write_ramp(tmp_path, lambda sample: sample, under_range=(61, 61))
+    assert channel(waves, VDD, VDD)["under_range_after_full"] == 61
 
 
 def test_one_decrease_is_counted_and_fitted(tmp_path):

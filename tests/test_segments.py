@@ -52,6 +52,15 @@ def test_channel_deck_gets_corner_nodesets_and_segment(tmp_path, corner):
     assert lines[-1] == ".end"
 
 
+def test_under_range_deck_holds_a_high_then_a_low_sample(tmp_path, corner):
+    deck = segments.write_deck(tmp_path / "under_range", "channel.sp", segments.under_range_values())
+    lines = deck.read_text().splitlines()
+    assert ".param ramp_start = 0.79" in lines
+    assert ".param ramp_end = 0.2" in lines
+    stop = segments.under_range_values()["stop_time"]
+    assert f".param first_sample=0 segment_samples=2 warm_up=2 stop_time={stop}" in lines
+
+
 def test_every_run_deck_is_declared_and_finds_its_files(tmp_path, corner):
     decks = [segments.write_deck(tmp_path / "bias_op", "bias_op.sp")]
     for index, (first, count) in enumerate(channel_segments()):
