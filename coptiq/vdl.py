@@ -663,9 +663,11 @@ def arbiter_outcome(columns, vdd, layout, previous, copies):
                     for port in layout.taps]
         taps.append(arrivals[1] - arrivals[0])
         held = wave(layout.held_port, copy)
-        before = value_at(time, held, SECOND_EDGE)
+        before = value_at(time, held, FIRST_EDGE + PULSE - EDGE_RISE)
         if (before > 0.75 * vdd) != bool(previous[copy - 1]) or 0.25 * vdd < before < 0.75 * vdd:
-            raise MeasurementError(f"arbiter {copy} does not hold the previous decision of the line run")
+            raise MeasurementError(f"arbiter {copy} does not repeat the line run's previous decision")
+        if value_at(time, held, SECOND_EDGE) > 0.25 * vdd:
+            raise MeasurementError(f"arbiter {copy} is not back at rest before the measured edges")
         after = held[-1]
         ones.append(UNDECIDED if 0.25 * vdd < after < 0.75 * vdd else int(after > half))
     return np.array(ones), np.array(taps)

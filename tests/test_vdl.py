@@ -451,7 +451,7 @@ def test_a_search_deck_replays_each_draw_on_its_own_copy():
     assert f"{vdl.SECOND_EDGE + 10e-12:.6g} 0" in fast
 
 
-def search_columns(previous, taps, held_after, held_before=None):
+def search_columns(previous, taps, held_after, held_before=None, rest=0.0):
     time = np.arange(0.0, vdl.SEARCH_STOP, 1e-12)
     waves = {"time": time}
     for copy in range(1, vdl.STAGES + 1):
@@ -459,7 +459,8 @@ def search_columns(previous, taps, held_after, held_before=None):
         waves[f"v(slow_out_copy{copy})"] = VDD * np.clip((time - slow) / RISE + 0.5, 0, 1)
         waves[f"v(fast_out_copy{copy})"] = VDD * np.clip((time - slow - taps[copy - 1]) / RISE + 0.5, 0, 1)
         before = VDD * previous[copy - 1] if held_before is None else held_before
-        held = np.where(time < vdl.SECOND_EDGE + 0.2e-9, before, held_after[copy - 1])
+        first = (time > vdl.FIRST_EDGE + 0.1e-9) & (time < vdl.FIRST_EDGE + vdl.PULSE)
+        held = np.where(first, before, np.where(time < vdl.SECOND_EDGE + 0.2e-9, rest, held_after[copy - 1]))
         waves[f"v(therm_copy{copy})"] = held
     return waves
 
@@ -477,7 +478,14 @@ def test_search_outcomes_are_read():
 def test_a_search_copy_that_lost_its_previous_decision_fails():
     previous = np.ones(vdl.STAGES, dtype=bool)
     waves = search_columns(previous, np.zeros(vdl.STAGES), np.full(vdl.STAGES, VDD), held_before=0.0)
-    with pytest.raises(MeasurementError, match="arbiter 1 does not hold"):
+    with pytest.raises(MeasurementError, match="arbiter 1 does not repeat"):
+        vdl.arbiter_outcome(waves, VDD, layout(), previous, range(1, vdl.STAGES + 1))
+
+
+def test_a_search_copy_still_deciding_before_the_measured_edges_fails():
+    previous = np.ones(vdl.STAGES, dtype=bool)
+    waves = search_columns(previous, np.zeros(vdl.STAGES), np.full(vdl.STAGES, VDD), rest=VDD)
+    with pytest.raises(MeasurementError, match="arbiter 1 is not back at rest"):
         vdl.arbiter_outcome(waves, VDD, layout(), previous, range(1, vdl.STAGES + 1))
 
 
