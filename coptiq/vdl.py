@@ -8,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from coptiq import segments
+from coptiq.post import ARBITER_DECISION
 from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
 from coptiq.readers import read_columns
 from coptiq.waveform import crossings, value_at
@@ -23,8 +24,7 @@ ARBITER_SLOW = "slow"
 ARBITER_FAST = "fast"
 ARBITER_HELD = "therm"
 STARVED = ("slow_mid", "fast_mid")  # starved nodes of a stage's slow and fast cell
-ARBITER_DECISION = ("a", "b")  # equal in reset, apart by vdd once decided
-ARBITER_START = {"bit": 0.0}
+ARBITER_START = {}  # node: level, for arbiters that hold a state of their own at the operating point
 MOS_DEVICES = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 REPLAYED = ("delvto", "factuo", "w", "l")
 STAGES = 64
