@@ -22,7 +22,7 @@ rlift vlift_source vlift 20
 clift vlift 0 2p
 
 * DEVICE UNDER TEST
-xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss clockgen
+xclock clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss clockgen
 xinput in top_input trk trkb bot botb lift liftb vlift vdd vss sampler
 xreference v0 top_reference trk trkb bot botb lift liftb vlift vdd vss sampler
 
@@ -52,10 +52,10 @@ vlift_history lift_history_source 0 0.2
 rlift_history lift_history_source vlift_history 20
 clift_history vlift_history 0 2p
 
-xclock_low clk pd trk_low trkb_low bot_low botb_low lift_low liftb_low dis_low en_low enc_low vdd vss clockgen
+xclock_low clk pd trk_low trkb_low bot_low botb_low lift_low liftb_low dis_low en_low enc_low rel_low vdd vss clockgen
 xswing_low swing_low top_swing_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_history vdd vss sampler
 xsteady_low steady_low top_steady_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_history vdd vss sampler
-xclock_high clk pd trk_high trkb_high bot_high botb_high lift_high liftb_high dis_high en_high enc_high vdd vss clockgen
+xclock_high clk pd trk_high trkb_high bot_high botb_high lift_high liftb_high dis_high en_high enc_high rel_high vdd vss clockgen
 xswing_high swing_high top_swing_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_history vdd vss sampler
 xsteady_high steady_high top_steady_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_history vdd vss sampler
 

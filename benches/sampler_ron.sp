@@ -13,7 +13,7 @@ vgnd vss 0 0
 vclk clk_source 0 pwl(0 0 0.5n 0 0.53n {vdd} 2n {vdd} 2.03n 0 6n 0 6.03n {vdd} 10n {vdd} 10.03n 0 14n 0 14.03n {vdd} 18n {vdd} 18.03n 0 22n 0 22.03n {vdd} 26n {vdd} 26.03n 0)
 rclk clk_source clk 50
 vpd pd 0 0
-xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss clockgen
+xclock clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss clockgen
 cenc enc_clk 0 5f
 cdis dis 0 4f
 cen en 0 4f

@@ -34,13 +34,13 @@ rin insrc vin 50
 
 * CONVERTER PATHS
 xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
-xclockgen clk pd trk trkb bot botb lift liftb dis en enc_clk vdd 0 clockgen
+xclockgen clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd 0 clockgen
 xsample_in vin top_in trk trkb bot botb lift liftb vlift vdd 0 sampler
 xdischarge_in top_in vbn vbc dis edge_conv vdd 0 discharge
-xcompare_in top_in en edge_conv vdd 0 comparator
+xcompare_in top_in en rel edge_conv vdd 0 comparator
 xsample_ref v0 top_ref trk trkb bot botb lift liftb vlift vdd 0 sampler
 xdischarge_ref top_ref vbn vbc dis edge_ref vdd 0 discharge
-xcompare_ref top_ref en edge_ref vdd 0 comparator
+xcompare_ref top_ref en rel edge_ref vdd 0 comparator
 
 * NEXT STAGES
 * The first array stage loads the comparators, and the stage after it gives the step.

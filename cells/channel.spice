@@ -5,17 +5,17 @@
 
 * BIAS AND PHASES
 xbias iref pd vn vp vbn vbc vlift v0 vdd vss bias
-xclockgen clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss clockgen
+xclockgen clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss clockgen
 
 * INPUT PATH
 xsample_in vin top_in trk trkb bot botb lift liftb vlift vdd vss sampler
 xdischarge_in top_in vbn vbc dis edge_conv vdd vss discharge
-xcompare_in top_in en edge_conv vdd vss comparator
+xcompare_in top_in en rel edge_conv vdd vss comparator
 
 * REFERENCE PATH
 xsample_ref v0 top_ref trk trkb bot botb lift liftb vlift vdd vss sampler
 xdischarge_ref top_ref vbn vbc dis edge_ref vdd vss discharge
-xcompare_ref top_ref en edge_ref vdd vss comparator
+xcompare_ref top_ref en rel edge_ref vdd vss comparator
 
 * DELAY LINE
 xvdl edge_ref edge_conv vn vp pd

@@ -1,5 +1,5 @@
 * Conversion phases from the bench clock
-.subckt clockgen clk pd trk trkb bot botb lift liftb dis en enc_clk vdd vss
+.subckt clockgen clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss
 
 * CLOCK GATE
 xgatena hold clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -87,24 +87,28 @@ xdis_drvp dis dis_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u
 * 1.5 um / 3 um for two discharge inputs and the route
 
 * ENCODER CLOCK
-xencd1n enc_delay1 hold vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd1p enc_delay1 hold vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* minimum inverters, eight stages set the encoder clock delay
-xencd2n enc_delay2 enc_delay1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd2p enc_delay2 enc_delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xencd3n enc_delay3 enc_delay2 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd3p enc_delay3 enc_delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xencd4n enc_delay4 enc_delay3 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd4p enc_delay4 enc_delay3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xencd5n enc_delay5 enc_delay4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd5p enc_delay5 enc_delay4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xencd6n enc_delay6 enc_delay5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xencd6p enc_delay6 enc_delay5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xenc_pren enc_n enc_delay6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xenc_prep enc_n enc_delay6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xenc_drvn enc_clk enc_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xenc_drvp enc_clk enc_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* drives the encoder bridge input
+xencna enc_clk clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xencnb enc_clk pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xencpa enc_top pd vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xencpb enc_clk clk enc_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* own first gate, so the capture comes right after the hold edge and leaves room for rel before en
+
+* RELEASE
+xreld1n rel_d1 enc_clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreld1p rel_d1 enc_clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreld2n rel_d2 rel_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreld2p rel_d2 rel_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreld3n rel_d3 rel_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xreld3p rel_d3 rel_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreld4n rel_d4 rel_d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xreld4p rel_d4 rel_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* three stages set the width of rel
+xrelna rel rel_d1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrelnb rel rel_d4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrelpa rel_top rel_d4 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrelpb rel rel_d1 rel_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* rel follows enc_clk itself, so the encoder has captured before the comparators clear. The
+* series pull-up sets that lead, and rel must end 30 ps before en rises from lift_n.
 
 * WIRES
 cwtrk trk vss 4f
@@ -125,4 +129,6 @@ cwen en vss 5f
 * wire, en route to both comparators
 cwenc_clk enc_clk vss 5f
 * wire, enc_clk route to the encoder bridge
+cwrel rel vss 5f
+* wire, rel route to both comparators
 .ends clockgen
