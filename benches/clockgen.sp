@@ -1,4 +1,4 @@
-clockgen phases and power with two samplers and the enable loads
+clockgen phases and power with two samplers, two comparators and the enable loads
 
 vsup vdd 0 {vdd}
 vsupc vdd_clock 0 {vdd}
@@ -20,7 +20,7 @@ rlift vlift_source vlift 20
 clift vlift 0 2p
 
 * DEVICE UNDER TEST
-xclock clk pd trk trkb bot botb lift liftb dis en enc_clk vdd_clock vss clockgen
+xclock clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd_clock vss clockgen
 xinput in top_input trk trkb bot botb lift liftb vlift vdd_sampler vss sampler
 xreference v0 top_reference trk trkb bot botb lift liftb vlift vdd_sampler vss sampler
 
@@ -32,15 +32,27 @@ ctop_input top_input 0 14f
 ctop_reference top_reference 0 14f
 
 * ENABLE LOADS
-* input inverters of two discharges and two comparators
+* input inverters of two discharges
 xdis1n dis1 dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xdis1p dis1 dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
 xdis2n dis2 dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xdis2p dis2 dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xen1n en1 en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xen1p en1 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
-xen2n en2 en vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xen2p en2 en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+
+* COMPARATORS
+* Both load en and rel as in the channel. One top node sits below the trip point, as an
+* under-range input does once lifted, so its latch sets as soon as en rises after rel.
+* The other sits above it and must stay clear.
+vunder top_under 0 0.2
+vover top_over 0 0.9
+xunder top_under en rel edge_under vdd vss comparator
+xover top_over en rel edge_over vdd vss comparator
+* each edge drives a discharge stop input and the first Vernier cell
+xstop1n stop1 edge_under vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xstop1p stop1 edge_under vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xstop2n stop2 edge_over vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xstop2p stop2 edge_over vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+ccell_under edge_under 0 7f
+ccell_over edge_over 0 7f
 * encoder bridge input
 cenc enc_clk 0 5f
 
@@ -48,7 +60,7 @@ cenc enc_clk 0 5f
 * at half the CPU time. A 10 ps step moved enc_clk by 4 ps.
 .option reltol=1e-3
 .tran 5p 26.5n
-.save v(clk) v(trk) v(trkb) v(bot) v(botb) v(lift) v(liftb) v(dis) v(en) v(enc_clk) i(vsupc) i(vsups)
+.save v(clk) v(trk) v(trkb) v(bot) v(botb) v(lift) v(liftb) v(dis) v(en) v(enc_clk) v(rel) v(edge_under) v(edge_over) i(vsupc) i(vsups)
 
 * HOLD EDGE SEQUENCE
 .meas tran hold_edge find time when v(clk)='vdd/2' fall=3
@@ -71,6 +83,21 @@ cenc enc_clk 0 5f
 .meas tran botb_skew_ps param='(botb_rise-bot_fall)*1e12'
 .meas tran trkb_skew_ps param='(trkb_rise-trk_fall)*1e12'
 .meas tran liftb_skew_ps param='(liftb_fall-lift_rise)*1e12'
+
+* CAPTURE AND RELEASE
+.meas tran rel_rise find time when v(rel)='vdd/2' rise=3
+.meas tran rel_fall find time when v(rel)='vdd/2' fall=3
+.meas tran under_clear find time when v(edge_under)='vdd/2' fall=1 td=18n
+.meas tran under_set find time when v(edge_under)='vdd/2' rise=1 td=18n
+.meas tran t_rel_rise_ps param='(rel_rise-hold_edge)*1e12'
+.meas tran t_rel_fall_ps param='(rel_fall-hold_edge)*1e12'
+.meas tran enc_clk_to_rel_ps param='(rel_rise-enc_rise)*1e12'
+.meas tran rel_to_en_ps param='(en_rise-rel_rise)*1e12'
+.meas tran rel_fall_to_en_ps param='(en_rise-rel_fall)*1e12'
+.meas tran rel_to_underrange_clear_ps param='(under_clear-rel_rise)*1e12'
+.meas tran rel_to_underrange_set_ps param='(under_set-rel_rise)*1e12'
+.meas tran en_to_underrange_set_ps param='(under_set-en_rise)*1e12'
+.meas tran idle_edge_max_v max v(edge_over) from=2n to=26n
 
 * TRACK EDGE SEQUENCE
 .meas tran track_edge find time when v(clk)='vdd/2' rise=3
