@@ -9,7 +9,7 @@ Coptiq channel on one ramp segment
 
 * SEGMENT
 * The ramp's first segment. The run stops once the last sample's code has been read.
-.param first_sample=0 segment_samples=17 warm_up=2 stop_time=1.693e-07
+.param first_sample=0 segment_samples=17 warm_up=2 stop_time=1.691e-07
 .csparam stop_time={stop_time}
 
 * SUPPLIES

@@ -3,7 +3,7 @@ from coptiq.encoder import latency
 # CONVERSION
 PERIOD = 8e-9
 HOLD_OFFSET = 4e-9        # the bench clock falls 4 ns into each period
-CAPTURE = 8.3e-9          # enc_clk edge that captures a conversion, after its hold edge
+CAPTURE = 8.05e-9         # enc_clk edge that captures a conversion, after its hold edge
 
 # RAMP SEGMENTS
 # A whole 70-cycle ramp runs for over 30 minutes on one thread, so the ramp runs as

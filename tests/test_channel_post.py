@@ -76,12 +76,12 @@ def test_ideal_ramp_is_exact(tmp_path):
 
 
 def test_capture_margins_follow_the_decisions(tmp_path):
-    # enc_clk rises 8.3 ns after a hold edge: 8.3 - 5.0 = 3.3 ns after the last decision,
-    # and the next conversion's first decision comes 1.5 - 0.3 = 1.2 ns after it
+    # enc_clk rises 8.05 ns after a hold edge: 8.05 - 5.0 = 3.05 ns after the last decision,
+    # and the next conversion's first decision comes 1.5 - 0.05 = 1.45 ns after it
     waves = write_ramp(tmp_path, lambda sample: sample)
     figures = channel(waves, VDD, VDD)
-    assert figures["capture_setup_ns"] == pytest.approx(3.3, abs=0.01)
-    assert figures["capture_hold_ns"] == pytest.approx(1.2, abs=0.01)
+    assert figures["capture_setup_ns"] == pytest.approx(3.05, abs=0.01)
+    assert figures["capture_hold_ns"] == pytest.approx(1.45, abs=0.01)
 
 
 def test_one_decrease_is_counted_and_fitted(tmp_path):
@@ -134,12 +134,12 @@ def wake_file(path, good_from, settled=55, supply=-2e-6, pin=5e-9):
 
 
 def test_wake_takes_the_later_run_and_counts_the_pin(tmp_path):
-    # first good conversions are held at 100 and 140 ns; their codes arrive 16.3 ns later
+    # first good conversions are held at 100 and 140 ns; their codes arrive 16.05 ns later
     first = wake_file(tmp_path / "wake1.txt", 95e-9)
     second = wake_file(tmp_path / "wake2.txt", 135e-9, settled=8)
     figures = wake([first, second], VDD, VDD)
-    assert figures["wake1_ns"] == pytest.approx(100 + 16.3 - 34, abs=0.01)
-    assert figures["wake2_ns"] == pytest.approx(140 + 16.3 - 34, abs=0.01)
+    assert figures["wake1_ns"] == pytest.approx(100 + 16.05 - 34, abs=0.01)
+    assert figures["wake2_ns"] == pytest.approx(140 + 16.05 - 34, abs=0.01)
     assert figures["wake_ns"] == pytest.approx(figures["wake2_ns"])
     assert figures["wake_cycles"] == 16
     # 2 uA from vdd and 5 nA into the pin, both counted

@@ -57,8 +57,8 @@ def test_missing_bit_fails():
 # ARRIVAL
 
 def test_arrival_counts_the_stated_latency():
-    # capture 8.3 ns after the hold edge, then one period for each further register
-    assert arrival(4e-9) == pytest.approx(4e-9 + 8.3e-9 + (latency() - 1) * PERIOD)
+    # capture 8.05 ns after the hold edge, then one period for each further register
+    assert arrival(4e-9) == pytest.approx(4e-9 + 8.05e-9 + (latency() - 1) * PERIOD)
 
 
 # SUPPLY CURRENT

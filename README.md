@@ -65,7 +65,7 @@ Rows that are not met yet are listed in signoff/pending with their figures.
 | vddd | supply | encoder supply |
 
 The code of the sample held at a falling clk edge appears on code[5:0] at the second rising
-edge of enc_clk after it, which comes 8.3 ns + 8 ns after that falling edge. The register
+edge of enc_clk after it, which comes 8.05 ns + 8 ns after that falling edge. The register
 count is `LATENCY` in rtl/coptiq_encoder.sv, which every bench and the measurement code read.
 
 ## Files
