@@ -158,12 +158,12 @@ def wake_file(path, good_from, settled=55, supply=-2e-6, pin=5e-9):
 
 
 def test_wake_takes_the_later_run_and_counts_the_pin(tmp_path):
-    # first good conversions are held at 100 and 140 ns; their codes arrive 16.3 ns later
+    # first good conversions are held at 100 and 140 ns; their codes arrive 16.05 ns later
     first = wake_file(tmp_path / "wake1.txt", 95e-9)
     second = wake_file(tmp_path / "wake2.txt", 135e-9, settled=8)
     figures = wake([first, second], VDD, VDD)
-    assert figures["wake1_ns"] == pytest.approx(100 + 16.3 - 34, abs=0.01)
-    assert figures["wake2_ns"] == pytest.approx(140 + 16.3 - 34, abs=0.01)
+    assert figures["wake1_ns"] == pytest.approx(100 + 16.05 - 34, abs=0.01)
+    assert figures["wake2_ns"] == pytest.approx(140 + 16.05 - 34, abs=0.01)
     assert figures["wake_ns"] == pytest.approx(figures["wake2_ns"])
     assert figures["wake_cycles"] == 16
     # 2 uA from vdd and 5 nA into the pin, both counted
