@@ -25,7 +25,7 @@ xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
 * leaves the history. The second, which the figures come from, has edge_conv lagging past the
 * last threshold at every corner (hold edge at 8 ns), so every stage sees the slow edge first.
 * coptiq.vdl sets these times and adds the control section, which runs until stage 64 has decided.
-.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 measured_reference=9.1e-9 measured_lag=1e-9
+.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 release_width=3.5e-10 measured_reference=9.1e-9 measured_lag=1e-9
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -36,13 +36,18 @@ vref_src ref_src 0 pwl(0 0 {first_reference-3e-11} 0 {first_reference} {vdd} {re
 + {measured_reference-3e-11} 0 {measured_reference} {vdd})
 vconv_src conv_src 0 pwl(0 0 {first_reference+first_lag-3e-11} 0 {first_reference+first_lag} {vdd}
 + {release-3e-11} {vdd} {release} 0 {measured_reference+measured_lag-3e-11} 0 {measured_reference+measured_lag} {vdd})
+* rel releases every cell at the start and after the first conversion, as clockgen does at tt
+vrel_src rel_src 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 {release-3e-11} 0 {release} {vdd} {release+release_width} {vdd}
++ {release+release_width+3e-11} 0)
+rrel rel_src rel_in 100
+xdrive_rel rel_in rel vdd 0 edge_driver
 rref ref_src ref_in 100
 rconv conv_src conv_in 100
 xdrive_ref ref_in edge_ref vdd 0 edge_driver
 xdrive_conv conv_in edge_conv vdd 0 edge_driver
 
 * DELAY LINE
-xvdl edge_ref edge_conv vn vp pd
+xvdl edge_ref edge_conv vn vp rel pd
 + therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12
 + therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24
 + therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36

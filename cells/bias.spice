@@ -91,18 +91,25 @@ xcl vlift vss cap_cmim w=115u l=115u
 * 20 pF: the droop rate halves when the reference path stops, and the bend must stay under 1 ps
 
 * STARVING PMOS GATE vp
-xvpk vp nref vss vss sg13_lv_nmos w=2.6u l=1u as=0.88p ad=0.88p ps=5.88u pd=5.88u
-* 26 uA, sets a 50 ns time constant on the 14 pF of starving gates
-xvpd vp vp vdd vdd sg13_lv_pmos w=2.6u l=0.3u as=0.88p ad=0.88p ps=5.88u pd=5.88u
-* replica, 1/5 of a 13 um starving PMOS
+* One finger of a stage's release pull-up under a quarter of a release switch, at its 50 uA
+xvpk vp nref vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 50 uA
+xvprs vp vss vpt vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* release switch finger, on
+xvprd vpt vp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* replica, one of the eight fingers of a stage's pull-up
 xvpc vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
 * STARVING NMOS GATE vn
-xvns vn pb vdd vdd sg13_lv_pmos w=5.2u l=1u as=1.77p ad=1.77p ps=11.08u pd=11.08u
-* 13 uA
-xvnd vn vn vss vss sg13_lv_nmos w=0.4u l=0.7u as=0.14p ad=0.14p ps=1.48u pd=1.48u
-* replica, 1/10 of a 4 um starving NMOS
+* One finger of a cell's starving device under a quarter of its switch and cut, at its 40 uA
+xvns vn pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=33.4u pd=33.4u
+* 40 uA
+xvnrs vn vdd vnt vss sg13_lv_nmos w=0.43u l=0.13u as=0.105p ad=0.105p ps=1.3u pd=1.3u
+xvnrc vnt vdd vnf vss sg13_lv_nmos w=0.53u l=0.13u as=0.13p ad=0.13p ps=1.44u pd=1.44u
+* switch and cut, each a quarter of the cell's, so the starving finger sees the cell's drain voltage
+xvnd vnf vn vss vss sg13_lv_nmos w=1.35u l=0.7u as=0.46p ad=0.46p ps=3.38u pd=3.38u
+* replica, one of the four fingers of a cell's starving device
 xvnc vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * clamp to the off rail
 
@@ -126,20 +133,21 @@ xbbn boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 xbbp boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WAKE BOOST FINGERS
-* Eight more replica fingers with eight times the current: the same level, nine times the gm,
-* and enough current to slew the starving gates from their off rails within the one-shot.
+* More replica fingers with as many times the current: the same levels, more gm, and enough
+* current to slew the starving gates from their off rails within the one-shot.
 xvpbw bs1 boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
-xvpbk vp nref bs1 vss sg13_lv_nmos w=20.8u l=1u ng=4 as=3.54p ad=3.54p ps=43.0u pd=43.0u
-* 208 uA while boosted
-xvpbv bs2 boostb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=34.7u pd=34.7u
-xvpbd vp vp bs2 vdd sg13_lv_pmos w=20.8u l=0.3u ng=4 as=3.54p ad=3.54p ps=43.0u pd=43.0u
-* eight replica fingers
+xvpbk vp nref bs1 vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=41.4u pd=41.4u
+* 200 uA while boosted
+xvpbs vp boostb vpbt vdd sg13_lv_pmos w=2u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xvpbd vpbt vp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+* four replica fingers, switched in by their release switch
 xvnbv bs3 boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4u pd=17.4u
-xvnbs vn pb bs3 vdd sg13_lv_pmos w=41.6u l=1u ng=4 as=7.07p ad=7.07p ps=84.5u pd=84.5u
-* 104 uA while boosted
-xvnbw bs4 boost vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xvnbd vn vn bs4 vss sg13_lv_nmos w=3.2u l=0.7u as=1.09p ad=1.09p ps=7.08u pd=7.08u
-* eight replica fingers
+xvnbs vn pb bs3 vdd sg13_lv_pmos w=72u l=1u ng=8 as=12.2p ad=12.2p ps=145u pd=145u
+* 180 uA while boosted
+xvnbw vn boost vnbt vss sg13_lv_nmos w=1.86u l=0.13u as=0.63p ad=0.63p ps=4.4u pd=4.4u
+xvnbc vnbt vdd vnbf vss sg13_lv_nmos w=2.28u l=0.13u as=0.78p ad=0.78p ps=4.56u pd=4.56u
+xvnbd vnbf vn vss vss sg13_lv_nmos w=6u l=0.7u ng=6 as=1.02p ad=1.02p ps=13.4u pd=13.4u
+* six replica fingers, switched in by their switch
 
 * DECOUPLING
 xcbn vbn vss cap_cmim w=52u l=52u
@@ -168,8 +176,8 @@ xcbbg cbg boost vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=17.4
 * bottom switch
 
 * WIRES
-cwvn vn vss 20f
-cwvp vp vss 20f
+cwvn vn vss 60f
+cwvp vp vss 60f
 * bias lines along the delay line, counted without its gates
 cwbn vbn vss 5f
 cwbc vbc vss 5f

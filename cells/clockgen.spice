@@ -94,21 +94,22 @@ xencpb enc_clk clk enc_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 * own first gate, so the capture comes right after the hold edge and leaves room for rel before en
 
 * RELEASE
+* rel = enc_clk and not dis, with dis delayed by two stages. It rises once the encoder has
+* captured and lasts until just after the discharges start, long enough to bring every Vernier
+* cell back to rest before the reference edge. The comparators stay clear while it is high, so
+* an input below range sets its comparator when rel falls.
 xreld1n rel_d1 enc_clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreld1p rel_d1 enc_clk vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xreld2n rel_d2 rel_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreld2p rel_d2 rel_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreld3n rel_d3 rel_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xreld3p rel_d3 rel_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreld4n rel_d4 rel_d3 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xreld4p rel_d4 rel_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* three stages set the width of rel
+xdisd1n dis_d1 dis vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xdisd1p dis_d1 dis vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xdisd2n dis_d2 dis_d1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdisd2p dis_d2 dis_d1 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* minimum first stage, so the discharges' start sees no more load
 xrelna rel rel_d1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrelnb rel rel_d4 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrelpa rel_top rel_d4 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrelnb rel dis_d2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrelpa rel_top dis_d2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrelpb rel rel_d1 rel_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* rel follows enc_clk itself, so the encoder has captured before the comparators clear. The
-* series pull-up sets that lead, and rel must end 30 ps before en rises from lift_n.
+* the series pull-up sets the lead over enc_clk that the encoder's hold time needs
 
 * WIRES
 cwtrk trk vss 4f

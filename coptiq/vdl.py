@@ -11,6 +11,7 @@ from coptiq import segments
 from coptiq.post import ARBITER_DECISION
 from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
 from coptiq.readers import read_columns
+from coptiq.timing import HOLD_OFFSET, PERIOD
 from coptiq.waveform import crossings, value_at
 
 # ARRAY NAMES
@@ -38,6 +39,7 @@ EDGE_TIMES = {
     "first_reference": 0.7e-9,
     "first_lag": 0.3e-9,
     "release": 8.2e-9,
+    "release_width": 0.35e-9,
     "measured_reference": 9.1e-9,
     "measured_lag": 1.0e-9,
 }
@@ -48,7 +50,7 @@ LINE_LIMIT = 30e-9
 EXTENSION = 0.2e-9
 # The stop on stage 64 is armed after the release, once its taps are low and its arbiter is reset,
 # so the first conversion's decision there cannot end the run.
-STOP_ARMED_FROM = EDGE_TIMES["release"] + 0.1e-9
+STOP_ARMED_FROM = EDGE_TIMES["release"] + EDGE_TIMES["release_width"]
 MIDDLE_STAGE = 32  # where the restoring inverter's trip point is read
 
 # ARBITER SEARCH
@@ -68,13 +70,24 @@ SEARCH_STEPS = 8
 SEARCH_TOLERANCE = 0.25e-12
 UNDECIDED = -1
 PREVIOUS_MARGIN = 30e-12
-FIRST_EDGE = 0.05e-9
+# Every copy is released before the first pulse and again between the pulses, as the line is.
+RELEASE_PORT = "relb"  # shared stage port, low while the cells return to rest
+RELEASES = ((0.0, 0.3e-9), (0.95e-9, 1.3e-9))
+FIRST_EDGE = 0.4e-9
 PULSE = 0.5e-9
-SECOND_EDGE = 1.05e-9
-SEARCH_STOP = 2.0e-9
+SECOND_EDGE = 1.75e-9
+SEARCH_STOP = 2.7e-9
 EDGE_RISE = 40e-12
 # Steps of 20 ps moved the interpolated tap crossings by up to 0.7 ps, so the step is capped at 5 ps.
 SEARCH_STEP_CAP = 5e-12
+
+# CONVERTER SPAN
+# The nominal run also times both converter paths at 0.4 and 0.8 V for the code gain, the
+# span over the line's LSB. Samples 3 and 5 are the last at each level.
+SPAN_DECK = "vdl_span.sp"
+SPAN_SAMPLES = (3, 5)
+SPAN_FILE = "span.txt"
+SUPPLY_TERM_TT = 0.937  # vddv - Vm of the nominal line at tt (vdl bench, schematic)
 
 EDGES_FILE = "vdl_edges.txt"
 TAPS_FILE = "vdl_taps.txt"
@@ -586,6 +599,15 @@ def _node(port, copy, role="copy"):
     return f"{port}_{role}{copy}"
 
 
+def _release_points(high):
+    points = []
+    for start, stop in RELEASES:
+        if start > 0:
+            points += [start - EDGE_RISE, high]
+        points += [start, 0.0, stop, 0.0, stop + EDGE_RISE, high]
+    return " ".join(f"{value:.6g}" for value in points)
+
+
 def arbiter_deck(header, nominal, layout, levels, draws, previous, differences, centre, copies, options=ARBITER_OPTIONS):
     """One search step: every arbiter in a nominal stage, with its own draw and input difference."""
     lines = ["Coptiq Vernier arbiters alone, each with its own mismatch draw replayed",
@@ -596,7 +618,10 @@ def arbiter_deck(header, nominal, layout, levels, draws, previous, differences, 
     lines.append("")
     for port, net in layout.shared.items():
         if net not in ("0", "gnd"):
-            lines.append(f"vshared_{port} shared_{port} 0 {levels[port]:.6g}")
+            if port == RELEASE_PORT:
+                lines.append(f"vshared_{port} shared_{port} 0 pwl({_release_points(levels[port])})")
+            else:
+                lines.append(f"vshared_{port} shared_{port} 0 {levels[port]:.6g}")
 
     def shared(port):
         return "0" if layout.shared[port] in ("0", "gnd") else f"shared_{port}"
@@ -673,6 +698,24 @@ def arbiter_outcome(columns, vdd, layout, previous, copies):
     return np.array(ones), np.array(taps)
 
 
+def converter_span(columns, vdd):
+    """Converter edge lag at 0.8 V minus that at 0.4 V, from the span run."""
+    time = columns["time"]
+    lags = []
+    for sample in SPAN_SAMPLES:
+        hold = sample * PERIOD + HOLD_OFFSET
+        edges = []
+        for name in ("v(edge_ref)", "v(edge_conv)"):
+            if name not in columns:
+                raise MeasurementError(f"the span file has no {name}")
+            edges.append(_first(time, columns[name], vdd / 2, "rise", f"{name} never rises after sample {sample}", hold))
+        lags.append(edges[1] - edges[0])
+    span = lags[1] - lags[0]
+    if not span > 0:
+        raise MeasurementError("the converter edge does not move later with the input")
+    return span
+
+
 # RUNS
 
 def _environment(name):
@@ -739,6 +782,15 @@ def measure(folder, vdd, parallel):
     offsets, _ = arbiter_offsets(folder / "arbiters", header, nominal, layout, edges, draws, vdd, parallel)
     results, levels, dnl = figures(edges, offsets)
     write_thresholds(folder / THRESHOLDS_FILE, levels, dnl, offsets)
+
+    # CODE GAIN, NOMINAL RUN ONLY
+    if not os.environ.get("SIGNOFF_SEED"):
+        deck = segments.write_deck(folder / "span", SPAN_DECK)
+        _simulate(deck.parent, deck.read_text(), SPAN_FILE)
+        span = converter_span(read_edges(folder / "span" / SPAN_FILE), vdd)
+        results["span_ps"] = span * 1e12
+        results["code_gain"] = span / (results["delta_ps"] * 1e-12)
+        results["code_gain_supply_corrected"] = results["code_gain"] * results["supply_term_v"] / SUPPLY_TERM_TT
     return results
 
 

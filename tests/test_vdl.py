@@ -538,3 +538,48 @@ def test_a_search_whose_final_bracket_spreads_fails():
 
     with pytest.raises(MeasurementError, match="arbiters 10 span"):
         vdl.search_flips(kicked, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
+
+
+# CONVERTER SPAN
+
+def span_columns(low_lag, high_lag):
+    time = np.arange(0.0, 48e-9, 1e-12)
+    waves = {"time": time, "v(edge_ref)": np.zeros(time.size), "v(edge_conv)": np.zeros(time.size)}
+    for sample in range(6):
+        hold = sample * 8e-9 + 4e-9
+        lag = low_lag if sample < 4 else high_lag
+        reference = hold + 1.1e-9
+        waves["v(edge_ref)"] = np.maximum(waves["v(edge_ref)"], ramp_at(time, reference, hold + 8.2e-9))
+        waves["v(edge_conv)"] = np.maximum(waves["v(edge_conv)"], ramp_at(time, reference + lag, hold + 8.2e-9))
+    return waves
+
+
+def ramp_at(time, rise, fall):
+    return VDD * np.clip(np.minimum((time - rise) / RISE + 0.5, (fall - time) / RISE + 0.5), 0.0, 1.0)
+
+
+def test_span_is_the_lag_at_08_minus_the_lag_at_04():
+    assert vdl.converter_span(span_columns(20e-12, 660e-12), VDD) == pytest.approx(640e-12, abs=1e-15)
+
+
+def test_a_span_that_runs_backwards_fails():
+    with pytest.raises(MeasurementError, match="does not move later"):
+        vdl.converter_span(span_columns(660e-12, 20e-12), VDD)
+
+
+def test_a_span_file_without_edges_fails():
+    waves = span_columns(20e-12, 660e-12)
+    del waves["v(edge_conv)"]
+    with pytest.raises(MeasurementError, match="edge_conv"):
+        vdl.converter_span(waves, VDD)
+
+
+def test_searched_copies_are_released_before_each_pulse():
+    points = [float(value) for value in vdl._release_points(VDD).split()]
+    times, levels = points[0::2], points[1::2]
+    assert times == sorted(times)
+    for start, stop in vdl.RELEASES:
+        assert np.interp(0.5 * (start + stop), times, levels) == 0.0
+    assert np.interp(vdl.FIRST_EDGE, times, levels) == VDD
+    assert np.interp(vdl.SECOND_EDGE, times, levels) == VDD
+    assert vdl.RELEASES[1][0] > vdl.FIRST_EDGE + vdl.PULSE
