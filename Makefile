@@ -48,7 +48,7 @@ pytest: deps
 
 # The tests of the project: the pytest suite, then every sign-off check
 test: all pytest
-	signoff run signoff/coptiq.toml
+	signoff run -j 6 signoff/coptiq.toml
 
 # The whole channel at tt on the 64-sample ramp
 channel: all deps
@@ -92,3 +92,13 @@ unit-benches: $(addprefix unit-,$(UNIT_BENCHES))
 
 $(addprefix unit-,$(UNIT_BENCHES)): unit-%:
 	signoff sim signoff/coptiq.toml $* --corner $(UNIT_CORNERS) -j $(UNIT_JOBS) --out build/unit/$*
+
+# Step and arbiter offset spread: 30 mismatch samples of the stage and of the arbiter at tt
+# and ss_cold, each sample's figures in build/unit/mismatch_BENCH/spec/values.csv
+MISMATCH_BENCHES := vernier_stage arbiter
+
+.PHONY: stage-mismatch
+stage-mismatch:
+	for bench in $(MISMATCH_BENCHES); do \
+		signoff sim signoff/coptiq.toml $$bench --corner tt,ss_cold --samples 30 -j $(UNIT_JOBS) --out build/unit/mismatch_$$bench || exit 1; \
+	done

@@ -25,7 +25,7 @@ xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
 * leaves the history. The second, which the figures come from, has edge_conv lagging past the
 * last threshold at every corner (hold edge at 8 ns), so every stage sees the slow edge first.
 * coptiq.vdl sets these times and adds the control section, which runs until stage 64 has decided.
-.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 release_width=3.5e-10 measured_reference=9.1e-9 measured_lag=1e-9
+.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 release_width=4e-10 measured_reference=9.1e-9 measured_lag=1e-9
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -36,7 +36,9 @@ vref_src ref_src 0 pwl(0 0 {first_reference-3e-11} 0 {first_reference} {vdd} {re
 + {measured_reference-3e-11} 0 {measured_reference} {vdd})
 vconv_src conv_src 0 pwl(0 0 {first_reference+first_lag-3e-11} 0 {first_reference+first_lag} {vdd}
 + {release-3e-11} {vdd} {release} 0 {measured_reference+measured_lag-3e-11} 0 {measured_reference+measured_lag} {vdd})
-* rel releases every cell at the start and after the first conversion, as clockgen does at tt
+* rel releases every cell at the start and after the first conversion for 0.4 ns. clockgen's rel
+* lasts 0.40 / 0.63 / 0.30 ns at tt / ss_cold / ff_hot, and at ff_hot the cells are back within
+* 5 mV of the rail after 0.3 ns.
 vrel_src rel_src 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 {release-3e-11} 0 {release} {vdd} {release+release_width} {vdd}
 + {release+release_width+3e-11} 0)
 rrel rel_src rel_in 100

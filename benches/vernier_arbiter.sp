@@ -10,7 +10,7 @@ Coptiq Vernier arbiter between nominal tap drivers: flip point, history, kickbac
 .param release=7.3n
 .param second_edge=8.3n
 .param edge_rise=30p
-.param release_width=350p
+.param release_width=300p
 
 * SUPPLIES
 * The arbiter and the stage that drives its taps have rails of their own, so their charge is read alone.

@@ -7,6 +7,11 @@ xswitch out in tail vss sg13_lv_nmos w=1.7u l=0.13u ng=2 as=0.85p ad=0.425p ps=6
 xcut tail relb foot vss sg13_lv_nmos w=2.1u l=0.13u ng=2 as=0.51p ad=1.02p ps=3.68u pd=7.36u $ below the switch, so its drain stays off the output
 xstarve foot vn vss vss sg13_lv_nmos w=5.4u l=0.7u ng=4 as=1.36p ad=1.36p ps=17.36u pd=17.36u $ four 40 uA fingers of the vn replica, 160 uA sets the step
 xrelease out relb pull vdd sg13_lv_pmos w=1.2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, its drain is on the output
+
+* START
+* Between releases the output is held only by its capacitance, so with the clock in track it has
+* no operating point of its own. It starts at rest.
+.ic v(out)={vdd}
 .ends starved_inverter
 
 * TRIP INVERTER
@@ -27,14 +32,14 @@ xn out in vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u 
 .subckt arbiter slow fast therm vddv vdd vss
 
 * LATCH
-xslow_in stack_slow slow vss vss sg13_lv_nmos w=1u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ at vss, so the tap sees only the stack node; 2 um for offset sigma
-xslow_cross decision_slow decision_fast stack_slow vss sg13_lv_nmos w=1u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches the input device, so the race is not slowed by the stack
-xslow_reset decision_slow slow vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ back at vdd well before the next edges
-xslow_hold decision_slow decision_fast vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the losing side at vdd through the hold
-xfast_in stack_fast fast vss vss sg13_lv_nmos w=1u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfast_cross decision_fast decision_slow stack_fast vss sg13_lv_nmos w=1u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xfast_reset decision_fast fast vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xfast_hold decision_fast decision_slow vddv vdd sg13_lv_pmos w=0.5u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xslow_in stack_slow slow vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ at vss, so the tap sees only the stack node; 1.5 um for offset sigma within the array's power
+xslow_cross decision_slow decision_fast stack_slow vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the input device, so the race is not slowed by the stack
+xslow_reset decision_slow slow vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ back at vdd well before the next edges
+xslow_hold decision_slow decision_fast vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ holds the losing side at vdd through the hold
+xfast_in stack_fast fast vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xfast_cross decision_fast decision_slow stack_fast vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xfast_reset decision_fast fast vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u
+xfast_hold decision_fast decision_slow vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u
 
 * OUTPUT
 xout_p therm decision_slow vddv vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 fF of wire and flip-flop pin

@@ -17,7 +17,7 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 _VALUE = r"(\"[^\"]*\"|'[^']*'|\{[^}]*\}|[^\s{'\"]+)"   # string, expression or plain value
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if not value:
         raise MeasurementError(f"{name} is not set; this bench runs under signoff")
@@ -60,8 +60,8 @@ def write_deck(folder, bench, values=None, nodesets=()):
     control = lines.index(".control")
     lines[control:control] = list(nodesets)
     lines[1:1] = [
-        f".include {_environment('SIGNOFF_HEADER')}",
-        f".include {_environment('SIGNOFF_NETLIST')}",
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
     ]
     write_spiceinit(folder)
     deck = folder / "deck.sp"
@@ -200,8 +200,8 @@ def main(argv):
     simulate, measure = runs[name]
 
     def figures():
-        waves = simulate(Path(_environment("SIGNOFF_DIR")), parallel)
-        return measure(waves, float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_VDDD")))
+        waves = simulate(Path(environment("SIGNOFF_DIR")), parallel)
+        return measure(waves, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDD")))
 
     return post.report(name, figures)
 

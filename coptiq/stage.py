@@ -1,5 +1,4 @@
 import itertools
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -7,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from coptiq import segments, vdl
+from coptiq import post, segments, vdl
 from coptiq.measure import MeasurementError
 from coptiq.readers import read_columns
 from coptiq.waveform import crossings, value_at
@@ -182,13 +181,6 @@ def outcome(columns, vdd, previous):
 
 # DECKS
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
 def deck_text(header, netlist, nominal, values):
     """The bench deck with the corner, the cells, their nominal copies and the run's parameters."""
     timing = {"first_edge": FIRST_EDGE, "release": RELEASE, "second_edge": SECOND_EDGE}
@@ -321,20 +313,12 @@ def measure(folder, header, netlist, vdd, parallel=2):
 
 
 def main(argv):
-    try:
+    def figures():
         _, parallel = segments.parse_parallel(["arbiter"] + argv)
-        folder = Path(_environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(_environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise MeasurementError("SIGNOFF_VDD is not a number") from None
-        results = measure(folder, _environment("SIGNOFF_HEADER"), _environment("SIGNOFF_NETLIST"), vdd, parallel)
-    except (MeasurementError, OSError) as error:
-        sys.stderr.write(f"arbiter: {error}\n")
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return measure(Path(segments.environment("SIGNOFF_DIR")), segments.environment("SIGNOFF_HEADER"),
+                       segments.environment("SIGNOFF_NETLIST"), float(segments.environment("SIGNOFF_VDD")), parallel)
+
+    return post.report("arbiter", figures)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from typing import NamedTuple
 import numpy as np
 
 from coptiq import segments
+from coptiq import post
 from coptiq.post import ARBITER_DECISION
 from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
 from coptiq.readers import read_columns
@@ -39,7 +40,7 @@ EDGE_TIMES = {
     "first_reference": 0.7e-9,
     "first_lag": 0.3e-9,
     "release": 8.2e-9,
-    "release_width": 0.35e-9,
+    "release_width": 0.4e-9,
     "measured_reference": 9.1e-9,
     "measured_lag": 1.0e-9,
 }
@@ -72,11 +73,11 @@ UNDECIDED = -1
 PREVIOUS_MARGIN = 30e-12
 # Every copy is released before the first pulse and again between the pulses, as the line is.
 RELEASE_PORT = "relb"  # shared stage port, low while the cells return to rest
-RELEASES = ((0.0, 0.3e-9), (0.95e-9, 1.3e-9))
+RELEASES = ((0.0, 0.3e-9), (0.95e-9, 1.35e-9))
 FIRST_EDGE = 0.4e-9
 PULSE = 0.5e-9
-SECOND_EDGE = 1.75e-9
-SEARCH_STOP = 2.7e-9
+SECOND_EDGE = 1.9e-9
+SEARCH_STOP = 2.85e-9
 EDGE_RISE = 40e-12
 # Steps of 20 ps moved the interpolated tap crossings by up to 0.7 ps, so the step is capped at 5 ps.
 SEARCH_STEP_CAP = 5e-12
@@ -718,13 +719,6 @@ def converter_span(columns, vdd):
 
 # RUNS
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; this bench runs under signoff")
-    return value
-
-
 def _simulate(folder, text, waves):
     """Run one deck in its own folder and return its log; a failed run is an error."""
     segments.write_spiceinit(folder)
@@ -765,8 +759,8 @@ def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, parallel
 
 
 def measure(folder, vdd, parallel):
-    header = _environment("SIGNOFF_HEADER")
-    netlist = _environment("SIGNOFF_NETLIST")
+    header = segments.environment("SIGNOFF_HEADER")
+    netlist = segments.environment("SIGNOFF_NETLIST")
     cells = read_cells(Path(netlist).read_text())
     bench = LINE_DECK.read_text()
     layout = array_layout(cells, bench)
@@ -795,20 +789,11 @@ def measure(folder, vdd, parallel):
 
 
 def main(argv):
-    try:
+    def figures():
         _, parallel = segments.parse_parallel(["vdl"] + argv)
-        folder = Path(_environment("SIGNOFF_DIR"))
-        try:
-            vdd = float(_environment("SIGNOFF_VDD"))
-        except ValueError:
-            raise MeasurementError("SIGNOFF_VDD is not a number") from None
-        results = measure(folder, vdd, parallel)
-    except (MeasurementError, OSError) as error:
-        sys.stderr.write(f"vdl: {error}\n")
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return measure(Path(segments.environment("SIGNOFF_DIR")), float(segments.environment("SIGNOFF_VDD")), parallel)
+
+    return post.report("vdl", figures)
 
 
 if __name__ == "__main__":

@@ -192,3 +192,100 @@ below. Those not in this table stay in signoff/pending with the parts they need.
        stage 64 has decided, and times a conversion past the last threshold. Still open: vtc
        takes its code gain from one stage, and the stage bench has no offset search.
      - vdl dnl_max_lsb, dnl_min_lsb and last_decision_ns at every corner
+
+The review of the held-pulse plan, and the faults of the first cut that this plan answers, are
+covered as follows. Figures are schematic, from the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - The switch, not the mirror, set the step, and the code gain moved from 54 to 39 over
+       the line at tt and ss_cold.
+     - fatal
+     - Starving device at the rail, switch on the output, cut between them, and the return
+       made by a release. The code gain reads 63.0 / 61.6 / 85.4 at tt / ss_cold / ff_hot:
+       tracked at ss_cold, not at ff_hot, where the starving device still leaves saturation
+       before the trip point at tt and ss_cold and the current runs 20% and 46% under its
+       mirror target there.
+     - vdl code_gain and code_gain_supply_corrected (own rows), vernier_stage current error
+   * - V2
+     - The last decision came after capture at ss_cold.
+     - fatal
+     - The release form needs no PMOS on the chain, so each cell drives only the next switch
+       and the arbiter. The slow cell takes 75 / 107 / 53 ps in the stage bench and the last
+       decision of a conversion past full scale comes 6.0 / 7.7 / 4.6 ns after the hold edge,
+       with the reference edge at 1.1 ns.
+     - vdl last_decision (own row), channel capture_setup_ns
+   * - V4
+     - Step and arbiter mismatch were three times their budgets.
+     - serious
+     - Starving devices of four 0.7 um fingers at the rail, arbiter inputs of 1 um. Step
+       sigma stays over 0.45 ps; see vdl_mismatch in signoff/pending.
+     - ``make stage-mismatch``, vdl arbiter_offset_sigma_ps and the DNL rows at five seeds
+   * - V12
+     - vp was generated and boosted but unused.
+     - serious
+     - vp starves each stage's release pull-up, and its replica is one finger of it.
+     - vernier_stage release_rest_mv, vdl at every corner
+   * - W1
+     - A switch between a rail-side starving device and the output needs a gate edge faster
+       than the starved ramp.
+     - fatal
+     - Every switch gate is a restoring inverter's output. The switch sits on the output
+       with the starving device at the rail, as the plan allows, and the current error at
+       the trip point is printed.
+     - vernier_stage fast_current_error_pct and starve margin
+   * - W3
+     - The pulse collapsed along the line, or the next leading edge caught the trailing edge.
+     - fatal where it occurs
+     - There is no trailing edge in the line: each edge is held until rel, and rel returns
+       every cell at once.
+     - vdl (both conversions, every corner), channel under_range_after_full
+   * - W4
+     - The restoring inverter's threshold spread was left out of the step sigma.
+     - serious
+     - The stage mismatch run draws every device of the stage.
+     - ``make stage-mismatch``
+   * - W5
+     - The code gain window left little for the supply term.
+     - serious, partly taken
+     - The vdl bench prints vddv - Vm and the supply-corrected code gain.
+     - vdl supply_term_v and code_gain_supply_corrected
+   * - X1
+     - Without a hold latch every line that reads 1 toggles each conversion.
+     - fatal as budgeted
+     - No hold latch: its nine devices would cost a channel cycle more CPU than the line
+       charge they save. The release form has no return-wave pulse on the 0 lines (arbiter
+       bench: 1.3 mV).
+     - channel power_mw at tt, arbiter late_release_glitch_v
+   * - X2
+     - No arbiter size met 0.8 ps at ss_cold, and the INL sum missed the converter bow.
+     - serious
+     - Arbiter sigma budgets of 0.8 / 1.1 ps, recorded with the charge of each width.
+     - arbiter runs in doc/review_runs.rst, vdl samples
+   * - X3
+     - In the return-wave form an input below range right after a high code repeated it.
+     - serious
+     - The release form returns every cell at once, and rel holds the comparators clear
+       until the discharges start, so an input below range sets its comparator only after
+       the whole line is at rest.
+     - channel under_range_after_full (own row, every corner), clockgen rel timing
+   * - X4
+     - A 1,600-device array gives a 62 to 70 minute sign-off.
+     - serious
+     - The array has 1,511 MOS: 23 a stage, a 9-device last stage and a 6-device release
+       driver, 11 over the budget of 1,500.
+     - the ledger in doc/review_runs.rst and the clean-clone wall time
+   * - X5
+     - Per-stage and gradient limits judged on seeded arrays fail most sign-offs.
+     - serious
+     - The step profile and code gain rows are judged on the nominal array.
+     - vdl line_step, stage_step_spread, step_profile, code_gain (nominal, every corner)
+

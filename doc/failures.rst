@@ -217,3 +217,59 @@ The vdl search looks for each flip point within 8 ps of the mean step. At ss_col
 quarter-width arbiters spread by 2.2 to 2.5 ps, so one of 64 arbiters in one seed fell
 outside the span, and the bench failed for that sample as it must. The span has to grow with
 the spread at that corner, which costs one more transient a doubling. It is not widened yet.
+
+Vernier cells with switches at the rails were slow and left the mirror
+------------------------------------------------------------------------
+
+With the starving devices next to the output and the switches at the rails, fingered so that one
+finger of each was the replica, the cells took 132 and 141 ps at tt and 164 and 178 ps at
+ss_cold, and the step ran 8.9, 13.7 and 6.2 ps over tt, ss_cold and ff_hot (vernier_stage,
+schematic). Ten fingers of each device put tens of femtofarads on the output. The tail between
+switch and starving device rests near vn - Vt, so every edge first had to pull it down, which
+cost 30 to 40 ps a cell. The starving devices now sit at the rails and the switches on the
+output.
+
+Return wave slower than the leading edge
+----------------------------------------
+
+In the return-wave form every cell needs an input-gated PMOS switch, and the restoring inverter
+must drive it. With a vp side strong enough for the return to stay ahead of the next
+conversion's leading edge, the fast cell took 77 to 87 ps at tt and 101 to 113 ps at ss_cold
+(hand runs of two chains of eight cells, ideal replica currents, schematic), so the line could
+not finish a conversion before capture at ss_cold. A weaker vp side made the return up to 60 ps
+a cell slower than the leading edge, and the next conversion would catch the return wave inside
+the line. The array now uses the release form, where the return needs no PMOS on the chain.
+
+Release through the starving device's tail
+-------------------------------------------
+
+A cut device below the starving device did not release the output: with the input still high
+the switch joined the output to the tail and the foot, whose capacitance took the pull-up's
+charge, and the output rose 0.26 V in 230 ps. The cut now sits between the switch and the
+starving device, so the switch only shares the output with a small node.
+
+Release window eaten by a weak driver
+-------------------------------------
+
+With a release driver of fanout eight per stage, relb fell over 200 ps at ss_cold and never
+went fully low within a 350 ps rel pulse, so the outputs stayed high and stage 1's arbiter had
+not reset when the next edges arrived (vdl, ss_cold, nominal, schematic). The driver now tapers
+by four to six per stage, and rel lasts from after the capture until just after the
+discharges start, 300 to 630 ps over the corners (clockgen bench). In the arbiter search of the
+vdl bench the measured edges came 150 ps after the release, before the taps had fallen at
+ss_cold, so they now come 500 ps after it.
+
+Floating outputs broke the channel's operating point
+----------------------------------------------------
+
+Between releases each starved output is held only by its capacitance. With the clock in track
+at time zero nothing drives it, and the channel's transient operating point failed with
+'timestep too small' and every node voltage NaN (channel, tt, schematic). Each output now has
+an initial condition at vdd, and the first release after the first hold edge sets it properly.
+
+Arbiter widths against power
+----------------------------
+
+A 3 um input NMOS gave arbiter offset sigma of 0.66 ps at tt and 0.98 ps at ss_cold, but drew
+27 fC a conversion without its line and loaded each tap with 3 um of gate. With the cells at
+the array's power budget, the array takes 1 um inputs, 15 fC a conversion at tt.

@@ -1199,3 +1199,192 @@ sample 5 printed nothing within its 45 minutes: its last search deck waited for 
 while the channel segments held all eight. Both need a wider span at ss_cold and a search
 that does not wait behind the channel. Process accounting ran for this run, but its CPU per
 row was not read out. Figures from this run are in the README and the datasheet.
+
+Arbiter without a hold latch
+----------------------------
+
+With the comparators holding their edges until the release after capture, the arbiter is a
+cross-coupled NAND2 latch and an output inverter (10 MOS, no pd). Each input device sits at
+vss below its cross-coupled device. The output inverter loads decision_slow, and a 2 fF wire
+estimate on decision_fast balances it. The ``arbiter`` bench (``coptiq.stage``,
+benches/vernier_arbiter.sp) holds the arbiter between a nominal stage that drives its taps and
+a nominal stage that loads them, biased by the real bias from a 20 uA mirror. A first pair 30 ps
+either way of the flip point is held for 7 ns and released, and the measured pair follows 1 ns
+later. A probe run finds the input difference that gives equal taps, and each flip point is a
+bisection of two ends and eight halvings over +-8 ps about it (24 runs a corner, about a
+minute). These runs had the return-wave cells of the time as tap drivers. Schematic, ``signoff sim``,
+nominal devices, 3 um input NMOS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - flip point after 0 / after 1 (ps)
+     - 0.26 / 0.32
+     - -0.17 / 0.09
+     - 0.24 / 0.30
+   * - history (ps)
+     - -0.06
+     - -0.27
+     - -0.06
+   * - kickback, next-stage delay when winning against losing (ps)
+     - -0.27
+     - -0.52
+     - 0.54
+   * - decision at 5 ps, writing 1 / 0 (ps)
+     - 135 / 31
+     - 258 / 62
+     - 83 / 17
+   * - charge a conversion without the line, written 1 / 0 (fC)
+     - 27.1 / 24.2
+     - 23.0 / 20.8
+     - 31.8 / 28.4
+   * - line charge, written 1 (fC)
+     - 21.2
+     - 19.3
+     - 23.1
+   * - therm at the end of a 6.8 ns hold, 1 / 0 (V)
+     - 1.200 / 0.000
+     - 1.080 / 0.000
+     - 1.319 / 0.000
+
+At ss_cold both searches closed on a run still metastable 0.85 ns after the taps, so its
+history is only as fine as the bracket at that step. The kickback is largest with the edges
+30 ps apart. Without the arbiter the same edge order moves the next stage by under 0.06 ps,
+so the difference comes from the input device carrying the latch current when its side wins. The
+2 um sizing read -0.60 ps at ss_cold and 0.26 ps at ff_hot (hand runs of the same bench), so
+narrower input devices alone do not bring it under 0.5 ps. With the release-form cells and the
+array's 1 um inputs the same bench reads 0.63 / 0.68 ps after a 0 / after a 1, history -0.05 ps,
+kickback -0.12 ps, decisions of 153 / 44 ps and 15.2 / 12.1 fC a conversion without the line
+(tt, schematic).
+
+Decision is from the later tap at vdd/2 to therm at vdd/2 for a 1, and to decision_fast at
+vdd/2 for a 0, after which therm cannot rise. When the fast tap returns first after the fast
+edge won, decision_slow falls until the slow tap returns, so therm pulses once after capture.
+With the tap drivers' own return order (two cells) the pulse stays under 3 mV. With the fast
+chain released 200 ps early, as deep in a return wave, therm reaches 1.06 V at tt and 1.31 V at
+ff_hot and the written-0 conversion then draws 68 and 82 fC with its line, but only 0.04 V at
+ss_cold. With the release-form cells the taps return together, and the arbiter bench reads a
+pulse of 1.2 mV, and 1.3 mV with the fast chain released 200 ps early (tt, schematic).
+
+Offset sigma is from 30 seeds, each a probe and a flip point after a 0 with six halvings,
+under the kit's mismatch models with only the arbiter drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing (input and cross NMOS / PMOS, um)
+     - charge written 1 / 0 at tt (fC)
+     - offset sigma tt (ps)
+     - offset sigma ss_cold (ps)
+   * - 1 / 0.5, 3 fF balance
+     - 13.2 / 10.3
+     - 1.02 (mean -3.2)
+     - not run
+   * - 2 / 1
+     - 20.9 / 18.3
+     - 0.72
+     - 1.19
+   * - 3 / 1
+     - 27.1 / 24.2
+     - 0.66
+     - 0.98
+
+The 3 fF balance came from the output inverter's charge over a full swing. The race is run with
+decision_slow near vdd, where the inverter's gate is 2.1 fF, and the extra 0.9 fF put -3.2 ps of
+common offset on every sample, so the balance is taken from the charge between vdd and 0.7 V.
+Two ss_cold seeds of the 3 um sizing were stopped from outside (exit -15) and rerun alone. The
+array takes 1.5 um inputs with the 2 fF balance (below). Its offset spread is read from the vdl
+samples, 64 arbiters each.
+
+Held-pulse Vernier cell
+-----------------------
+
+Each comparator now holds its edge until rel, so each chain carries one pulse a conversion and
+the cells must return to rest after capture, starved by vp. We took both forms of the return
+far enough to compare them, in hand runs of two chains of eight cells with ideal replica
+currents and a small NAND latch on every stage, and then in the vernier_stage bench with the
+real bias (schematic, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - MOS a stage
+     - fast / slow cell, tt (ps)
+     - fast / slow cell, ss_cold (ps)
+     - charge a stage, tt (fC)
+     - timing margin
+   * - return wave: input-gated vp side, vp strong enough to stay ahead
+     - 22
+     - 77 / 87
+     - 101 / 113
+     - 127
+     - return 9 / 24 / 7 ps a cell slower than the leading edge (tt / ss_cold / ff_hot),
+       against 14 / 20 / 11 ps that the gap between rel and the next reference edge allows
+       over 66 stages; the 0 lines pulse after capture
+   * - return wave, vp stronger (return faster than the leading edge)
+     - 22
+     - 82 / 92
+     - 107 / 119
+     - 133
+     - return 2 ps faster at tt, 9 ps slower at ss_cold
+   * - release: cut between switch and starving device, vp-starved pull-up through a
+       release switch, restoring inverter skewed high
+     - 23 (pull-up shared by the two cells), plus the relb line
+     - 58 / 68
+     - 85 / 99
+     - 105 and about 17 on relb
+     - every cell returns during rel; the line has no trailing edge in flight
+
+The return wave needs a PMOS on every cell input and a strong vp side, and both load the
+restoring inverter. Its cells were too slow for a 66-stage line to finish at ss_cold before
+capture. The release form leaves each restoring inverter only the next switch and the arbiter,
+so we keep it, and pay for relb.
+
+The array's cells, scaled to the power budget (vernier_stage, schematic, 1.5 um arbiter
+inputs, a 320 ps release where clockgen gives 400 / 630 / 300 ps at tt / ss_cold / ff_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - slow / fast cell (ps)
+     - 78.5 / 67.9
+     - 112.3 / 97.6
+     - 55.6 / 48.1
+   * - step (ps)
+     - 10.6
+     - 14.7
+     - 7.6
+   * - vddv - trip point (V)
+     - 0.95
+     - 0.95
+     - 0.94
+   * - starving current at the trip point against 160 uA (%)
+     - -17 / -22 (slow / fast)
+     - -45 / -49
+     - -4 / -9
+   * - starved nodes below the rail at the end of a 320 ps release (mV)
+     - 20
+     - 81
+     - 3
+   * - charge a conversion, stage with its line (fC)
+     - 101
+     - 87
+     - 116
+
+At the trip point the starving device is in triode at tt and ss_cold: the restoring inverter
+switches late, when the output is 0.1 to 0.4 V, and the switch and cut above the starving
+device drop most of the rest. The step therefore still follows the current that the switch
+allows, which is why it tracks from tt to ss_cold (11.1 against 10.1 ps in the line, with the
+span 7% longer) but not to ff_hot (6.9 ps). Keeping the starving device saturated down to that
+trip point needs a wider switch and cut or a larger overdrive margin, and the power budget has
+neither.
+

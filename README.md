@@ -9,11 +9,18 @@ Vernier delay line whose arbiters compare like nodes of its two chains. A System
 turns the thermometer into a binary code. It runs inside the ngspice transient through d_cosim
 and Verilator.
 
+Each comparator latches its edge and holds it until rel, which clockgen raises once the encoder
+has captured the thermometer at the next hold edge. Each chain therefore carries one long pulse
+a conversion, and every arbiter, a NAND latch, keeps its decision while both of its inputs are
+high. The conversion edge of every cell is starved by vn. During rel each cell's pull-down is
+cut and a pull-up starved by vp returns it, so the whole line is back at rest before the next
+reference edge.
+
 ```
  vin ─50Ω─► sampler ─top─► discharge ─► comparator ─edge_conv─► fast chain ┐
  v0 ──────► sampler ─top─► discharge ─► comparator ─edge_ref──► slow chain ┴ vdl_array ─therm[64:1]─► encoder ─► code[5:0]
-               ▲ vlift (both bottom plates)   ▲ vbn, vbc                      ▲ vn
- clk ─► clockgen (trk, bot, lift, dis, en, enc_clk)
+               ▲ vlift (both bottom plates)   ▲ vbn, vbc     ▲ rel            ▲ vn, vp, rel
+ clk ─► clockgen (trk, bot, lift, dis, en, enc_clk, rel)
  iref, pd ─► bias (one mirror) ─► vn vp vbn vbc vlift v0
 ```
 
