@@ -186,9 +186,11 @@ def channel(waves, vdd, vddd):
         powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
         # capture: a conversion's last decision, and the first stage to give its decision up, against enc_clk
+        # A line too slow for the period decides stage 64 after the capture, which reads as a
+        # negative setup margin, so the search runs on to half a period past it.
         for hold in holds[:-1]:
             capture = _edge(columns, "v(enc_clk)", vdd / 2, hold + CAPTURE - 0.5e-9, hold + CAPTURE + 0.5e-9)
-            setup.append(capture - _decision(columns, 64, vdd, hold, hold + PERIOD))
+            setup.append(capture - _decision(columns, 64, vdd, hold, hold + CAPTURE + PERIOD / 2))
             hold_margin.append(_release(columns, 1, vdd, capture - 0.5e-9, hold + PERIOD + CAPTURE + 2e-9) - capture)
 
     ramp = [codes[sample] for sample in sorted(codes)]

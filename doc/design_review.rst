@@ -226,8 +226,8 @@ covered as follows. Figures are schematic, from the runs named.
    * - V4
      - Step and arbiter mismatch were three times their budgets.
      - serious
-     - Starving devices of four 0.7 um fingers at the rail, arbiter inputs of 1 um. Step
-       sigma stays over 0.45 ps; see vdl_mismatch in signoff/pending.
+     - Starving devices of four 0.7 um fingers at the rail, arbiter inputs of 1.5 um. Step
+       and arbiter sigma stay over their budgets; see vdl_mismatch in signoff/pending.
      - ``make stage-mismatch``, vdl arbiter_offset_sigma_ps and the DNL rows at five seeds
    * - V12
      - vp was generated and boosted but unused.
@@ -261,14 +261,17 @@ covered as follows. Figures are schematic, from the runs named.
    * - X1
      - Without a hold latch every line that reads 1 toggles each conversion.
      - fatal as budgeted
-     - No hold latch: its nine devices would cost a channel cycle more CPU than the line
-       charge they save. The release form has no return-wave pulse on the 0 lines (arbiter
-       bench: 1.3 mV).
+     - No hold latch. Nine more devices a stage would take the array to about 2,100 MOS,
+       while the lines that read 1 cost about 0.1 mW, which the channel's 1.6 mW leaves room
+       for. The release form puts no pulse on the 0 lines after capture (arbiter bench:
+       1.3 mV at tt).
      - channel power_mw at tt, arbiter late_release_glitch_v
    * - X2
      - No arbiter size met 0.8 ps at ss_cold, and the INL sum missed the converter bow.
      - serious
-     - Arbiter sigma budgets of 0.8 / 1.1 ps, recorded with the charge of each width.
+     - Arbiter sigma budgets of 0.8 / 1.1 ps, recorded with the charge of each width. The
+       array's 1.5 um inputs read 1.5 ps at ss_cold over 64 arbiters of two seeds, over the
+       budget, because 2 um put the tt channel at 1.57 mW.
      - arbiter runs in doc/review_runs.rst, vdl samples
    * - X3
      - In the return-wave form an input below range right after a high code repeated it.
