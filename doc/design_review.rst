@@ -175,23 +175,23 @@ below. Those not in this table stay in signoff/pending with the parts they need.
      - The sense amplifier compared slow_out with slow_mid below its input pair's threshold,
        with an unreset tail, so every arbiter carried -81 ps of offset and 7 ps of history.
      - fatal
-     - A mutual-exclusion latch on slow_out and fast_out, whose precharge is gated by the
-       other input so it never re-decides on the trailing edges, a filter and a hold latch
-       without a ratio fight. Common offset and history cancel by construction. Still open:
-       the decision time (543 ps at ss_cold against 50 ps), the offset sigma (1.2 to 1.5 ps
-       against 0.5 ps, at the width that keeps the channel's power) and the kickback onto
-       the next cell (about 3.5 ps).
-     - vdl arbiter_offset_mean_ps (every corner, replayed draws), the arbiter runs in
-       doc/review_runs.rst
+     - A cross-coupled NAND2 latch on slow_out and fast_out, with its output inverter's load
+       balanced on the other side, which keeps its decision while both taps are high and
+       resets when both are low. Common offset 0.48 to 0.70 ps, history -0.14 to -0.04 ps and
+       kickback -0.18 to 0.33 ps over the corners; decision 139 / 244 / 88 ps at tt / ss_cold
+       / ff_hot for a 5 ps difference.
+     - arbiter bench (own rows, every corner), vdl arbiter_offset_mean_ps
    * - V5
      - The DNL left the arbiter offsets out, vdl stopped before the ss_cold slow edge arrived,
        and the stage bench's offset grid clipped at the other corners.
      - serious
      - vdl finds each arbiter's flip point on the arbiter alone with its own draw replayed,
        by a search that fails unless it brackets every flip point, runs the line until
-       stage 64 has decided, and times a conversion past the last threshold. Still open: vtc
-       takes its code gain from one stage, and the stage bench has no offset search.
-     - vdl dnl_max_lsb, dnl_min_lsb and last_decision_ns at every corner
+       stage 64 has decided, and times a conversion past the last threshold. Its nominal run
+       gives the code gain from the line's LSB against both converter paths' span, and the
+       arbiter bench searches one arbiter's flip point after a 0 and after a 1.
+     - vdl dnl_max_lsb, dnl_min_lsb, code_gain and last_decision_ns at every corner, arbiter
+       bench
 
 The review of the held-pulse plan, and the faults of the first cut that this plan answers, are
 covered as follows. Figures are schematic, from the runs named.
@@ -210,18 +210,19 @@ covered as follows. Figures are schematic, from the runs named.
        the line at tt and ss_cold.
      - fatal
      - Starving device at the rail, switch on the output, cut between them, and the return
-       made by a release. The code gain reads 63.0 / 61.6 / 85.4 at tt / ss_cold / ff_hot:
-       tracked at ss_cold, not at ff_hot, where the starving device still leaves saturation
-       before the trip point at tt and ss_cold and the current runs 20% and 46% under its
-       mirror target there.
+       made by a release. The code gain reads 58.9 / 51.3 / 79.5 at tt / ss_cold / ff_hot,
+       still not tracked: the starving device leaves saturation before the trip point, and
+       the current there runs 17 to 22% under its mirror target at tt and 45 to 49% at
+       ss_cold. Open in signoff/pending.
      - vdl code_gain and code_gain_supply_corrected (own rows), vernier_stage current error
    * - V2
      - The last decision came after capture at ss_cold.
      - fatal
      - The release form needs no PMOS on the chain, so each cell drives only the next switch
-       and the arbiter. The slow cell takes 75 / 107 / 53 ps in the stage bench and the last
-       decision of a conversion past full scale comes 6.0 / 7.7 / 4.6 ns after the hold edge,
-       with the reference edge at 1.1 ns.
+       and the arbiter. The slow cell takes 78 / 112 / 56 ps in the stage bench and the last
+       decision of a conversion past full scale comes 6.25 / 8.24 / 4.75 ns after the hold edge
+       in the vdl bench. In the whole channel at ss_cold stage 64 decides 16 ps before enc_clk,
+       and the ss_cold ramp converts; the 7.5 ns row stays open.
      - vdl last_decision (own row), channel capture_setup_ns
    * - V4
      - Step and arbiter mismatch were three times their budgets.

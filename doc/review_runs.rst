@@ -1337,7 +1337,7 @@ real bias (schematic, nominal devices).
      - 23 (pull-up shared by the two cells), plus the relb line
      - 58 / 68
      - 85 / 99
-     - 105 and about 17 on relb
+     - 105, and an estimated 17 on relb
      - every cell returns during rel; the line has no trailing edge in flight
 
 The return wave needs a PMOS on every cell input and a strong vp side, and both load the
@@ -1383,8 +1383,150 @@ inputs, a 320 ps release where clockgen gives 400 / 630 / 300 ps at tt / ss_cold
 At the trip point the starving device is in triode at tt and ss_cold: the restoring inverter
 switches late, when the output is 0.1 to 0.4 V, and the switch and cut above the starving
 device drop most of the rest. The step therefore still follows the current that the switch
-allows, which is why it tracks from tt to ss_cold (11.1 against 10.1 ps in the line, with the
-span 7% longer) but not to ff_hot (6.9 ps). Keeping the starving device saturated down to that
-trip point needs a wider switch and cut or a larger overdrive margin, and the power budget has
-neither.
+allows, and the line-average step reads 10.8, 13.3 and 7.4 ps at tt, ss_cold and ff_hot while
+the span moves by +7% and -7% (vdl, nominal, below). Keeping the starving device saturated
+down to that trip point needs a wider switch and cut or a larger overdrive margin, and the
+power budget has neither. With 1 um arbiter inputs and a 0.35 ns release the same line read
+10.1, 11.1 and 6.9 ps, so the arbiter's load on the taps moves the step at ss_cold by 20%.
+
+Held-pulse line and channel
+---------------------------
+
+The vdl bench now holds both edges of its two conversions until a release of 0.4 ns, as the
+comparators hold theirs until rel, and its arbiter search releases every copy between the two
+pulses. clockgen's rel lasts 0.40, 0.63 and 0.30 ns at tt, ss_cold and ff_hot (clockgen
+bench), and at ff_hot the cells are back within 5 mV of the rail after 0.32 ns (vernier_stage).
+The nominal line at each corner, clean-clone run, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (vdl, nominal)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - line-average step (ps)
+     - 10.79
+     - 13.34
+     - 7.42
+   * - largest stage deviation from it
+     - 9.3%
+     - 4.3%
+     - 11.0%
+   * - first eight over last eight
+     - 0.966
+     - 0.966
+     - 0.944
+   * - converter span (ps)
+     - 636.8
+     - 683.1
+     - 591.2
+   * - code gain / supply-corrected
+     - 58.9 / 58.9
+     - 51.3 / 50.4
+     - 79.5 / 78.9
+   * - vddv - trip point (V)
+     - 0.950
+     - 0.935
+     - 0.944
+   * - last decision after the hold edge (ns)
+     - 6.25
+     - 8.24
+     - 4.75
+   * - endpoint INL of the nominal thresholds (LSB)
+     - 0.16
+     - 0.37
+     - 0.27
+   * - arbiter common offset, mean of 64 (ps)
+     - 0.62
+     - 0.36
+     - 0.64
+
+The supply-corrected figures above use this run's tt supply term (0.950 V). The five seeds of
+each corner gave the DNL within the specification's +-0.7 LSB at every corner, the worst 0.65
+and -0.66 LSB at ss_cold, with the step spread from the arrivals 1.4 to 1.8, 2.2 to 2.8 and 1.1
+to 1.5 ps and the arbiter offset spread 0.89 to 1.01, 1.43 to 1.56 and 0.62 to 0.72 ps at tt,
+ss_cold and ff_hot. The endpoint INL of those transistor thresholds alone reads 0.89 to 2.14 LSB
+over the fifteen arrays, so the model's INL row, when it exists, starts from a line that misses
+1 LSB.
+
+The whole channel (clean-clone run, schematic) reads no decreasing code at any corner, ramp
+errors of 0.62 / 0.31, 0.53 / 0.29 and 0.65 / 0.31 LSB (max / RMS) at tt, ss_cold and ff_hot over
+62, 64 and 45 fitted samples, 1.50 mW at tt, code 0 for a 0.2 V sample right after a 0.79 V one
+at every corner, and capture margins of 1.94 / 0.61 ns (setup / hold) at tt, 0.02 / 0.99 ns at
+ss_cold and 3.54 / 0.45 ns at ff_hot. At ss_cold stage 64 decides 16 ps before enc_clk, and the
+ramp spans codes 4 to 48 there. The ss_cold figures come from that run's own waveforms, read
+again after the search for stage 64's decision was widened past the end of the period. The
+wake near code 55 reads 122, 130 and 122 ns, and the power-down current 2.05 uA at ff_hot.
+
+Clean-clone run of the held-pulse array
+---------------------------------------
+
+A clean clone of commit e28791e ran ``.ci/run`` alone on the 8 cores with an empty HOME in 60.4
+minutes (make test 3,617 s, of which the spec check 3,576 s), with 421 CPU-minutes and 700% of
+a core on average. It ended SIGNOFF FAIL: the array's new rows and the DNL, wake and ss_cold
+ramp rows that it meets were not yet reflected in signoff/pending, and the ss_cold channel
+stopped on the narrow decision search. Both faults were caught. signoff starts the vdl samples
+first, then the other runs in the order of the locked rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - runs
+     - MOS a run
+     - channel cycles
+     - Newton iterations
+     - CPU (min)
+     - command wall time (min)
+   * - vdl, each corner
+     - 5 samples + 1 nominal
+     - 1,511 (line), about 1,150 (each search deck)
+     -
+     - not printed
+     - about 177 for all 18, from the total less the rest
+     - 9.4 to 11.5 a run
+   * - channel, tt / ss_cold / ff_hot
+     - 4 segments + 1 under-range run
+     - 1,747
+     - 4 x 21.1 + 6.1
+     - 209,853 / 222,424 / 194,704
+     - 59.1 / 61.2 / 55.6
+     - 31.6 / 32.3 / 29.5
+   * - wake, tt / ss_cold / ff_hot
+     - 1
+     - 1,747
+     - 28, after 4 in power-down
+     - 66,833 / 55,407 / 63,709
+     - 17.3 / 14.1 / 16.9
+     - 17.4 / 14.2 / 16.9
+   * - vtc, each corner
+     - 1
+     - about 290
+     -
+     - not printed
+     - 3.7 to 4.0
+     - 3.7 to 4.0
+   * - arbiter, each corner
+     - 20 to 24 short decks
+     - about 135
+     -
+     - not printed
+     - 2.0 to 2.4
+     - 1.2 to 1.4
+   * - clockgen, sampler_ron, cosim_smoke, encoder, encoder_flow
+     -
+     -
+     -
+     -
+     - about 2
+     - 2.9 for the flow
+
+The channel and wake CPU are each deck's own elapsed time. The vdl decks print no statistics,
+so their CPU is the run's total less the other benches. A channel Newton iteration now costs
+about 17 ms of CPU against 25 to 31 ms for the first-cut array, because the array holds 1,511
+MOS in place of 2,311, and a converting cycle still takes about 2,300 iterations. The channel
+commands ran their five decks two at a time and took 30 to 32 minutes. The vdl runs are now
+the largest share: the arbiter search simulates ten steps of 64 arbiters, each in a nominal
+stage with a nominal next stage.
 

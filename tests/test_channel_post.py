@@ -179,3 +179,20 @@ def test_wake_without_pd_window_fails(tmp_path):
     first.write_text("\n".join(text[:3000]) + "\n")
     with pytest.raises(MeasurementError):
         wake([first, first], VDD, VDD)
+
+
+def test_a_decision_after_the_capture_is_found():
+    # a line too slow for the period: stage 64's edges and decision come after enc_clk
+    from coptiq.post import _decision
+    hold = HOLD_OFFSET
+    time = np.arange(0.0, hold + 2 * PERIOD, STEP)
+    edge = hold + CAPTURE + 0.1e-9
+    columns = {
+        "time": time,
+        "v(xchannel.xvdl.slow64)": np.where(time >= edge, VDD, 0.0),
+        "v(xchannel.xvdl.fast64)": np.zeros_like(time),
+        "v(xchannel.xvdl.xstage64.xarb.decision_slow)": np.where(time >= edge + 0.15e-9, 0.0, VDD),
+        "v(xchannel.xvdl.xstage64.xarb.decision_fast)": np.full_like(time, VDD),
+    }
+    found = _decision(columns, 64, VDD, hold, hold + CAPTURE + PERIOD / 2)
+    assert found - (hold + CAPTURE) == pytest.approx(0.25e-9, abs=STEP)
