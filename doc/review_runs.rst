@@ -1423,8 +1423,8 @@ The nominal line at each corner, clean-clone run, schematic:
      - 591.2
    * - code gain / supply-corrected
      - 58.9 / 58.9
-     - 51.3 / 50.4
-     - 79.5 / 78.9
+     - 51.3 / 50.5
+     - 79.5 / 79.0
    * - vddv - trip point (V)
      - 0.950
      - 0.935
