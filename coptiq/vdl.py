@@ -26,7 +26,6 @@ ARBITER_SLOW = "slow"
 ARBITER_FAST = "fast"
 ARBITER_HELD = "therm"
 STARVED = ("slow_mid", "fast_mid")  # starved nodes of a stage's slow and fast cell
-ARBITER_START = {}  # node: level, for arbiters that hold a state of their own at the operating point
 MOS_DEVICES = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 REPLAYED = ("delvto", "factuo", "w", "l")
 STAGES = 64
@@ -380,12 +379,6 @@ def line_deck(bench_text, header, netlist, layout, devices):
     lines = segments.set_parameters(lines, {name: f"{value:g}" for name, value in EDGE_TIMES.items()})
     lines = lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:-1]
 
-    # LATCH START
-    lines.append("")
-    for stage in range(1, STAGES + 1):
-        for node, level in ARBITER_START.items():
-            lines.append(f".nodeset v({_arbiter_path(stage)}.{node})={level:g}")
-
     # STOP ON THE LAST STAGE
     # A set-only flag arms the stop, so the first conversion's decision at stage 64 cannot end the run.
     # The stop also waits for both edges, because the arbiter decides on the first one and the
@@ -656,8 +649,6 @@ def arbiter_deck(header, nominal, layout, levels, draws, previous, differences, 
         fields = {port: (shared(port) if port in layout.shared else _node(port, copy)) for port in layout.ports}
         for template in layout.loads:
             lines.append(template.format(copy=copy, **fields))
-        for node, level in ARBITER_START.items():
-            lines.append(f".nodeset v(xcopy{copy}.{ARBITER}.{node})={level:g}")
         vectors += [_vector(_node(port, copy)) for port in layout.taps]
         vectors.append(_vector(_node(layout.held_port, copy)))
 
@@ -724,6 +715,11 @@ def _simulate(folder, text, waves):
     segments.write_spiceinit(folder)
     deck = folder / "deck.sp"
     deck.write_text(text)
+    return _run_written(deck, waves)
+
+
+def _run_written(deck, waves):
+    folder = deck.parent
     (folder / waves).unlink(missing_ok=True)
     code, failed, log = segments._run(deck)
     if code != 0 or failed or not (folder / waves).exists():
@@ -779,8 +775,7 @@ def measure(folder, vdd, parallel):
 
     # CODE GAIN, NOMINAL RUN ONLY
     if not os.environ.get("SIGNOFF_SEED"):
-        deck = segments.write_deck(folder / "span", SPAN_DECK)
-        _simulate(deck.parent, deck.read_text(), SPAN_FILE)
+        _run_written(segments.write_deck(folder / "span", SPAN_DECK), SPAN_FILE)
         span = converter_span(read_edges(folder / "span" / SPAN_FILE), vdd)
         results["span_ps"] = span * 1e12
         results["code_gain"] = span / (results["delta_ps"] * 1e-12)
