@@ -1530,3 +1530,8 @@ commands ran their five decks two at a time and took 30 to 32 minutes. The vdl r
 the largest share: the arbiter search simulates ten steps of 64 arbiters, each in a nominal
 stage with a nominal next stage.
 
+A second clean clone, of commit 50bb88a with the pending list written from the run above, the
+widened decision search and the tt supply term of 0.950 V, ran ``.ci/run`` the same way in 61.5
+minutes (make test 3,684 s) and ended SIGNOFF OPEN with exit 0, 22 of 32 rows passed and the
+rest on the pending list.
+

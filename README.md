@@ -117,7 +117,9 @@ FAIL, because the array's new rows were not yet in signoff/pending and the chann
 stage 64's decision stopped at the end of the period, so the ss_cold channel gave no figure.
 With the pending list written from that run and the search widened, every binding row of that
 run is met but INL, SNDR and the model rows, the ss_cold ramp as read again from the run's own
-waveforms. doc/review_runs.rst has the ledger of that run. The sign-off runs six jobs at once, and the channel, vdl and arbiter commands each run up
+waveforms. A second clean clone, of commit 50bb88a with that list, ran `.ci/run` in 61.5 minutes
+(make test 3,684 s) and ended SIGNOFF OPEN with exit 0. doc/review_runs.rst has the ledger of
+the first run. The sign-off runs six jobs at once, and the channel, vdl and arbiter commands each run up
 to two decks side by side.
 
 The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
