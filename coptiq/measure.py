@@ -104,16 +104,21 @@ def decreasing_steps(codes):
     return int(np.count_nonzero(np.diff(codes) < 0))
 
 
+def _endpoint_lsb(thresholds):
+    thresholds = _vector(thresholds, "thresholds", 3)
+    lsb = (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
+    if lsb <= 0:
+        raise MeasurementError("the last threshold is not later than the first, so the LSB is not positive")
+    return thresholds, lsb
+
+
 def dnl_from_thresholds(thresholds):
     """DNL in LSB of each step between consecutive stage thresholds.
 
     The LSB is the endpoint-fitted mean step, (last - first) / (count - 1).
     Returns the DNL array, its largest and its smallest value.
     """
-    thresholds = _vector(thresholds, "thresholds", 3)
-    lsb = (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
-    if lsb <= 0:
-        raise MeasurementError("the last threshold is not later than the first, so the LSB is not positive")
+    thresholds, lsb = _endpoint_lsb(thresholds)
     dnl = np.diff(thresholds) / lsb - 1.0
     return dnl, float(np.max(dnl)), float(np.min(dnl))
 
@@ -123,10 +128,7 @@ def inl_from_thresholds(thresholds):
 
     The line through the first and last thresholds is the reference, so both ends read 0.
     """
-    thresholds = _vector(thresholds, "thresholds", 3)
-    lsb = (thresholds[-1] - thresholds[0]) / (thresholds.size - 1)
-    if lsb <= 0:
-        raise MeasurementError("the last threshold is not later than the first, so the LSB is not positive")
+    thresholds, lsb = _endpoint_lsb(thresholds)
     inl = (thresholds - thresholds[0]) / lsb - np.arange(thresholds.size)
     return inl, float(np.max(np.abs(inl)))
 

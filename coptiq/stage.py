@@ -9,7 +9,7 @@ import numpy as np
 from coptiq import post, segments, vdl
 from coptiq.measure import MeasurementError
 from coptiq.readers import read_columns
-from coptiq.waveform import crossings, value_at
+from coptiq.waveform import value_at
 
 # BENCH NAMES
 DECK = segments.BENCHES / "vernier_arbiter.sp"
@@ -104,14 +104,6 @@ class Outcome(NamedTuple):
     glitch: float  # highest therm during the release
 
 
-def _first(time, value, level, direction, missing, after):
-    found = crossings(time, value, level, direction)
-    found = found[found > after]
-    if found.size == 0:
-        raise MeasurementError(missing)
-    return float(found[0])
-
-
 def _integral(time, value, start, stop):
     inside = (time >= start) & (time <= stop)
     return float(np.trapezoid(value[inside], time[inside]))
@@ -132,10 +124,10 @@ def outcome(columns, vdd, previous):
     arrivals = {}
     for node in TAPS + NEXT:
         for pair, after in (("first", FIRST_EDGE), ("second", SECOND_EDGE)):
-            arrivals[node, pair] = _first(time, wave(node), half, "rise", f"the {pair} edge never reaches {node}", after)
+            arrivals[node, pair] = vdl._first(time, wave(node), half, "rise", f"the {pair} edge never reaches {node}", after)
     slow, fast = TAPS
     later_first = max(arrivals[slow, "first"], arrivals[fast, "first"])
-    falls = [_first(time, wave(node), half, "fall", f"{node} is never released", later_first) for node in TAPS]
+    falls = [vdl._first(time, wave(node), half, "fall", f"{node} is never released", later_first) for node in TAPS]
     previous_tap = arrivals[fast, "first"] - arrivals[slow, "first"]
     tap = arrivals[fast, "second"] - arrivals[slow, "second"]
 
@@ -159,9 +151,9 @@ def outcome(columns, vdd, previous):
     later = max(arrivals[slow, "second"], arrivals[fast, "second"])
     decision = np.nan
     if bit == 1:
-        decision = _first(time, held_wave, half, "rise", "therm never rises", earlier) - later
+        decision = vdl._first(time, held_wave, half, "rise", "therm never rises", earlier) - later
     elif bit == 0:
-        decision = _first(time, decision_fast, half, "fall", "decision_fast never falls", earlier) - later
+        decision = vdl._first(time, decision_fast, half, "fall", "decision_fast never falls", earlier) - later
 
     next_delays = tuple(arrivals[after, "second"] - arrivals[before, "second"] for before, after in zip(TAPS, NEXT))
     previous_next_delays = tuple(arrivals[after, "first"] - arrivals[before, "first"] for before, after in zip(TAPS, NEXT))
