@@ -556,19 +556,17 @@ def write_thresholds(path, levels, dnl, offsets):
 def search_flips(decide, low, high, steps=SEARCH_STEPS):
     """Flip point of every arbiter, in tap difference, by bisection of all of them at once.
 
-    decide(differences) returns for each arbiter 1 or 0 for the bit it held, or UNDECIDED, and
-    the tap difference it saw. low and high are input differences that must give 0 and 1 at
-    every arbiter. Returns the flip points and the width of each final bracket.
+    decide(differences, only=None) returns for each arbiter 1 or 0 for the bit it held, or
+    UNDECIDED, and the tap difference it saw; with only, it runs those arbiters (indices from 0)
+    alone and returns theirs. low and high are input differences that must give 0 and 1 at every
+    arbiter. Returns the flip points and the width of each final bracket.
     """
-    low = np.array(low, dtype=float)
-    high = np.array(high, dtype=float)
-    held, tap_low = decide(low)
-    wrong = np.flatnonzero(held != 0)
-    held, tap_high = decide(high)
-    wrong = np.union1d(wrong, np.flatnonzero(held != 1))
-    if wrong.size:
-        names = " ".join(str(index + 1) for index in wrong)
-        raise MeasurementError(f"the search range does not bracket the flip point of arbiters {names}")
+    start_low = np.array(low, dtype=float)
+    start_high = np.array(high, dtype=float)
+    low, high = start_low.copy(), start_high.copy()
+    tap_low = np.full(low.shape, np.nan)
+    tap_high = np.full(high.shape, np.nan)
+    metastable = np.zeros(low.shape, dtype=bool)
 
     # BISECTION
     # An arbiter still metastable at the end of a step sits at its flip point, so its bracket
@@ -577,10 +575,26 @@ def search_flips(decide, low, high, steps=SEARCH_STEPS):
         middle = (low + high) / 2
         held, taps = decide(middle)
         ones, zeros, open_ = held == 1, held == 0, low < high
+        metastable |= open_ & ~ones & ~zeros
         high = np.where(open_ & ~zeros, middle, high)
         tap_high = np.where(open_ & ~zeros, taps, tap_high)
         low = np.where(open_ & ~ones, middle, low)
         tap_low = np.where(open_ & ~ones, taps, tap_low)
+
+    # RANGE ENDS
+    # Only an arbiter whose bracket still ends at the range, or closed on a metastable step, runs
+    # at the range ends, so a usual search needs no deck for them.
+    wrong = []
+    for ends, wanted, found in ((start_low, 0, tap_low), (start_high, 1, tap_high)):
+        check = np.flatnonzero(np.isnan(found) | metastable)
+        if check.size:
+            held, taps = decide(ends, only=check)
+            wrong += list(check[held != wanted])
+            unset = np.isnan(found[check])
+            found[check[unset]] = taps[unset]
+    if wrong:
+        names = " ".join(str(index + 1) for index in sorted(set(wrong)))
+        raise MeasurementError(f"the search range does not bracket the flip point of arbiters {names}")
 
     spread = np.flatnonzero(np.abs(tap_high - tap_low) > SEARCH_TOLERANCE)
     if spread.size:
@@ -741,12 +755,13 @@ def arbiter_offsets(folder, header, nominal, layout, edges, draws, vdd, parallel
         _simulate(step, text, TAPS_FILE)
         return arbiter_outcome(read_edges(step / TAPS_FILE), vdd, layout, edges.previous, copies)
 
-    def decide(differences):
+    def decide(differences, only=None):
         nonlocal count
         count += 1
-        steps = [folder / f"step{count}" / f"part{index}" for index in range(len(parts))]
-        with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-            found = list(pool.map(lambda job: run(*job, differences), zip(steps, parts)))
+        jobs = parts if only is None else [np.asarray(only) + 1]
+        steps = [folder / f"step{count}" / f"part{index}" for index in range(len(jobs))]
+        with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            found = list(pool.map(lambda job: run(*job, differences), zip(steps, jobs)))
         return np.concatenate([ones for ones, _ in found]), np.concatenate([taps for _, taps in found])
 
     low = np.full(STAGES, centre - SEARCH_SPAN)

@@ -273,3 +273,17 @@ Arbiter widths against power
 A 3 um input NMOS gave arbiter offset sigma of 0.66 ps at tt and 0.98 ps at ss_cold, but drew
 27 fC a conversion without its line and loaded each tap with 3 um of gate. With the cells at
 the array's power budget, the array takes 1 um inputs, 15 fC a conversion at tt.
+
+Starving device in triode through the whole ramp
+------------------------------------------------
+
+In the release form the step ran 10.6, 14.7 and 7.6 ps at tt, ss_cold and ff_hot
+(vernier_stage, schematic), where the wcs and bcs capacitors and the supply should cancel to
+about one step. Between edges the cut holds the starving device's drain at vss, so its channel
+is fully formed with no drain voltage. When the switch closes, the starved node first has to
+fill the nodes below the switch: at tt 2.5 of the 11 fC that it gives up before the trip goes
+there, the starving device's drain reaches only 0.17 V against a Vdsat of 0.34 V, and the
+device carries 110 uA on average against 160 uA. The step follows the MOS corner, not the mirror.
+A wider starving device with a wider switch and cut, a stronger restoring inverter and the
+starving device next to the output moved the corners by a few percent at most, or cost the
+speed and the release (see the review runs), so the tracking rows stay pending.

@@ -1389,6 +1389,111 @@ down to that trip point needs a wider switch and cut or a larger overdrive margi
 power budget has neither. With 1 um arbiter inputs and a 0.35 ns release the same line read
 10.1, 11.1 and 6.9 ps, so the arbiter's load on the taps moves the step at ss_cold by 20%.
 
+Cells tried for the tracking of the step
+---------------------------------------
+
+With the cap_cmim corners at +-10% and the supply at -10% and +10%, a cell whose current follows
+the mirror over the swing would give about the same step at all three corners. We tried five
+changes to the release-form cell in the vernier_stage bench (schematic, nominal devices, the
+replica scaled with each cell so one finger stays one finger of the cell). The current is the
+slow cell's starving current at its trip point against 160 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - fast / slow cell tt, ss_cold (ps)
+     - step tt / ss_cold / ff_hot (ps)
+     - step against tt, ss_cold / ff_hot
+     - current at the trip point, tt / ss_cold / ff_hot
+   * - as committed: starving device 4 x 1.35/0.7 um, switch 1.7 um, cut 2.1 um
+     - 67.9 / 78.5, 97.6 / 112.3
+     - 10.6 / 14.7 / 7.6
+     - 1.39 / 0.71
+     - -17% / -45% / -4%
+   * - starving device 4 x 2.7/0.5 um, switch 3 um, cut 3.6 um
+     - 62.5 / 71.1, 94.6 / 106
+     - 8.6 / 11.5 / 5.9
+     - 1.34 / 0.68
+     - -6% / -30% / +5%, and the starved nodes 484 mV short of the rail after the release at
+       ss_cold
+   * - starving device 4 x 2.7/0.5 um, restoring NMOS 0.8 um
+     - 67.1 / 77.2, 95.7 / 109
+     - 10.2 / 13.4 / 7.2
+     - 1.31 / 0.71
+     - -9% / -40% / +7%
+   * - restoring PMOS 6 um
+     - 76.3 / 86.0, 107 / 120
+     - 9.8 / 13.5 / 7.1
+     - 1.38 / 0.73
+     - -6% / -28% / +5%, trip point 0.39 / 0.23 / 0.56 V
+   * - restoring PMOS 6 um, starving device 4 x 2.7/0.5 um, switch 3 um, cut 3.6 um
+     - 66.1 / 75.0, 97.0 / 108
+     - 8.9 / 11.5 / 5.9
+     - 1.30 / 0.66
+     - 0% / -15% / +10%, and 563 mV short of the rail after the release at ss_cold
+   * - starving device next to the output, switch and cut at the rail (2.4 um each)
+     - 133 / 144, 174 / 187
+     - 10.7 / 12.9 / 9.0
+     - 1.21 / 0.84
+     - -20% / -45% / -4%, and 181 / 781 / 156 mV short of the rail after the release
+
+Bringing the current nearer its target hardly moved the corners, so the current at the trip
+point is not the cause. The waveforms of the committed cell show where the step builds up. We
+timed the slow and fast starved nodes through the same levels and divided the slow cell's
+extra capacitance by the growth of their time difference, which gives the current that the
+step sees at each part of the swing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vdd to 0.8 V (uA)
+     - 0.8 to 0.45 V (uA)
+     - 0.45 to 0.3 V (uA)
+     - restoring inverter trips at (V)
+   * - tt
+     - 116 to 199
+     - 122 to 165
+     - 68
+     - 0.26
+   * - ss_cold
+     - 66 to 141
+     - 127 to 140
+     - 106
+     - 0.13
+   * - ff_hot
+     - 179 to 249
+     - 70 to 165
+     - 83
+     - 0.40
+
+In the upper swing the switch fills the tail and the starving device's drain, which sat at vss
+with the channel fully formed, so the starved node falls faster than the mirror current
+allows. At tt 2.5 of the 11.0 fC that the switch carries before the trip stays there, the drain
+reaches only 0.17 V against a Vdsat of 0.34 V, and the starving device carries 110 uA on average.
+Below about 0.45 V the starving device is deep in triode and the step grows fastest. Neither
+part alone sets the spread, because raising the trip point with a 6 um restoring PMOS left the
+ratios at 1.38 and 0.73, and a starving device near its target current at the trip left them at
+1.30 and 0.66. The ratios follow the NMOS corner and the supply together, as the switch's gate
+drive does, and we have not isolated that term further.
+
+A starving device that is already saturated when its switch closes needs a standing current through it,
+because a precharged drain empties through the starving device within a few tens of
+picoseconds, and 128 standing currents of 160 uA are far outside the power budget. With the
+starving device next to the output its channel fills from the rail side and the corners come
+closer, but the cell is twice as slow and does not return within the release. line_step,
+code_gain, code_gain_supply_corrected, step_profile and stage_step_spread stay pending with the
+committed cell's figures.
+
+The same runs bear on the cell's speed at ss_cold, where the slow cell must take at most about
+85 ps for stage 64 to decide within 7.5 ns. With 200 uA in place of 160 uA (four 50 uA fingers of
+1.7/0.7 um, switch 2.1 um, cut 2.6 um, step capacitor 1.28 um square) the slow cell took 70.9,
+101 and 50.4 ps at tt, ss_cold and ff_hot for steps of 10.7, 14.5 and 7.5 ps and the same charge
+a conversion, so 64 stages would still end about 0.5 ns late at ss_cold. The cell's delay is
+set more by the charge share below the switch than by the starving current, so last_decision
+and vdl_speed stay pending too.
+
 Held-pulse line and channel
 ---------------------------
 

@@ -383,10 +383,11 @@ def arbiters(flips, own_step=10e-12):
     """A decide function for arbiters that flip at the given tap differences."""
     calls = []
 
-    def decide(differences):
+    def decide(differences, only=None):
         calls.append(np.array(differences))
-        taps = np.asarray(differences) - own_step
-        return (taps > flips).astype(int), taps
+        chosen = np.arange(len(flips)) if only is None else np.asarray(only)
+        taps = np.asarray(differences)[chosen] - own_step
+        return (taps > flips[chosen]).astype(int), taps
 
     return decide, calls
 
@@ -396,9 +397,24 @@ def test_the_search_finds_every_flip_point():
     flips[7] = 0.4e-12
     decide, calls = arbiters(flips)
     found, widths = vdl.search_flips(decide, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12), steps=11)
-    assert len(calls) == 13
+    assert len(calls) == 11
     assert np.all(widths <= 40e-12 / 2 ** 11 + 1e-18)
     assert found == pytest.approx(flips, abs=40e-12 / 2 ** 12 + 1e-18)
+
+
+def test_only_an_arbiter_near_a_range_end_runs_at_the_end():
+    flips = np.zeros(vdl.STAGES)
+    flips[3] = 19.99e-12
+    decide, calls = arbiters(flips)
+    runs = []
+
+    def recorded(differences, only=None):
+        runs.append(None if only is None else list(only))
+        return decide(differences, only)
+
+    found, _ = vdl.search_flips(recorded, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
+    assert runs == [None] * vdl.SEARCH_STEPS + [[3]]
+    assert found[3] == pytest.approx(19.99e-12, abs=0.1e-12)
 
 
 def test_the_search_fails_unless_it_brackets_every_flip_point():
@@ -503,24 +519,26 @@ def test_a_metastable_arbiter_closes_its_bracket():
     flips = np.full(vdl.STAGES, 1e-12)
     decide, calls = arbiters(flips)
 
-    def metastable(differences):
-        held, taps = decide(differences)
-        if len(calls) == 4:
+    def metastable(differences, only=None):
+        held, taps = decide(differences, only)
+        if len(calls) == 2:
             held[5] = vdl.UNDECIDED
         return held, taps
 
     found, widths = vdl.search_flips(metastable, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
     assert widths[5] == 0.0
-    assert found[5] == pytest.approx(calls[3][5] - 10e-12, abs=1e-18)
+    assert found[5] == pytest.approx(calls[1][5] - 10e-12, abs=1e-18)
+    assert len(calls) == vdl.SEARCH_STEPS + 2
     assert found[6] == pytest.approx(1e-12, abs=0.02e-12)
 
 
 def test_an_undecided_arbiter_at_a_range_end_fails():
     decide, _ = arbiters(np.zeros(vdl.STAGES))
 
-    def undecided(differences):
-        held, taps = decide(differences)
-        held[30] = vdl.UNDECIDED
+    def undecided(differences, only=None):
+        held, taps = decide(differences, only)
+        chosen = np.arange(vdl.STAGES) if only is None else np.asarray(only)
+        held[chosen == 30] = vdl.UNDECIDED
         return held, taps
 
     with pytest.raises(MeasurementError, match="arbiters 31$"):
@@ -531,9 +549,10 @@ def test_a_search_whose_final_bracket_spreads_fails():
     flips = np.zeros(vdl.STAGES)
     decide, _ = arbiters(flips)
 
-    def kicked(differences):
-        held, taps = decide(differences)
-        taps = taps + np.where(held == 1, 0.0, 0.6e-12) * (np.arange(vdl.STAGES) == 9)
+    def kicked(differences, only=None):
+        held, taps = decide(differences, only)
+        chosen = np.arange(vdl.STAGES) if only is None else np.asarray(only)
+        taps = taps + np.where(held == 1, 0.0, 0.6e-12) * (chosen == 9)
         return held, taps
 
     with pytest.raises(MeasurementError, match="arbiters 10 span"):
