@@ -72,9 +72,15 @@ FLOW_OUT ?= build/encoder_flow
 encoder-flow:
 	bash flow/encoder/run_flow.sh $(FLOW_OUT)
 
-# Held-node limits with the resistor corners crossed against the MOS corners
+# Each block's shortest bench at the crossed corners of signoff/crossed.toml, outside the sign-off
+CROSSED_CORNERS := ss_cold_bcs,ff_hot_low,ff_hot_wcs,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
+CROSSED_BENCHES := bias_op clockgen sampler_ron sampler_boost vtc vernier_stage
 review-crossed:
-	python3 -m coptiq.crossed build/crossed
+	status=0; \
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim signoff/crossed.toml $$bench --corner $(CROSSED_CORNERS) -j $(UNIT_JOBS) --out build/crossed/$$bench || status=1; \
+	done; \
+	exit $$status
 
 # Datasheet plots from the last signoff runs of vtc and channel (matplotlib is needed here only)
 PLOT_RUNS ?= build/signoff/coptiq/spec
