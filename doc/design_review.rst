@@ -211,9 +211,10 @@ covered as follows. Figures are schematic, from the runs named.
      - fatal
      - Starving device at the rail, switch on the output, cut between them, and the return
        made by a release. The code gain reads 58.9 / 51.3 / 79.5 at tt / ss_cold / ff_hot,
-       still not tracked: the starving device leaves saturation before the trip point, and
-       the current there runs 17 to 22% under its mirror target at tt and 45 to 49% at
-       ss_cold. Open in signoff/pending.
+       still not tracked: the starved node first shares its charge with the tail and the
+       starving device's drain, which then stays in triode down to the trip point. Five
+       further cells moved the corner ratios by a few percent at most or lost the speed and
+       the release (review runs). Open in signoff/pending.
      - vdl code_gain and code_gain_supply_corrected (own rows), vernier_stage current error
    * - V2
      - The last decision came after capture at ss_cold.
