@@ -47,7 +47,7 @@ xcompare_ref top_ref en rel edge_ref vdd 0 comparator
 xrelbn relb rel 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrelbp relb rel vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The first array stage loads the comparators, and the stage after it gives the step.
-xload_end edge_ref edge_conv slow0 fast0 spare0 vn vp relb vdd vdd 0 vernier_end
+xload_end edge_ref edge_conv slow0 fast0 spare0 vn vp relb vdd vdd 0 vernier_stage
 xload_stage slow0 fast0 slow1 fast1 therm1 vn vp relb vdd vdd 0 vernier_stage
 cload_slow slow1 0 10f
 cload_fast fast1 0 10f

@@ -61,19 +61,9 @@ cwire_fast fast_out vss 0.5f $ wire
 .ends vernier_stage
 
 * END STAGES
-* The first shapes the edges and loads that enter stage 1. The last only loads stage 64's taps,
-* so it holds the starved inverters alone.
-.subckt vernier_end slow_in fast_in slow_out fast_out therm vn vp relb vddv vdd vss
-xslow_a slow_in slow_mid vn relb pull vdd vss starved_inverter
-xslow_b slow_mid slow_out vddv vdd vss trip_inverter
-xfast_a fast_in fast_mid vn relb pull vdd vss starved_inverter
-xfast_b fast_mid fast_out vddv vdd vss trip_inverter
-xpull pull vp vddv vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.36p ad=1.36p ps=17.36u pd=17.36u
-xarb slow_out fast_out therm vddv vdd vss arbiter
-cwire_slow slow_out vss 0.5f $ wire
-cwire_fast fast_out vss 0.5f $ wire
-.ends vernier_end
-
+* The first is a whole stage with its decision left open, so stage 1 sees the same edges and
+* loads as every other stage. The last only loads stage 64's taps, so it holds the starved
+* inverters alone.
 .subckt vernier_tail slow_in fast_in vn vp relb vddv vdd vss
 xslow_a slow_in slow_mid vn relb pull vdd vss starved_inverter
 xfast_a fast_in fast_mid vn relb pull vdd vss starved_inverter
@@ -105,7 +95,7 @@ xrel3n relb rel_d vss vss sg13_lv_nmos w=24u l=0.13u ng=12 as=4.08p ad=4.08p ps=
 xrel3p relb rel_d vddv vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=8.16p ad=8.16p ps=64u pd=64u
 cwire_relb relb vss 60f $ wire, 66 stages
 
-xfirst edge_ref edge_conv slow0 fast0 spare0 vn vp relb vddv vdd vss vernier_end
+xfirst edge_ref edge_conv slow0 fast0 spare0 vn vp relb vddv vdd vss vernier_stage
 xstage1 slow0 fast0 slow1 fast1 therm1 vn vp relb vddv vdd vss vernier_stage
 xstage2 slow1 fast1 slow2 fast2 therm2 vn vp relb vddv vdd vss vernier_stage
 xstage3 slow2 fast2 slow3 fast3 therm3 vn vp relb vddv vdd vss vernier_stage
