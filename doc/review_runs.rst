@@ -1564,6 +1564,52 @@ ramp spans codes 4 to 48 there. The ss_cold figures come from that run's own wav
 again after the search for stage 64's decision was widened past the end of the period. The
 wake near code 55 reads 122, 130 and 122 ns, and the power-down current 2.05 uA at ff_hot.
 
+First stage and the step profile
+--------------------------------
+
+The array's first stage was a copy of a stage without the step capacitor, so stage 1 saw slow
+and fast input edges of the same shape while every later stage sees the slow edge from a cell
+with the capacitor. The first stage is now a whole vernier_stage with its decision left open,
+at the same device count. Nominal line, hand runs of the vdl bench after the change
+(schematic), with the clean-clone figures before it in brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (vdl, nominal)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - line-average step (ps)
+     - 10.81 (10.79)
+     - 13.34 (13.34)
+     - 7.43 (7.42)
+   * - stage 1 step (ps)
+     - 10.51
+     - 14.00
+     - 7.19
+   * - largest stage deviation
+     - 2.8% (9.3%)
+     - 5.0% (4.3%)
+     - 3.6% (11.0%)
+   * - first eight over last eight
+     - 0.974 (0.966)
+     - 0.970 (0.966)
+     - 0.953 (0.944)
+   * - last decision (ns)
+     - 6.26 (6.25)
+     - 8.25 (8.24)
+     - 4.76 (4.75)
+
+The remaining profile is a rise over the first 16 stages (10.5 to 10.83 ps at tt, 7.19 to
+7.43 ps at ff_hot) and, at ff_hot, over the last eight (to 7.65 ps). A tt run with the measured
+conversion's edges 0.6 ns apart in place of 1 ns left the first 16 steps unchanged, so the rise
+follows the position in the line and not the edge difference. The same run shows the steps
+falling by up to 1 ps where the two edges meet (9.76 ps at tt), which a single conversion far
+from its crossing does not see. vddv sags by 2.7 mV over the first 16 stages, but 3 mV less on
+the stage's own rail moved its step by 0.01 ps (vernier_stage, tt), so the sag is not the
+cause. We have not found it, and step_profile stays pending.
+
 Clean-clone run of the held-pulse array
 ---------------------------------------
 
