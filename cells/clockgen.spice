@@ -9,67 +9,55 @@ xgatepb hold pd gate_mid vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u
 * first gate, pd forces track; 2 um / 5 um drives the track and enable logic and the encoder clock chain
 
 * BOTTOM-PLATE PHASE
+* clk reaches bot in two stages because bot sets the sampling instant
 xbotlna bot_n trk botl_mid vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbotlnb botl_mid clk vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbotlnc botl_mid pd vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xbotlpa bot_n trk vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xbotlpb bot_n clk botl_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xbotlpc botl_top pd vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 1.5 um / 3 um gate, clk reaches bot in two stages because bot sets the sampling instant
-xbot_drvn bot bot_n vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbot_drvn bot bot_n vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ bot falls in about 40 ps into two bottom-plate switches
 xbot_drvp bot bot_n vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 3 um / 6 um, bot falls in about 40 ps into two bottom-plate switches and the wire
-xbotb_pren botb_n bot_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbotb_pren botb_n bot_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps botb within about 30 ps of bot
 xbotb_prep botb_n bot_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1 um / 2 um, keeps botb within about 30 ps of bot
-xbotb_drvn botb botb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbotb_drvn botb botb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ for two 2 um dummies
 xbotb_drvp botb botb_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 um / 4 um for two 2 um dummies
 
 * TRACK PHASE
+* trk waits for lift to fall so the lifted plate is released first
 xtrklna trk_d0 lift_n trkl_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtrklnb trkl_mid clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtrklnc trkl_mid pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtrklpa trk_d0 lift_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xtrklpb trk_d0 clk trkl_top vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xtrklpc trkl_top pd vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 2 um / 3 um gate, trk waits for lift to fall so the lifted plate is released first
-xtrkd1n trk_d1 trk_d0 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrkd1n trk_d1 trk_d0 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ three stages after the gate keep trk at least 30 ps behind bot
 xtrkd1p trk_d1 trk_d0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* three stages after the gate keep trk at least 30 ps behind bot
-xtrkd2n trk_n trk_d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrkd2n trk_n trk_d1 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ also drives the lift gate
 xtrkd2p trk_n trk_d1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* also drives the lift gate
-xtrk_drvn trk trk_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrk_drvn trk trk_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ for two samplers
 xtrk_drvp trk trk_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 um / 4 um for two samplers
-xtrk_tgn trk_pass vdd trk_d1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xtrk_tgn trk_pass vdd trk_d1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ stands in for one inverter delay, so trkb switches with trk
 xtrk_tgp trk_pass vss trk_d1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* pass gate stands in for one inverter delay, so trkb switches with trk
-xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS switches and boost resets
 xtrkb_drvp trkb trk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 um / 4 um, trkb carries the PMOS switches and the boost resets
 
 * LIFT PHASE
+* lift rises once trk_n is high and falls only after dis is low
 xliftlna lift_n trk_n liftl_mid vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlnb liftl_mid hold vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlnc liftl_mid dis vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlpa lift_n trk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xliftlpb lift_n hold liftl_top vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlpc liftl_top dis vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* lift rises once trk_n is high and falls only after dis is low
-xlift_tgn lift_pass vdd lift_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlift_tgn lift_pass vdd lift_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches lift to the two-inverter liftb path
 xlift_tgp lift_pass vss lift_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* pass gate matches lift to the two-inverter liftb path
-xlift_drvn lift lift_pass vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlift_drvn lift lift_pass vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ for two 10 um lift switches
 xlift_drvp lift lift_pass vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 4 um / 8 um for two 10 um lift switches
-xliftb_pren liftb_n lift_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xliftb_pren liftb_n lift_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pre-driver
 xliftb_prep liftb_n lift_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 1 um / 2 um pre-driver
-xliftb_drvn liftb liftb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xliftb_drvn liftb liftb_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ for two 5 um lift dummies
 xliftb_drvp liftb liftb_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 2 um / 4 um for two 5 um lift dummies
 
 * ENABLES
 xenlna en lift_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -112,18 +100,12 @@ xrelpb rel rel_d1 rel_top vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.6
 * the series pull-up sets the lead over enc_clk that the encoder's hold time needs
 
 * WIRES
-cwtrk trk vss 4f
-* wire, trk route to both samplers
-cwtrkb trkb vss 4f
-* wire, trkb route to both samplers
-cwbot bot vss 4f
-* wire, bot route to both samplers
-cwbotb botb vss 3f
-* wire, botb route to both samplers
-cwlift lift vss 4f
-* wire, lift route to both samplers
-cwliftb liftb vss 2f
-* wire, liftb route to both samplers
+cwtrk trk vss 4f $ wire, trk route to both samplers
+cwtrkb trkb vss 4f $ wire, trkb route to both samplers
+cwbot bot vss 4f $ wire, bot route to both samplers
+cwbotb botb vss 3f $ wire, botb route to both samplers
+cwlift lift vss 4f $ wire, lift route to both samplers
+cwliftb liftb vss 2f $ wire, liftb route to both samplers
 cwdis dis vss 5f
 * wire, dis route to both discharges
 cwen en vss 5f
