@@ -12,12 +12,18 @@ rclk clk_source clk 50
 vpd pd 0 0
 vin input_source 0 0.6
 rin input_source in 50
-vv0 v0_source 0 0.4
-rv0 v0_source v0 2k
-cv0 v0 0 3.75p
-vlift vlift_source 0 0.2
-rlift vlift_source vlift 20
-clift vlift 0 2p
+
+* REFERENCE CURRENT
+* 20 uA from a PMOS mirror on the bench's own supply
+vrefsup refsup 0 1.2
+iset refd 0 20u
+xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* BIAS
+* vlift and v0 come from the bias as in a channel. The bias runs from vsup, so the power row
+* still counts only clockgen and the samplers.
+xbias iref pd vn vp vbn vbc vlift v0 vdd vss bias
 
 * DEVICE UNDER TEST
 xclock clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd_clock vss clockgen

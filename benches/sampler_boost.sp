@@ -14,12 +14,21 @@ rclk clk_source clk 50
 vpd pd 0 0
 vin input_source 0 sin(0.6 0.2 62.5meg 0 0 43)
 rin input_source in 50
-vv0 v0_source 0 0.4
-rv0 v0_source v0 2k
-cv0 v0 0 3.75p
-vlift vlift_source 0 0.2
-rlift vlift_source vlift 20
-clift vlift 0 2p
+
+* REFERENCE CURRENT
+* 20 uA from a PMOS mirror on the bench's own supply
+vrefsup refsup 0 1.2
+iset refd 0 20u
+xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* BIAS
+* vlift and v0 come from one bias for each clock generator and its two samplers, as in a channel.
+xbias iref pd vn vp vbn vbc vlift v0 vdd vss bias
+xbias_low iref_low pd vn_low vp_low vbn_low vbc_low vlift_low v0_low vdd vss bias
+xbias_high iref_high pd vn_high vp_high vbn_high vbc_high vlift_high v0_high vdd vss bias
+xrefo_low iref_low refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo_high iref_high refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * DEVICE UNDER TEST
 xclock clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss clockgen
@@ -48,16 +57,13 @@ vsteady_low steady_low_source 0 0.4
 rsteady_low steady_low_source steady_low 50
 vsteady_high steady_high_source 0 0.8
 rsteady_high steady_high_source steady_high 50
-vlift_history lift_history_source 0 0.2
-rlift_history lift_history_source vlift_history 20
-clift_history vlift_history 0 2p
 
 xclock_low clk pd trk_low trkb_low bot_low botb_low lift_low liftb_low dis_low en_low enc_low rel_low vdd vss clockgen
-xswing_low swing_low top_swing_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_history vdd vss sampler
-xsteady_low steady_low top_steady_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_history vdd vss sampler
+xswing_low swing_low top_swing_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_low vdd vss sampler
+xsteady_low steady_low top_steady_low trk_low trkb_low bot_low botb_low lift_low liftb_low vlift_low vdd vss sampler
 xclock_high clk pd trk_high trkb_high bot_high botb_high lift_high liftb_high dis_high en_high enc_high rel_high vdd vss clockgen
-xswing_high swing_high top_swing_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_history vdd vss sampler
-xsteady_high steady_high top_steady_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_history vdd vss sampler
+xswing_high swing_high top_swing_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_high vdd vss sampler
+xsteady_high steady_high top_steady_high trk_high trkb_high bot_high botb_high lift_high liftb_high vlift_high vdd vss sampler
 
 xsink_swing_low top_swing_low dis_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xsink_steady_low top_steady_low dis_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

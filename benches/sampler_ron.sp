@@ -18,10 +18,15 @@ cenc enc_clk 0 5f
 cdis dis 0 4f
 cen en 0 4f
 
+* REFERENCE CURRENT
+* 20 uA from a PMOS mirror on the bench's own supply
+vrefsup refsup 0 1.2
+iset refd 0 20u
+xrefd refd refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * LIFT LEVEL
-vlift vlift_source 0 0.2
-rlift vlift_source vlift 20
-clift vlift 0 2p
+xbias iref pd vn vp vbn vbc vlift v0 vdd vss bias
 
 * ON-RESISTANCE
 * A 20 uA step is drawn from each top late in the second track phase; the resistance is
@@ -51,8 +56,8 @@ rref topref refsource 100meg
 vref refsource 0 1.0
 isinkr topref 0 pwl(0 0 10.6n 0 10.63n 131u)
 
-* The held tops float in hold, so the run starts from zero instead of an operating point.
-.tran 10p 12n uic
+* The run starts from an operating point, so the bias and vlift are settled from the start.
+.tran 10p 12n
 .save v(in4) v(top4) v(in6) v(top6) v(in8) v(top8) v(topp) v(topref)
 
 .meas tran drop4_0 find par('v(in4)-v(top4)') at=8.95n
