@@ -112,7 +112,8 @@ cenc_high enc_high 0 5f
 * source and drain potential and screens the substrate, so the oxide sees the gate-source and
 * gate-drain pairs below, and gate to substrate is printed on its own as boost_gate_max_v.
 * Source and drain junctions to the well or substrate are diodes, not oxide, and are printed
-* as boost_junction_max_v.
+* as boost_junction_max_v. The cascode's drain on gate sits in a p-well on gate_off, so that
+* junction is the gate to gate_off pair above.
 .meas tran hi_gate_in max par('v(xinput.gate)-v(in)') from=6n to=42n
 .meas tran lo_gate_in min par('v(xinput.gate)-v(in)') from=6n to=42n
 .meas tran hi_gate_top max par('v(xinput.gate)-v(top_input)') from=6n to=42n
@@ -205,14 +206,11 @@ cenc_high enc_high 0 5f
 .meas tran lo_bbot_vdd min par('v(xinput.boost_bot)-v(vdd)') from=6n to=42n
 .meas tran hi_pg_vss max par('v(xinput.pgate)') from=6n to=42n
 .meas tran lo_pg_vss min par('v(xinput.pgate)') from=6n to=42n
-.meas tran hi_gate_vss max par('v(xinput.gate)') from=6n to=42n
-.meas tran lo_gate_vss min par('v(xinput.gate)') from=6n to=42n
 .meas tran junction_top_vss param='max(hi_top_vss,-lo_top_vss)'
 .meas tran junction_in_vss param='max(junction_top_vss,max(hi_in_vss,-lo_in_vss))'
 .meas tran junction_top_vdd param='max(junction_in_vss,max(hi_top_vdd,-lo_top_vdd))'
 .meas tran junction_in_vdd param='max(junction_top_vdd,max(hi_in_vdd,-lo_in_vdd))'
 .meas tran junction_bbot_vdd param='max(junction_in_vdd,max(hi_bbot_vdd,-lo_bbot_vdd))'
 .meas tran junction_pg_vss param='max(junction_bbot_vdd,max(hi_pg_vss,-lo_pg_vss))'
-.meas tran junction_gate_vss param='max(junction_pg_vss,max(hi_gate_vss,-lo_gate_vss))'
-.meas tran boost_junction_max_v param='junction_gate_vss'
+.meas tran boost_junction_max_v param='junction_pg_vss'
 .end

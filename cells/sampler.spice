@@ -5,7 +5,7 @@ xmain top gate in vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u
 xpass top trkb in vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, signal-dependent charge near 1 fC
 
 * BOOST CAPACITOR
-xcboost boost_top boost_bot cap_cmim w=8.9u l=8.9u $ 120 fF against about 25 fF on gate, about 0.84 vdd of gate drive
+xcboost boost_top boost_bot cap_cmim w=9.5u l=9.5u $ 137 fF against about 25 fF on gate
 xcharge boost_top gate vdd boost_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges to vdd in hold, well on the boosted plate
 xreset boost_bot trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lower plate down before gate falls
 * 20 fF holds boost_bot within a few mV of vss while xconnect first shares the boost charge
@@ -26,7 +26,11 @@ xrelease pgate trk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 * The rising trk pushes charge into pgate through xrelease and xstart, and the falling trkb
 * takes it back through this MIM, so pgate stays below vdd as track starts.
 xcancel trkb pgate cap_cmim w=1.14u l=1.14u $ smallest MIM, 2 fF
-xcasc gate vdd gate_off vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice xoff, gate_off stays up while gate falls and xcasc stays under 1.32 V; drain inside
+* The gate reaches vin plus the boost, about 1.9 V at ff_hot, and a drain in the substrate
+* would see all of it. The cascode therefore sits in an isolated p-well tied to its source,
+* so its drain junction sees only its own drain-source voltage.
+xcasc gate vdd gate_off gate_off sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice xoff, gate_off stays up while gate falls; drain inside
+xcasc_well gate_off vdd vss isolbox w=5u l=5u $ p-well in the deep n-well at vdd
 xoff gate_off trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ gate falls in about 40 ps
 
 * SAMPLING CAPACITOR
