@@ -43,13 +43,15 @@ xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=
 xtrkb_drvp trkb trk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * LIFT PHASE
-* lift rises once trk_n is high and falls only after dis is low
+* lift rises once trk_n is high and falls only after dis is low. The dis device sits next to
+* lift_n, so the node between the two series PMOS follows lift_n down at the hold edge. With
+* the order reversed it was left at vdd, floated once dis rose, and was kicked 0.16 V above vdd.
 xliftlna lift_n trk_n liftl_mid vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlnb liftl_mid hold vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlnc liftl_mid dis vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlpa lift_n trk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xliftlpb lift_n hold liftl_top vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xliftlpc liftl_top dis vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlpb liftl_top hold vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlpc lift_n dis liftl_top vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xlift_tgn lift_pass vdd lift_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches lift to the two-inverter liftb path
 xlift_tgp lift_pass vss lift_n vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xlift_drvn lift lift_pass vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ for two 10 um lift switches
