@@ -41,6 +41,11 @@ xtrk_tgn trk_pass vdd trk_d1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p p
 xtrk_tgp trk_pass vss trk_d1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS switches and boost resets
 xtrkb_drvp trkb trk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Each driver's input kicks its output past the rail through the drivers' gate-drain charge
+* just before the output switches. The other driver's input moves the other way at the same
+* time, so a MIM from it about equal to that charge takes most of the kick back.
+xtrk_neutral trk_pass trk cap_cmim w=1.14u l=1.14u $ 2 fF
+xtrkb_neutral trk_n trkb cap_cmim w=1.14u l=1.14u $ 2 fF
 
 * LIFT PHASE
 * lift rises once trk_n is high and falls only after dis is low. The dis device sits next to
