@@ -20,6 +20,9 @@ HELD = ("sampler_track_switch", "sampler_boost_capacitor", "sampler_gate_drive",
         "clockgen_bottom_plate_phase", "clockgen_track_phase", "clockgen_lift_phase")
 START = 6e-9  # the first cycle, which starts from the operating point, is left out
 LIMIT = 1.32
+# Stretches are timed from 10 mV over the limit, well clear of the solver's tolerance (0.13 mV
+# at reltol 1e-4), so they show how long a real excursion lasts.
+STRETCH = LIMIT + 0.01
 
 # Terminal order of each device kind, and the pairs read across it
 TERMINALS = {
@@ -185,7 +188,7 @@ class Stress(NamedTuple):
     pair: str
     volts: float
     time: float
-    over: float  # longest stretch above LIMIT, s
+    over: float  # longest stretch above STRETCH, s
 
 
 def longest_above(time, values, level):
@@ -202,8 +205,8 @@ def longest_above(time, values, level):
     return max(bounds[index + 1] - bounds[index] for index in range(0, len(bounds), 2))
 
 
-def stresses(columns, listed, start=START, limit=LIMIT):
-    """The worst pair of each device after start, and its longest stretch above limit."""
+def stresses(columns, listed, start=START, level=STRETCH):
+    """The worst pair of each device after start, and its longest stretch above level."""
     time = columns["time"]
     window = time >= start
     if np.count_nonzero(window) < 2:
@@ -216,7 +219,7 @@ def stresses(columns, listed, start=START, limit=LIMIT):
         for first, second in PAIRS[device.kind]:
             across = pair_voltage(device.kind, first, second, voltages)
             index = int(np.argmax(across))
-            over = max(over, longest_above(time, across, limit))
+            over = max(over, longest_above(time, across, level))
             if best is None or across[index] > best[0]:
                 best = (float(across[index]), f"{first}{second}", float(time[index]))
         worst.append(Stress(device.name, device.kind, device.group, best[1], best[0], best[2], over))
@@ -241,7 +244,7 @@ def figures(worst, held=HELD):
     if capacitors:
         result["stress_mim_max_v"] = max(capacitors)
     result["devices_over_limit"] = float(sum(item.volts > LIMIT for item in counted))
-    result["longest_over_limit_ps"] = max(item.over for item in counted) * 1e12
+    result["longest_10mv_over_ps"] = max(item.over for item in counted) * 1e12
     result["sampler_stress_max_v"] = max(item.volts for item in counted)
     return result
 

@@ -126,7 +126,7 @@ def test_stresses_and_figures_known_answer():
     assert figures["devices_over_limit"] == 2
     assert figures["stress_mim_max_v"] == pytest.approx(1.20)
     assert figures["stress_pair_second_stage_v"] == pytest.approx(1.32)
-    assert figures["longest_over_limit_ps"] == pytest.approx(2000 + 1000 * 0.08 / 0.9)
+    assert figures["longest_10mv_over_ps"] == pytest.approx(2000 + 1000 * 0.07 / 0.9)
 
 
 def test_stresses_fail_on_a_missing_node():
