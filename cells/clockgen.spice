@@ -41,19 +41,19 @@ xtrk_tgn trk_pass vdd trk_d1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p p
 xtrk_tgp trk_pass vss trk_d1 vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xtrkb_drvn trkb trk_pass vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ PMOS switches and boost resets
 xtrkb_drvp trkb trk_pass vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Each driver's input kicks its output past the rail through the drivers' gate-drain charge
-* just before the output switches. The other driver's input moves the other way at the same
-* time, so a MIM from it about equal to that charge takes most of the kick back.
+* trk_n kicks trk past the rail through the driver's gate-drain charge just before trk
+* switches. trk_pass moves the other way at the same moment, so a MIM from it about equal to
+* that charge takes most of the kick back. trkb gets no such MIM from trk_n, which would
+* delay lift, en and dis.
 xtrk_neutral trk_pass trk cap_cmim w=1.14u l=1.14u $ 2 fF
-xtrkb_neutral trk_n trkb cap_cmim w=1.14u l=1.14u $ 2 fF
 
 * LIFT PHASE
 * lift rises once trk_n is high and falls only after dis is low. The dis device sits next to
 * lift_n, so the node between the two series PMOS follows lift_n down at the hold edge. With
 * the order reversed it was left at vdd, floated once dis rose, and was kicked 0.16 V above vdd.
-xliftlna lift_n trk_n liftl_mid vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xliftlnb liftl_mid hold vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xliftlnc liftl_mid dis vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xliftlna lift_n trk_n liftl_mid vss sg13_lv_nmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u $ 3.3 um, so lift, en and dis keep their time with the middle node on lift_n
+xliftlnb liftl_mid hold vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+xliftlnc liftl_mid dis vss vss sg13_lv_nmos w=3.3u l=0.13u as=1.12p ad=1.12p ps=7.28u pd=7.28u
 xliftlpa lift_n trk_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xliftlpb liftl_top hold vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xliftlpc lift_n dis liftl_top vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
