@@ -1,11 +1,11 @@
 .subckt sampler in top trk trkb bot botb lift liftb vlift vdd vss
 
 * TRACK SWITCH
-xmain top gate in vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 236 ohm at ss_cold and 0.8 V, drains inside so top sees the small side
+xmain top gate in vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ 239 ohm at ss_cold and 0.8 V, drains inside so top sees the small side
 xpass top trkb in vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, signal-dependent charge near 1 fC
 
 * BOOST CAPACITOR
-xcboost boost_top boost_bot cap_cmim w=9.5u l=9.5u $ 137 fF against about 25 fF on gate
+xcboost boost_top boost_bot cap_cmim w=9.5u l=9.5u $ 137 fF against about 25 fF on gate, 0.83 vdd of gate drive at tt
 xcharge boost_top gate vdd boost_top sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ recharges to vdd in hold, well on the boosted plate
 xreset boost_bot trkb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ lower plate down before gate falls
 * 20 fF holds boost_bot within a few mV of vss while xconnect first shares the boost charge
@@ -16,7 +16,7 @@ xsteady boost_bot vss cap_cmim w=3.6u l=3.6u $ 20 fF
 * The gate is first raised from vdd through the pull-down cascode, so the boost capacitor
 * only supplies the last part of the gate charge and boost_bot does not dip below vss at the
 * start of track. Feeding gate_off rather than gate keeps trk off the boosted node when it falls.
-xpredrive vdd trk gate_off vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ gate to about 0.7 V in 40 ps
+xpredrive vdd trk gate_off vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ precharges gate through xcasc before the boost
 xconnect gate pgate boost_top boost_top sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ charges gate in about 100 ps
 xinput in gate boost_bot vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ bootstrapped, sets boost_bot to in
 xinput_p in trkb boost_bot vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ helps boost_bot up before gate is high
