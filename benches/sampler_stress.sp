@@ -54,6 +54,8 @@ save v(xclock.hold) v(xclock.gate_mid) v(xclock.bot_n) v(xclock.botl_mid) v(xclo
 save v(xclock.trk_d0) v(xclock.trkl_mid) v(xclock.trkl_top) v(xclock.trk_d1) v(xclock.trk_n) v(xclock.trk_pass)
 save v(xclock.lift_n) v(xclock.liftl_mid) v(xclock.liftl_top) v(xclock.lift_pass) v(xclock.liftb_n)
 save v(xclock.enl_top) v(xclock.enl_mid) v(xclock.dis_n) v(xclock.enc_top) v(xclock.rel_d1) v(xclock.dis_d1) v(xclock.dis_d2) v(xclock.rel_top)
+* A 1 ps step moved no figure by more than 2 mV at twice the CPU time, and reltol 1e-3 saved
+* nothing, because the 2 ps cap sets the step.
 tran 2p 26.5n
 wrdata stress.txt v(vdd) v(vss) v(clk) v(pd) v(in) v(v0) v(vlift) v(top_input) v(top_reference) v(trk) v(trkb) v(bot) v(botb) v(lift) v(liftb) v(dis) v(en) v(enc_clk) v(rel) v(xinput.gate) v(xinput.boost_top) v(xinput.boost_bot) v(xinput.pgate) v(xinput.gate_off) v(xinput.plate) v(xreference.gate) v(xreference.boost_top) v(xreference.boost_bot) v(xreference.pgate) v(xreference.gate_off) v(xreference.plate) v(xclock.hold) v(xclock.gate_mid) v(xclock.bot_n) v(xclock.botl_mid) v(xclock.botl_top) v(xclock.botb_n) v(xclock.trk_d0) v(xclock.trkl_mid) v(xclock.trkl_top) v(xclock.trk_d1) v(xclock.trk_n) v(xclock.trk_pass) v(xclock.lift_n) v(xclock.liftl_mid) v(xclock.liftl_top) v(xclock.lift_pass) v(xclock.liftb_n) v(xclock.enl_top) v(xclock.enl_mid) v(xclock.dis_n) v(xclock.enc_top) v(xclock.rel_d1) v(xclock.dis_d1) v(xclock.dis_d2) v(xclock.rel_top)
 rusage all
