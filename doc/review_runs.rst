@@ -1564,6 +1564,53 @@ ramp spans codes 4 to 48 there. The ss_cold figures come from that run's own wav
 again after the search for stage 64's decision was widened past the end of the period. The
 wake near code 55 reads 122, 130 and 122 ns, and the power-down current 2.05 uA at ff_hot.
 
+Stage and arbiter mismatch (W4, X1, X2)
+---------------------------------------
+
+``make stage-mismatch`` ran the vernier_stage and arbiter benches with 30 seeds each at tt and
+ss_cold on the committed cell (schematic). The stage bench draws every device of the stage
+under test and of the bias, so its step sigma also carries the replica's spread (vn sigma 12
+and 23 mV), which moves the whole line's gain rather than one stage's step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (30 seeds)
+     - tt
+     - ss_cold
+     - budget
+   * - step sigma, stage bench (ps)
+     - 1.56
+     - 2.26
+     - 0.45
+   * - slow / fast cell sigma (ps)
+     - 1.35 / 1.01
+     - 1.97 / 1.54
+     -
+   * - arbiter offset sigma (ps)
+     - 0.77
+     - 1.24
+     - 0.8 / 1.1
+   * - arbiter history, worst seed (ps)
+     - -0.11
+     - -0.22
+     - 0.5
+   * - charge a conversion, stage with its line (fC)
+     - 101
+     - 87
+     -
+   * - charge a conversion, arbiter deciding 1 / 0 (fC)
+     - 17.2 / 14.1
+     - 14.7 / 12.2
+     -
+
+The arbiter meets its tt budget and misses ss_cold by 13%. The step sigma is three to five times
+its budget, close to the spread of the arrivals in the vdl samples (1.4 to 1.8 ps at tt and 2.2 to
+2.8 ps at ss_cold), so the array carries it and the DNL rows still hold at five seeds. A step
+sigma of 0.45 ps needs about 0.6% current matching between the two cells of a stage, which the
+starving device alone would meet only at many times its present gate area, and that area is the
+channel charge that the step already shares (see the tracking runs above).
+
 First stage and the step profile
 --------------------------------
 
