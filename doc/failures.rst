@@ -287,3 +287,32 @@ device carries 110 uA on average against 160 uA. The step follows the MOS corner
 A wider starving device with a wider switch and cut, a stronger restoring inverter and the
 starving device next to the output moved the corners by a few percent at most, or cost the
 speed and the release (see the review runs), so the tracking rows stay pending.
+
+Boosted gate over its substrate junction
+----------------------------------------
+
+The sampler's gate cascode sat in the substrate with its drain on the boosted gate, so that
+junction saw 1.89 V at ff_hot against the kit's 1.6 V device limits (sampler_stress). The
+cascode now sits in an isolated p-well tied to its own source rail. Without body effect it
+passed gate charge into that rail and the on-resistance at ss_cold rose from 246 to 263 ohm,
+so the boost capacitor grew from 120 to 137 fF (239 ohm). A PMOS precharge of the same rail
+from trkb gave 274 ohm and was dropped.
+
+Floating node in the lift pull-up
+---------------------------------
+
+The middle node of the lift driver's series pull-up floated about 0.16 V above vdd through the
+hold. The stack is reordered so the node follows lift_n down. That delayed lift, en, dis and the
+fall of rel by up to 14 ps, so the pull-down grew from 3 to 3.3 um and the phases are back
+within 1 ps of their former timing (clockgen bench).
+
+Clock-node overshoot at ff_hot
+------------------------------
+
+Every full-swing clock node of the sampler's drivers overshoots its rail by 10 to 95 mV at its
+own edges, from the gate-drain charge of the gates it drives, and the bottom plate dips 70 mV
+below vss as the top switch opens. A 2 fF MIM from trk_pass to trk took back most of the track
+driver's kick. MIMs of 2 to 3 fF from the opposite driver's input onto lift, liftb and bot, a
+2 fF MIM from trk_n to trkb and a 6 um lift dummy each moved their node by 1 mV or less and
+were dropped. At ff_hot the supply equals the 1.32 V limit, so the sampler stress row stays
+open at 1.415 V.
