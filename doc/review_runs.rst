@@ -1733,3 +1733,56 @@ widened decision search and the tt supply term of 0.950 V, ran ``.ci/run`` the s
 minutes (make test 3,684 s) and ended SIGNOFF OPEN with exit 0, 22 of 32 rows passed and the
 rest on the pending list.
 
+
+Sampler and clock-driver stress (V10)
+-------------------------------------
+
+The sampler_stress bench runs a channel without its delay line (bias, clockgen, two samplers,
+discharges and comparators, 238 MOS) over two cycles and reads all six terminal pairs of every
+sampler and clock-driver device from the simulated netlist. Gate to bulk counts as gate to
+channel while the gate is more than 0.3 V past source or drain, and the MIMs are printed apart.
+The unit benches now take vlift and v0 from the bias block. Schematic, before the changes in
+brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst terminal pair (V)
+     - 1.292 (1.814)
+     - 1.251 (1.731)
+     - 1.415 (1.889)
+   * - gate drive of the bootstrapped switch (V)
+     - 1.274
+     - 1.251
+     - 1.355
+   * - sampling cap and bottom-plate switches (V)
+     - 1.288
+     - 1.179
+     - 1.395
+   * - bottom-plate, track and lift drivers (V)
+     - 1.286 / 1.292 / 1.285
+     - 1.166 / 1.196 / 1.169
+     - 1.407 / 1.411 / 1.416
+   * - on-resistance, sampler_ron (ohm)
+     - 156.1 (156.0)
+     - 238.8 (245.8)
+     - 133.2 (131.1)
+   * - bottom plate to track, clockgen (ps)
+     - 84.2 (80.6)
+     - 131.5 (126.0)
+     - 63.4 (60.6)
+   * - clockgen power (uW)
+     - 123.1 (120.0)
+     - 95.2 (93.2)
+     - 162.6 (158.3)
+
+The boosted gate's junction fell from 1.89 to 1.35 V and the lift pull-up no longer floats
+above vdd. enc_clk and the rise of rel are unchanged, and the fall of rel and dis moved by
+under 1 ps. The remaining excess at ff_hot is the overshoot of the full-swing clock nodes at
+their own edges, 10 to 95 mV, which any CMOS driver on a 1.32 V supply shows against a 1.32 V
+limit; the row stays pending. The bench took 47 s of ngspice time at ff_hot (30,835
+iterations), and a 1 ps step moved no figure by more than 2 mV.
