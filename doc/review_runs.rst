@@ -1783,6 +1783,6 @@ brackets:
 The boosted gate's junction fell from 1.89 to 1.35 V and the lift pull-up no longer floats
 above vdd. enc_clk and the rise of rel are unchanged, and the fall of rel and dis moved by
 under 1 ps. The remaining excess at ff_hot is the overshoot of the full-swing clock nodes at
-their own edges, 10 to 95 mV, which any CMOS driver on a 1.32 V supply shows against a 1.32 V
-limit; the row stays pending. The bench took 47 s of ngspice time at ff_hot (30,835
+their own edges, 10 to 95 mV, from the gate-drain charge of the gates they drive. With the
+supply at the 1.32 V limit any overshoot misses it, so the row stays pending. The bench took 47 s of ngspice time at ff_hot (30,835
 iterations), and a 1 ps step moved no figure by more than 2 mV.
