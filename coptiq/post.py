@@ -9,7 +9,7 @@ from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_step
 from coptiq.readers import read_columns
 from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, read_instant,
                            segment_holds)
-from coptiq.waveform import first_crossing, value_at
+from coptiq.waveform import crossings, first_crossing, value_at
 
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
 CODE_BITS = 6
@@ -214,78 +214,162 @@ def channel(waves, vdd, vddd):
 
 # WAKE
 
-PD_FALL = 34e-9
-PD_HIGH = (8e-9, 32e-9)        # power-down current window, clock running
+PD_WINDOW = (8e-9, 40e-9)      # power-down deck: PD high from the start, clock running
 MID_TRACK = 2e-9
 BIAS_LINES = ["vn", "vp", "vbn", "vbc", "vlift", "v0"]
 SETTLE_FRACTION = 0.01
 SETTLE_FLOOR = 3e-3
+# The settled codes are the median codes of the last STILL_CYCLES cycles, which stand only if
+# no bias line moves by more than STILL_TOLERANCE over them (about a quarter of an LSB on vbn
+# at ss_cold, the most sensitive line). The alternating input leaves a ripple of up to 2 mV
+# from one cycle to the next on vn, vp and vlift, so odd and even cycles are compared apart.
+STILL_CYCLES = 6
+STILL_TOLERANCE = 1e-3
 
 
-def settling_time(instants, levels, start):
-    """Time from start to the first instant after which every level stays within 1 % (or 3 mV) of the last.
+def settling_time(instants, levels, start, final=None):
+    """Time from start to the first instant after which every level stays within 1 % (or 3 mV) of final.
 
-    A level still moving at the last reading has no settling time in the window, which is infinite.
+    final defaults to the last level. A level outside the band at either of the last two
+    readings is still moving and has no settling time in the window, which is infinite.
     """
     instants = np.asarray(instants, dtype=float)
     levels = np.asarray(levels, dtype=float)
     if instants.size < 2 or instants.size != levels.size or not np.all(np.isfinite(levels)):
         raise MeasurementError("settling needs two or more finite levels, one for each instant")
-    final = levels[-1]
+    final = levels[-1] if final is None else float(final)
     band = max(SETTLE_FRACTION * abs(final), SETTLE_FLOOR)
     outside = np.flatnonzero(np.abs(levels - final) > band)
-    first = outside[-1] + 1 if outside.size else 0
-    if first == levels.size - 1 and outside.size:
+    if outside.size and outside[-1] >= levels.size - 2:
         return math.inf
+    first = outside[-1] + 1 if outside.size else 0
     return float(instants[first] - start)
 
 
-def wake(waves, vdd, vddd):
-    """Wake-up time, bias settling and power-down current of the wake runs."""
-    figures = {}
-    times = []
-    unsettled = 0
-    for index, path in enumerate(waves, start=1):
-        columns = _columns(path)
-        end = columns["time"][-1]
-        holds = np.arange(0, end, PERIOD) + HOLD_OFFSET
-        holds = holds[(holds > PD_FALL) & (read_instant(holds) < end)]
-        if holds.size < 8:
-            raise MeasurementError(f"wake {index} has only {holds.size} codes")
-        arrivals = arrival(holds)
-        codes = [code_at(columns, instant, vddd) for instant in read_instant(holds)]
-        found = wake_time(arrivals, codes, PD_FALL)
-        figures[f"wake{index}_ns"] = found * 1e9
-        figures[f"wake{index}_settled_code"] = codes[-1]
-        times.append(found)
-
-        # bias outputs, read mid-track in every period after PD falls
-        instants = np.arange(0, end, PERIOD) + MID_TRACK
-        instants = instants[(instants > PD_FALL) & (instants < end)]
-        for line in BIAS_LINES:
-            name = f"v(xchannel.{line})"
-            if name not in columns:
-                raise MeasurementError(f"the waveform file has no {name}")
-            levels = [value_at(columns["time"], columns[name], instant) for instant in instants]
-            settle = settling_time(instants, levels, PD_FALL)
-            if math.isinf(settle):
-                unsettled += 1
-                settle = instants[-1] - PD_FALL
-            figures[f"wake{index}_settle_{line}_ns"] = settle * 1e9
-
-        if index == 1:
-            supply = -_average_current(columns, "i(vdd)", *PD_HIGH)
-            pin = _average_current(columns, "i(viref)", *PD_HIGH)
-
-    figures.update({
-        "wake_ns": max(times) * 1e9,
-        "wake_cycles": int(np.ceil(max(times) / PERIOD - 1e-6)),
-        "pd_current_ua": (supply + pin) * 1e6,
-        "pd_vdd_ua": supply * 1e6,
+def power_down(path):
+    """Supply current of each block and the pin current, averaged over the power-down deck's window."""
+    columns = _columns(path)
+    blocks = sorted(name for name in columns if name.startswith("vsupply_") and name.endswith("#branch"))
+    if not blocks:
+        raise MeasurementError(f"{path} has no block supply currents")
+    supply = _average_current(columns, "vdd#branch", *PD_WINDOW)
+    pin = _average_current(columns, "viref#branch", *PD_WINDOW)
+    figures = {
+        "pd_current_ua": (abs(supply) + abs(pin)) * 1e6,
+        "pd_vdd_ua": -supply * 1e6,
         "pd_iref_ua": pin * 1e6,
-        "bias_lines_unsettled": unsettled,
-    })
+    }
+    currents = [_average_current(columns, name, *PD_WINDOW) for name in blocks]
+    for name, current in zip(blocks, currents):
+        figures[f"pd_{name[len('vsupply_'):-len('#branch')]}_ua"] = current * 1e6
+    figures["pd_blocks_ua"] = sum(abs(current) for current in currents) * 1e6
+    total = sum(currents)
+    # every block hangs on vdd through its own source, so they must add up to the supply
+    if abs(total + supply) > 1e-3 * abs(supply) + 1e-9:
+        raise MeasurementError(f"the blocks draw {total * 1e6:.4g} uA but vdd gives {-supply * 1e6:.4g} uA")
     return figures
+
+
+def _pd_edges(columns, vdd):
+    time = columns["time"]
+    if "v(pd)" not in columns:
+        raise MeasurementError("the waveform file has no v(pd)")
+    falls = crossings(time, columns["v(pd)"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise MeasurementError(f"PD falls {falls.size} times, not once")
+    rises = crossings(time, columns["v(pd)"], vdd / 2, "rise")
+    high_from = float(rises[0]) if rises.size else float(time[0])
+    return high_from, float(falls[0])
+
+
+def wake_case(path, vdd, vddd):
+    """Wake time of each input of one wake run, its settled codes, and when each bias line settles.
+
+    Odd samples hold the input near code 55 and even samples the one near code 5.
+    """
+    columns = _columns(path)
+    time = columns["time"]
+    end = time[-1]
+    _, pd_fall = _pd_edges(columns, vdd)
+    holds = np.arange(HOLD_OFFSET, end, PERIOD)
+    holds = holds[(holds > pd_fall) & (read_instant(holds) < end)]
+    if holds.size < 2 * STILL_CYCLES:
+        raise MeasurementError(f"only {holds.size} codes follow PD falling")
+    codes = np.array([code_at(columns, instant, vddd) for instant in read_instant(holds)])
+    odd = np.rint((holds - HOLD_OFFSET) / PERIOD).astype(int) % 2 == 1
+    still = holds[-STILL_CYCLES:]
+
+    # BIAS LINES
+    figures = {}
+    instants = np.arange(MID_TRACK, end, PERIOD)
+    instants = instants[(instants > pd_fall) & (instants < end)]
+    window = instants >= still[0] - PERIOD
+    parity = np.rint((instants - MID_TRACK) / PERIOD).astype(int) % 2
+    settles = []
+    for line in BIAS_LINES:
+        name = f"v(xchannel.{line})"
+        if name not in columns:
+            raise MeasurementError(f"the waveform file has no {name}")
+        levels = np.array([value_at(time, columns[name], instant) for instant in instants])
+        movement = max(float(np.ptp(levels[window & (parity == side)])) for side in (0, 1))
+        figures[f"still_{line}_mv"] = movement * 1e3
+        if movement > STILL_TOLERANCE:
+            raise MeasurementError(f"{line} moves by {movement * 1e3:.2f} mV over the last {STILL_CYCLES} cycles, "
+                                   f"more than {STILL_TOLERANCE * 1e3:g} mV, so no code is shown settled")
+        running = float(np.mean(levels[window]))
+        settle = settling_time(instants, levels, pd_fall, running)
+        figures[f"running_{line}_v"] = running
+        figures[f"settle_{line}_ns"] = settle * 1e9
+        settles.append(settle)
+    figures["bias_settle_ns"] = max(settles) * 1e9
+
+    # CODES
+    times = []
+    for label, chosen in (("high", odd), ("low", ~odd)):
+        settled = codes[chosen & (holds >= still[0])]
+        if np.ptp(settled) > 1:
+            raise MeasurementError(f"the {label} input's codes {settled.tolist()} in the last {STILL_CYCLES} "
+                                   "cycles differ by more than 1 LSB")
+        found = wake_time(arrival(holds[chosen]), codes[chosen], pd_fall, settle_count=settled.size)
+        figures[f"wake_{label}_ns"] = found * 1e9
+        figures[f"settled_{label}_code"] = float(np.median(settled))
+        times.append(found)
+    figures["wake_ns"] = max(times) * 1e9
+    figures["wake_cycles"] = int(np.ceil(max(times) / PERIOD - 1e-6))
+    return figures
+
+
+def wake(waves, vdd, vddd):
+    """Power-down currents of the power-down deck, then the wake figures of the wake run.
+
+    The wake run may be the reason it failed, in place of its waveform file. Any error of the
+    wake carries the power-down figures, which report prints ahead of it.
+    """
+    if len(waves) != 2:
+        raise MeasurementError(f"{len(waves)} results for the power-down deck and the wake run")
+    figures = power_down(waves[0])
+    try:
+        if isinstance(waves[1], Exception):
+            raise waves[1]
+        columns = _columns(waves[1])
+        high_from, pd_fall = _pd_edges(columns, vdd)
+        # whole cycles from the second after PD rises to the last that ends before it falls
+        start = (np.floor(high_from / PERIOD) + 1) * PERIOD
+        stop = start + np.floor((pd_fall - start) / PERIOD) * PERIOD
+        figures["pd_current_wake_ua"] = (abs(_average_current(columns, "i(vdd)", start, stop))
+                                         + abs(_average_current(columns, "i(viref)", start, stop))) * 1e6
+        figures.update(wake_case(waves[1], vdd, vddd))
+    except MeasurementError as error:
+        error.figures = figures
+        raise
+    return figures
+
+
+def wake_short(waves, vdd, vddd):
+    """Wake figures of the run with 40 ns of power-down from the running state."""
+    if len(waves) != 1:
+        raise MeasurementError(f"{len(waves)} waveform files for one short-pulse wake")
+    return wake_case(waves[0], vdd, vddd)
 
 
 # ENTRY
@@ -298,6 +382,8 @@ def report(name, compute):
     try:
         figures = compute()
     except (MeasurementError, OSError, ValueError) as error:
+        for figure, value in getattr(error, "figures", {}).items():
+            print(f"{figure} = {value:.6g}")
         sys.stderr.write(f"{name}: {error}\n")
         return 1
     for figure, value in figures.items():

@@ -159,20 +159,84 @@ def run_channel(folder, parallel):
     return simulate_all(decks, parallel)
 
 
-# A late bias shows as a gain error that grows with the code, so sign-off wakes the channel
-# near code 55 (at tt). The wake near code 8 is the separate bench wake_low.
-WAKE_HIGH = [0.744]
-WAKE_LOW = [0.45]
+# WAKE
+# A late bias shows as a gain error that grows with the code, and the low end shows the
+# offset, so each wake run alternates between inputs near codes 55 and 5. Each corner's
+# levels are read off its own ramp (channel bench, clean-clone run of commit 50bb88a): the
+# middle of code 55's and code 5's samples. The ramp reaches only code 48 at ss_cold, so the
+# high level there is the top of the input range.
+WAKE_INPUTS = {
+    "tt": (0.7714, 0.4381),
+    "ss_cold": (0.8, 0.4095),
+    "ff_hot": (0.673, 0.4381),
+}
+
+# PD from the running state for 40 ns, five cycles of track middles apart
+SHORT_PULSE = {"pd_initial": 0, "pd_rise": "1.8e-08", "pd_fall": "5.8e-08", "stop_time": "2.82e-07"}
 
 
-def run_wake(folder, parallel, inputs=WAKE_HIGH):
+def wake_values(corner, pulse=None):
+    """Parameters of the wake deck at a corner, with the long power-down unless pulse is given."""
+    if corner not in WAKE_INPUTS:
+        raise MeasurementError(f"no wake inputs for corner {corner}")
+    high, low = WAKE_INPUTS[corner]
+    values = {"encoder_library": f'"{ENCODER_LIBRARY}"', "wake_high": high, "wake_low": low}
+    values.update(pulse or {})
+    return values
+
+
+def channel_blocks(text):
+    """The instances of cells/channel.spice at the top level, each on its own supply source."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line.strip())
+    try:
+        body = lines[[line.lower().startswith(".subckt channel ") for line in lines].index(True) + 1:]
+        body = body[:[line.lower().startswith(".ends") for line in body].index(True)]
+    except ValueError:
+        raise MeasurementError("the channel subcircuit was not found") from None
+    blocks = []
+    for line in body:
+        words = line.split()
+        if not words[0].lower().startswith("x") or "vdd" not in words[1:-1]:
+            raise MeasurementError(f"{words[0]} in the channel has no vdd pin")
+        name = words[0]
+        nodes = [f"vdd_{name}" if word == "vdd" else word for word in words[1:-1]]
+        blocks.append(" ".join([name, *nodes, words[-1]]))
+        blocks.append(f"vsupply_{name} vdd vdd_{name} 0")
+    return blocks
+
+
+def power_down_deck(folder):
+    deck = write_deck(folder, "power_down.sp")
+    blocks = channel_blocks((ROOT / "cells" / "channel.spice").read_text())
+    (folder / "channel_blocks.spice").write_text("\n".join(blocks) + "\n")
+    return deck
+
+
+def run_wake(folder, parallel):
+    """The power-down currents, then the wake from a long power-down or the reason it failed.
+
+    The power-down deck is short and runs first, so its figures stand even when the wake fails.
+    """
     nodesets = bias_nodesets(folder / "bias_op")
-    decks = [
-        write_deck(folder / f"wake{index}", "wake.sp",
-                   {"encoder_library": f'"{ENCODER_LIBRARY}"', "wake_input": level}, nodesets)
-        for index, level in enumerate(inputs, start=1)
-    ]
-    return simulate_all(decks, parallel)
+    currents = _simulate(power_down_deck(folder / "power_down"))
+    deck = write_deck(folder / "wake", "wake.sp", wake_values(environment("SIGNOFF_CORNER")), nodesets)
+    try:
+        return [currents, _simulate(deck)]
+    except MeasurementError as error:
+        return [currents, error]
+
+
+def run_wake_short(folder, parallel):
+    """The wake after 40 ns of power-down from the running state."""
+    nodesets = bias_nodesets(folder / "bias_op")
+    deck = write_deck(folder / "wake_short", "wake.sp", wake_values(environment("SIGNOFF_CORNER"), SHORT_PULSE),
+                      nodesets)
+    return simulate_all([deck], parallel)
 
 
 def parse_parallel(argv):
@@ -188,7 +252,7 @@ def main(argv):
     runs = {
         "channel": (run_channel, post.channel),
         "wake": (run_wake, post.wake),
-        "wake_low": (lambda folder, parallel: run_wake(folder, parallel, WAKE_LOW), post.wake),
+        "wake_short": (run_wake_short, post.wake_short),
     }
     try:
         name, parallel = parse_parallel(argv)

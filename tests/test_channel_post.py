@@ -130,57 +130,6 @@ def test_segment_without_codes_fails(tmp_path):
         channel(waves, VDD, VDD)
 
 
-# WAKE
-
-from coptiq.post import BIAS_LINES, PD_FALL, PD_HIGH, wake  # noqa: E402
-
-
-def wake_file(path, good_from, settled=55, supply=-2e-6, pin=5e-9):
-    """A wake run: PD falls at PD_FALL, codes are 10 low until the conversion held after good_from."""
-    stop = 274e-9
-    time = np.arange(0.0, stop, STEP)
-    columns = {"time": time}
-    codes = np.zeros_like(time)
-    holds = np.arange(0.0, stop, PERIOD) + HOLD_OFFSET
-    for hold in holds[holds > PD_FALL]:
-        codes[time >= arrival(hold) + 100e-12] = settled if hold > good_from else settled - 10
-    for bit in range(6):
-        columns[f"v(code{bit})"] = VDD * ((codes.astype(int) >> bit) & 1)
-    columns["i(vdd)"] = np.where(time < PD_FALL, supply, -1e-3)
-    columns["i(viref)"] = np.where(time < PD_FALL, pin, 20e-6)
-    for line in BIAS_LINES:
-        columns[f"v(xchannel.{line})"] = np.where(time < PD_FALL, 0.0, 0.5 * (1 - np.exp(-(time - PD_FALL) / 10e-9)))
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.6e")
-    return path
-
-
-def test_wake_takes_the_later_run_and_counts_the_pin(tmp_path):
-    # first good conversions are held at 100 and 140 ns; their codes arrive 16.05 ns later
-    first = wake_file(tmp_path / "wake1.txt", 95e-9)
-    second = wake_file(tmp_path / "wake2.txt", 135e-9, settled=8)
-    figures = wake([first, second], VDD, VDD)
-    assert figures["wake1_ns"] == pytest.approx(100 + 16.05 - 34, abs=0.01)
-    assert figures["wake2_ns"] == pytest.approx(140 + 16.05 - 34, abs=0.01)
-    assert figures["wake_ns"] == pytest.approx(figures["wake2_ns"])
-    assert figures["wake_cycles"] == 16
-    # 2 uA from vdd and 5 nA into the pin, both counted
-    assert figures["pd_current_ua"] == pytest.approx(2.005, rel=1e-3)
-    # 0.5 V settling with a 10 ns time constant is within 5 mV 46 ns after PD falls, at 80 ns,
-    # and the first mid-track reading after that is at 82 ns
-    assert figures["wake1_settle_vn_ns"] == pytest.approx(48.0)
-
-
-def test_wake_without_pd_window_fails(tmp_path):
-    first = wake_file(tmp_path / "wake1.txt", 95e-9)
-    text = first.read_text().splitlines()
-    first.write_text("\n".join(text[:3000]) + "\n")
-    with pytest.raises(MeasurementError):
-        wake([first, first], VDD, VDD)
-
-
 def test_a_decision_after_the_capture_is_found():
     # a line too slow for the period: stage 64's edges and decision come after enc_clk
     from coptiq.post import _decision

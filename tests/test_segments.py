@@ -65,16 +65,19 @@ def test_every_run_deck_is_declared_and_finds_its_files(tmp_path, corner):
     decks = [segments.write_deck(tmp_path / "bias_op", "bias_op.sp")]
     for index, (first, count) in enumerate(channel_segments()):
         decks.append(segments.write_deck(tmp_path / f"segment{index}", "channel.sp", segments.segment_values(first, count)))
-    for level in segments.WAKE_HIGH + segments.WAKE_LOW:
-        decks.append(segments.write_deck(tmp_path / "wake", "wake.sp", {"wake_input": level}))
+    for corner in segments.WAKE_INPUTS:
+        decks.append(segments.write_deck(tmp_path / corner, "wake.sp", segments.wake_values(corner)))
+    decks.append(segments.write_deck(tmp_path / "short", "wake.sp", segments.wake_values("tt", segments.SHORT_PULSE)))
+    decks.append(segments.power_down_deck(tmp_path / "power_down"))
     for deck in decks:
         init = (deck.parent / ".spiceinit").read_text().splitlines()
         assert "set num_threads=1" in init
         assert f"setcs sourcepath = ( $sourcepath '{segments.ROOT}' )" in init
-        # project files are named from the project root, which the source path holds
+        # project files are named from the project root, which the source path holds, and
+        # a file that the run writes lies beside its deck
         for name in re.findall(r"^\.include (\S+)", deck.read_text(), re.MULTILINE)[2:]:
             assert not Path(name).is_absolute()
-            assert (segments.ROOT / name).is_file()
+            assert (segments.ROOT / name).is_file() or (deck.parent / name).is_file()
 
 
 def test_bias_deck_prints_the_levels_it_solves():
