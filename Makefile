@@ -83,7 +83,7 @@ plots:
 	python3 -m coptiq.plots tt=$(PLOT_RUNS)/vtc/tt,ss_cold=$(PLOT_RUNS)/vtc/ss_cold,ff_hot=$(PLOT_RUNS)/vtc/ff_hot $(PLOT_RUNS)/channel/tt doc/plots
 
 # Benches with no row yet, each run at every corner into build/unit/BENCH
-UNIT_BENCHES := sampler_boost vernier_stage wake_low
+UNIT_BENCHES := sampler_boost vernier_stage
 UNIT_CORNERS := tt,ss_cold,ff_hot
 UNIT_JOBS ?= 3
 
@@ -92,6 +92,11 @@ unit-benches: $(addprefix unit-,$(UNIT_BENCHES))
 
 $(addprefix unit-,$(UNIT_BENCHES)): unit-%:
 	signoff sim signoff/coptiq.toml $* --corner $(UNIT_CORNERS) -j $(UNIT_JOBS) --out build/unit/$*
+
+# The wake after 40 ns of power-down from the running state, at every corner, two at a time
+.PHONY: wake-short
+wake-short: all deps
+	signoff sim signoff/coptiq.toml wake_short --corner $(UNIT_CORNERS) -j 2 --out build/unit/wake_short
 
 # Step and arbiter offset spread: 30 mismatch samples of the stage and of the arbiter at tt
 # and ss_cold, each sample's figures in build/unit/mismatch_BENCH/spec/values.csv
