@@ -102,12 +102,13 @@ xnref_boost_clamp nref_boost boostb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p
 * Each is a whole number of its static generator's units, so it makes the same level on a
 * node of its own, and a transmission gate ties that node to the line while boost is high.
 * Switching a source or a replica alone would leave the two unbalanced for the nanosecond
-* that a gate takes to turn, which kicked vn, vbc and vp by 40 to 50 mV at tt.
+* that a gate takes to turn, which kicked vn, vbc and vp by 40 to 50 mV at tt. pd cuts each
+* replica path, so the sources' leakage has nowhere to go in power-down.
 xvp_boost_sink vp_boost nref_boost vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=41.4u pd=41.4u $ four vp units, 200 uA
-xvp_boost_switch vp_boost vss vp_boost_tail vdd sg13_lv_pmos w=2u l=0.13u ng=4 as=0.34p ad=0.34p ps=5.36u pd=5.36u
+xvp_boost_switch vp_boost pd vp_boost_tail vdd sg13_lv_pmos w=2u l=0.13u ng=4 as=0.34p ad=0.34p ps=5.36u pd=5.36u
 xvp_boost_replica vp_boost_tail vp_boost vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=0.68p ad=0.68p ps=9.36u pd=9.36u
 xvn_boost_source vn_boost pb_boost vdd vdd sg13_lv_pmos w=288u l=1u ng=36 as=49p ad=49p ps=577u pd=577u $ 18 vn units, 720 uA
-xvn_boost_switch vn_boost vdd vn_boost_tail vss sg13_lv_nmos w=7.74u l=0.13u ng=18 as=1.32p ad=1.32p ps=16.8u pd=16.8u
+xvn_boost_switch vn_boost pdb vn_boost_tail vss sg13_lv_nmos w=7.74u l=0.13u ng=18 as=1.32p ad=1.32p ps=16.8u pd=16.8u
 xvn_boost_cut vn_boost_tail vdd vn_boost_foot vss sg13_lv_nmos w=9.54u l=0.13u ng=18 as=1.62p ad=1.62p ps=20.4u pd=20.4u
 xvn_boost_replica vn_boost_foot vn_boost vss vss sg13_lv_nmos w=24.3u l=0.7u ng=18 as=4.13p ad=4.13p ps=50u pd=50u
 xvbn_boost_source vbn_boost pb_boost vdd vdd sg13_lv_pmos w=64u l=1u ng=16 as=10.9p ad=10.9p ps=129u pd=129u $ 16 vbn units, 160 uA
@@ -115,7 +116,8 @@ xvbn_boost_switch vbn_boost pdb vbn_boost_top vss sg13_lv_nmos w=5.6u l=0.13u ng
 xvbn_boost_cascode vbn_boost_top vbc vbn_boost_mid vss sg13_lv_nmos w=8.32u l=0.3u ng=16 as=1.41p ad=1.41p ps=18u pd=18u
 xvbn_boost_sink vbn_boost_mid vbn_boost vss vss sg13_lv_nmos w=11.36u l=0.5u ng=16 as=1.93p ad=1.93p ps=24.1u pd=24.1u
 xvbc_boost_source vbc_boost pb_boost vdd vdd sg13_lv_pmos w=128u l=1u ng=64 as=21.8p ad=21.8p ps=257u pd=257u $ 64 vbc units, 320 uA
-xvbc_boost_diode vbc_boost vbc_boost vbc_boost_mid vss sg13_lv_nmos w=14.72u l=0.3u ng=64 as=2.5p ad=2.5p ps=30.8u pd=30.8u
+xvbc_boost_switch vbc_boost pd vbc_boost_top vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=10.9p ad=10.9p ps=129u pd=129u
+xvbc_boost_diode vbc_boost_top vbc_boost vbc_boost_mid vss sg13_lv_nmos w=14.72u l=0.3u ng=64 as=2.5p ad=2.5p ps=30.8u pd=30.8u
 xvbc_boost_triode vbc_boost_mid vbc_boost vss vss sg13_lv_nmos w=19.2u l=2u ng=64 as=3.26p ad=3.26p ps=39.8u pd=39.8u
 
 * BOOST SWITCHES
