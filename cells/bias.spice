@@ -75,7 +75,9 @@ xvn_clamp vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 * WAKE ONE-SHOT
 * boost is high from PD falling until the RC delay has passed. pd empties the timing
 * capacitor at once, so a PD pulse of any length restarts the full boost.
-xtimer_resistor pdb rc vss rppd w=0.5u l=322u $ 168 kohm
+xtimer_drive_n timer_drive pd vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ drives the resistor, so pdb carries no current
+xtimer_drive_p timer_drive pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u
+xtimer_resistor timer_drive rc vss rppd w=0.5u l=322u $ 168 kohm
 xtimer_cap rc vss cap_cmim w=23u l=23u $ 0.79 pF
 xtimer_reset rc pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ empties the capacitor while pd is high
 xtimer_square1_n rcb rc vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u $ minimum inverters square the slow RC edge
