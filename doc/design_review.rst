@@ -27,9 +27,11 @@ result is recorded in doc/review_runs.rst.
      - The starving-gate lines carry 6 pF (vn) and 14 pF (vp) and cannot settle within the
        wake row from their off rails.
      - fatal
-     - An RC one-shot from PD falling switches in eight more replica fingers with eight times
-       the current on vn and vp for about 60 ns (cells/bias.spice).
-     - wake bench: time to 1% or 3 mV of every bias output, and the wake row, every corner
+     - An RC one-shot from PD falling ties a boost generator to each of vn, vp, vbn and vbc
+       for 83 to 122 ns, each a whole number of its static generator's units
+       (cells/bias.spice).
+     - wake bench: bias_settle (time to 1% or 3 mV of every bias output's running level) and
+       the wake row, every corner
    * - R3
      - At ss_cold the held node at 0.4 V starts less than 100 mV above the trip point and the
        offset reaches 10 LSB.
@@ -121,10 +123,10 @@ shows each, where the part exists.
      - A wake run at mid-scale hides a step error that grows with the code, and the ends of
        the range can clip.
      - serious
-     - The wake bench wakes the channel near code 55 at tt, where a late step shows most,
-       and the wake_low bench wakes it near code 8. Sign-off runs the first only, to keep a
-       whole run inside two hours, and the second is listed in signoff/pending until it runs.
-     - wake (every corner), wake_low (by hand)
+     - The wake run alternates each sample between inputs near codes 55 and 5, set from each
+       corner's own ramp, and the wake row takes the later of the two. The ramp reaches only
+       code 48 at ss_cold, so the high input there is 0.8 V.
+     - wake (every corner)
    * - S3
      - With slow MOS against low rppd, the held node at 0.8 V could start above the supply,
        and sign-off never crosses the corners.
@@ -168,8 +170,8 @@ below. Those not in this table stay in signoff/pending with the parts they need.
        cycle, against 480 on 8 cores in an hour.
      - fatal for CI
      - A channel cycle now costs about 2,400 Newton iterations, half the former count. Each
-       segment and wake is in the ledger with its cycles and CPU. The second wake input is
-       still outside sign-off (wake_low).
+       segment and wake is in the ledger with its cycles and CPU. Both wake inputs share one
+       run, the input alternating each sample.
      - the ledger in doc/review_runs.rst
    * - V3
      - The sense amplifier compared slow_out with slow_mid below its input pair's threshold,
@@ -230,6 +232,24 @@ covered as follows. Figures are schematic, from the runs named.
      - Starving devices of four 0.7 um fingers at the rail, arbiter inputs of 1.5 um. Step
        and arbiter sigma stay over their budgets; see vdl_mismatch in signoff/pending.
      - ``make stage-mismatch``, vdl arbiter_offset_sigma_ps and the DNL rows at five seeds
+   * - V6
+     - The one-shot's capacitor emptied only through 120 kohm, so after a 40 ns PD pulse the
+       boost never fired, and the boosted levels sat 45 to 200 mV from the static ones.
+     - serious
+     - pd empties the capacitor at once. Each boost generator copies its static generator's
+       units and reaches its line through a transmission gate, so boosted and static levels
+       agree within 1.1 mV, and the release moves vbc by 2.4 to 3.6 mV, inside its 1% band. The settled codes come from
+       the run's last six cycles once no bias line moves by more than 1 mV over them.
+     - wake_boost boost_levels and boost_after_short_pd (own rows, with a planted fault),
+       wake bias_settle (own row), ``make wake-short``
+   * - V8
+     - The power-down current was read only after a wake time, and the pin current could
+       cancel the vdd current.
+     - serious
+     - A power-down deck of its own puts every block on its own supply source and counts
+       the magnitudes of the vdd and pin currents. It runs before the wake, so its figures
+       stand when the wake fails.
+     - wake pd_current_ua with pd_BLOCK_ua at every corner
    * - V12
      - vp was generated and boosted but unused.
      - serious

@@ -400,13 +400,12 @@ because its history margin is smallest there.
 Unit benches outside sign-off
 -----------------------------
 
-``sampler_boost``, ``vernier_stage`` and ``wake_low`` have no row yet. ``make unit-benches``
-(or ``make unit-sampler_boost``, ``make unit-vernier_stage`` and ``make unit-wake_low``) runs
-each at tt, ss_cold and ff_hot through ``signoff sim`` on the schematic netlist and leaves
-each run's log in build/unit/BENCH. The first two use signoff's method=gear and reltol 1e-4
-with the deck's 2 ps step. Their last results follow, with ngspice's own analysis time as
-the CPU figure. ``wake_low`` wakes the whole channel near code 8 with the wake bench's
-settings, about 30 channel cycles a corner, and has not been run yet.
+``sampler_boost`` and ``vernier_stage`` have no row yet. ``make unit-benches`` (or ``make
+unit-sampler_boost`` and ``make unit-vernier_stage``) runs each at tt, ss_cold and ff_hot
+through ``signoff sim`` on the schematic netlist and leaves each run's log in
+build/unit/BENCH. Both use signoff's method=gear and reltol 1e-4 with the deck's 2 ps step.
+Their last results follow, with ngspice's own analysis time as the CPU figure. The wake after
+a short power-down (``make wake-short``) is under "Wake-up and power-down" below.
 
 ``sampler_boost``:
 
@@ -1535,3 +1534,149 @@ widened decision search and the tt supply term of 0.950 V, ran ``.ci/run`` the s
 minutes (make test 3,684 s) and ended SIGNOFF OPEN with exit 0, 22 of 32 rows passed and the
 rest on the pending list.
 
+
+Wake-up and power-down (V6, V8)
+-------------------------------
+
+The bias wakes through a boost generator on each of vn, vp, vbn and vbc. Each is a whole
+number of its static generator's units (18 for vn, 4 for vp, 16 for vbn and 64 for vbc),
+makes the static level on a node of its own, and is tied to its line by a transmission gate
+while the one-shot is high. The boost sources hang on pb_boost, a copy of pb with 15 units, so
+pb carries only the static gates. pd empties the one-shot's capacitor at once, and the timer's
+resistor has a driver of its own, so pdb carries no current. wake_boost runs the bias alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - largest boosted minus static level of vn, vp, vbn, vbc (mV)
+     - 0.70 (vbc)
+     - 0.63 (vbc)
+     - 1.10 (vbc)
+   * - boost after 40 ns / after 1 us of power-down (ns)
+     - 100.3 / 100.3
+     - 121.9 / 121.9
+     - 82.9 / 82.9
+   * - CPU (s)
+     - 9.6
+     - 9.8
+     - 11.2
+
+The wake run holds PD high for four cycles with the clock running, then alternates its input
+each sample between a level near code 55 and one near code 5, read off each corner's ramp in
+the clean-clone run of commit 50bb88a. That ramp reaches only code 48 at ss_cold, so the high
+input there is 0.8 V. The settled codes are the medians of each input's codes in the last six
+cycles, and they count only if no bias line moves by more than 1 mV over those cycles. Odd and
+even cycles are compared apart, because the alternating input leaves a ripple of up to 2 mV
+between them on vn, vp and vlift. Each line's settling is measured against the mean of those
+cycles. The wake time runs from pd crossing vdd/2 at the channel's pin, which comes 2.1 ns after
+the bench's source edge through its 1 kohm. A 40 ns power-down deck runs first, with every
+block of the channel on its own supply source, and gives pd_current_ua from the magnitudes of
+the vdd and pin currents over its last four cycles. Figures from ``signoff sim`` of the wake
+bench, schematic netlist, one corner a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - inputs high / low (V)
+     - 0.7714 / 0.4381
+     - 0.8 / 0.4095
+     - 0.673 / 0.4381
+   * - settled codes high / low
+     - 55 / 5
+     - 49 / 5
+     - 54 / 5
+   * - wake_high_ns / wake_low_ns
+     - 55.9 / 63.9
+     - 104.1 / 64.0
+     - 71.3 / 63.3
+   * - wake_ns (cycles)
+     - 63.9 (8)
+     - 104.1 (14)
+     - 71.3 (9)
+   * - settling of vn / vp / vbn / vbc / vlift / v0 (ns)
+     - 38 / 38 / 38 / 38 / 118 / 38
+     - 62 / 22 / 78 / 54 / 102 / 38
+     - 37 / 21 / 37 / 37 / 117 / 45
+   * - largest movement over the last six cycles (mV)
+     - 0.55 (vbc)
+     - 0.71 (vbc)
+     - 0.80 (vlift)
+   * - pd_current_ua
+     - 0.058
+     - 0.037
+     - 2.98
+   * - wake deck: Newton iterations, CPU (s)
+     - 68,575, 958.5
+     - 62,046, 881.8
+     - 65,089, 828.1
+   * - power-down deck: Newton iterations, CPU (s)
+     - 2,328, 45.3
+     - 2,267, 37.6
+     - 2,226, 33.0
+
+vlift is the last line to settle at every corner, from below, since it starts from its
+power-down level of about 75 mV. At ff_hot the power-down current splits as follows (uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bias
+     - clockgen
+     - vdl_array
+     - comparators
+     - discharges
+     - samplers
+     - iref pin
+     - total
+   * - 1.714
+     - 0.566
+     - 0.496
+     - 0.096
+     - 0.045
+     - 0.026
+     - -0.037
+     - 2.98
+
+The bias alone drew 0.57 uA in power-down at ff_hot before the boost generators and draws
+1.45 uA now. The long pb_boost sink, off with 1.32 V across it, leaks 0.7 uA of that, and the
+other boost devices about 0.2 uA. A switch in series with the sink cut that leakage, but its drop moved pb_boost
+by 1 to 3.6 mV and the boosted vn at ss_cold by 6 to 20 mV, so the leakage stays.
+
+``make wake-short`` wakes the channel the same way after 40 ns of power-down from the running
+state (PD high from 18 to 58 ns). Each corner ran once by ``signoff sim`` of wake_short,
+schematic netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settled codes high / low
+     - 56 / 5
+     - 49 / 5
+     - 54 / 4
+   * - wake_ns (cycles)
+     - 63.9 (8)
+     - 96.0 (13)
+     - 71.5 (9)
+   * - bias_settle_ns
+     - 85.9
+     - 102.0
+     - 101.4
+   * - Newton iterations, CPU (s)
+     - 73,557, 922.0
+     - 68,862, 924.7
+     - 69,788, 912.9
+
+The planted fault tests/faults/bias_timer_without_reset.patch leaves the boost off after the
+40 ns pulse, so wake_boost prints no boost_short_ratio and its rows fail (tt, checked by hand).

@@ -122,7 +122,8 @@ waveforms. A second clean clone, of commit 50bb88a with that list, ran `.ci/run`
 the first run. The sign-off runs six jobs at once, and the channel, vdl and arbiter commands each run up
 to two decks side by side.
 
-The benches that no row uses yet (sampler_boost, vernier_stage and wake_low) run at every
-corner by `make unit-benches`. `make stage-mismatch` runs 30 mismatch samples of the stage and
+The benches that no row uses yet (sampler_boost and vernier_stage) run at every corner by
+`make unit-benches`, and `make wake-short` wakes the channel at every corner after 40 ns of
+power-down from the running state. `make stage-mismatch` runs 30 mismatch samples of the stage and
 of the arbiter at tt and ss_cold.
 
