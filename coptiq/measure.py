@@ -2,8 +2,6 @@ from typing import NamedTuple
 
 import numpy as np
 
-FIRST_UNCLIPPED = 1
-LAST_UNCLIPPED = 62
 TOP_CODE = 63
 
 
@@ -86,14 +84,19 @@ def best_fit_deviation(x, y):
 def ramp_fit(codes):
     """Code error from the best-fit line of code against sample index.
 
-    Only samples whose codes are 1 to 62 are fitted, and each keeps its place
-    in the ramp, so clipped ends neither bend the line nor shift the indices.
+    The leading run of code 0 and the trailing run of code 63 are clipped by the
+    range and left out. Every sample between them is fitted in its place, so a 0
+    or 63 in mid-ramp (a sparkle) counts in the error.
     """
     codes = _codes(codes)
     index = np.arange(codes.size, dtype=float)
-    kept = (codes >= FIRST_UNCLIPPED) & (codes <= LAST_UNCLIPPED)
+    above_bottom = np.flatnonzero(codes > 0)
+    below_top = np.flatnonzero(codes < TOP_CODE)
+    first = above_bottom[0] if above_bottom.size else codes.size
+    stop = below_top[-1] + 1 if below_top.size else 0
+    kept = (index >= first) & (index < stop)
     if np.count_nonzero(kept) < 3:
-        raise MeasurementError(f"only {np.count_nonzero(kept)} samples have unclipped codes, at least 3 are needed")
+        raise MeasurementError(f"only {np.count_nonzero(kept)} samples lie between the clipped ends, at least 3 are needed")
     error = _line_residuals(index[kept], codes[kept])
     return RampFit(float(np.max(np.abs(error))), float(np.sqrt(np.mean(error**2))), int(np.count_nonzero(kept)))
 

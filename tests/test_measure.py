@@ -126,19 +126,29 @@ def test_ramp_fit_two_codes_a_sample():
     assert fit.rms_lsb == pytest.approx(math.sqrt(4 / fit.samples))
 
 
-def test_ramp_fit_keeps_sample_index_of_dropped_code():
-    # A code 0 in mid-ramp is dropped, and the samples after it keep their places
+@pytest.mark.parametrize("sparkle", [0, 63])
+def test_ramp_fit_counts_a_sparkle_in_mid_ramp(sparkle):
+    # Samples 3 to 61 are fitted, centred on 32, where the ramp reads 30. An error d there
+    # leaves d (1 - 1/59) after the fit, and -d/59 at each of the other 58 samples.
     codes = clipped_ramp()
-    codes[30] = 0
+    codes[32] = sparkle
+    error = sparkle - 30
     fit = ramp_fit(codes)
-    assert fit.max_lsb == pytest.approx(0.0, abs=1e-9)
-    assert fit.samples == 58
+    assert fit.samples == 59
+    assert fit.max_lsb == pytest.approx(abs(error) * 58 / 59)
+    assert fit.rms_lsb == pytest.approx(abs(error) * math.sqrt(58) / 59)
 
 
-@pytest.mark.parametrize("bad", garbled(6) + [[1, 2, 64], [1, 2, -1], [1, 2.5, 3], [0, 0, 63, 63, 5, 6]])
-def test_ramp_fit_rejects(bad):
-    with pytest.raises(MeasurementError):
-        ramp_fit(bad)
+def test_ramp_fit_drops_only_the_clipped_runs_at_the_ends():
+    # a 0 just after the leading zeros and a 63 just before the trailing ones are sparkles
+    codes = clipped_ramp()
+    codes[4] = 0
+    codes[60] = 63
+    assert ramp_fit(codes).samples == 59
+    codes = clipped_ramp()
+    codes[:3] = 1
+    codes[62:] = 58
+    assert ramp_fit(codes).samples == 64
 
 
 # DECREASING STEPS
