@@ -37,6 +37,10 @@ def _edge(columns, name, level, start, stop, direction="rise"):
 VTC_STEPPED = [(6 + 2 * step + 1, 0.4 + 0.025 * step) for step in range(17)]
 # each sample that follows a jump, and its neighbour at the same level that follows none
 VTC_HISTORY = [(41, 42), (44, 42), (43, 40), (45, 46)]
+# The held node rides on vlift, which falls for about 30 cycles from its operating point at
+# ss_cold, so the held levels are read late, at 0.4 V after 0.4 V and 0.8 V after 0.8 V.
+VTC_HELD_LOW = 42
+VTC_HELD_HIGH = 46
 
 
 def vtc(folder, vdd, vddd):
@@ -73,12 +77,25 @@ def vtc(folder, vdd, vddd):
         raise MeasurementError("the Vernier step is not positive")
 
     # held levels at 0.4 and 0.8 V, read as the discharge is enabled, against the replica trip point
-    high_hold = VTC_STEPPED[-1][0] * PERIOD + HOLD_OFFSET
-    low_start = _edge(columns, "v(dis)", half, low_hold, low_hold + 2e-9)
+    held_low_hold = VTC_HELD_LOW * PERIOD + HOLD_OFFSET
+    high_hold = VTC_HELD_HIGH * PERIOD + HOLD_OFFSET
+    low_start = _edge(columns, "v(dis)", half, held_low_hold, held_low_hold + 2e-9)
     high_start = _edge(columns, "v(dis)", half, high_hold, high_hold + 2e-9)
     held_low = value_at(time, columns["v(top_in)"], low_start)
     held_high = value_at(time, columns["v(top_in)"], high_start)
-    trip = value_at(time, columns["v(xbias.tr)"], low_hold)
+    trip = value_at(time, columns["v(xbias.tr)"], held_low_hold)
+
+    # vlift, read mid-track in every period, must have settled before the first held level
+    instants = np.arange(0, time[-1], PERIOD) + MID_TRACK
+    instants = instants[instants < time[-1]]
+    if "v(vlift)" not in columns:
+        raise MeasurementError("the waveform file has no v(vlift)")
+    lift = [value_at(time, columns["v(vlift)"], instant) for instant in instants]
+    lift_settled = settling_time(instants, lift, 0.0)
+    if math.isinf(lift_settled):
+        raise MeasurementError("vlift is still moving at the end of the run")
+    if lift_settled > min(held_low_hold, high_hold):
+        raise MeasurementError(f"vlift settles {lift_settled * 1e9:.1f} ns into the run, after the held levels are read")
 
     history = []
     for jumped, steady in VTC_HISTORY:
@@ -94,6 +111,8 @@ def vtc(folder, vdd, vddd):
         "code_gain": span / step,
         "first_transition_v": (step - intercept) / slope,
         "held_margin_mv": (held_low - trip) * 1e3,
+        "vlift_settle_ns": lift_settled * 1e9,
+        "vlift_v": lift[-1],
         "held_headroom_mv": (vdd - held_high) * 1e3,
         "trip_v": trip,
         "reference_edge_ns": (low_reference - low_hold) * 1e9,
