@@ -173,6 +173,17 @@ def test_wake_takes_the_later_run_and_counts_the_pin(tmp_path):
     assert figures["wake1_settle_vn_ns"] == pytest.approx(48.0)
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0), (0, 2, 1)])
+def test_wake_is_the_latest_of_several_runs_in_any_order(tmp_path, order):
+    # first good conversions held at 60, 140 and 100 ns; 140 ns is the latest, 122.05 ns after PD falls
+    runs = [wake_file(tmp_path / f"wake{index}.txt", good_from) for index, good_from in enumerate((55e-9, 135e-9, 95e-9))]
+    figures = wake([runs[index] for index in order], VDD, VDD)
+    assert figures["wake_ns"] == pytest.approx(140 + 16.05 - 34, abs=0.01)
+    assert figures["wake_cycles"] == 16
+    latest = order.index(1) + 1
+    assert figures[f"wake{latest}_ns"] == pytest.approx(figures["wake_ns"])
+
+
 def test_wake_without_pd_window_fails(tmp_path):
     first = wake_file(tmp_path / "wake1.txt", 95e-9)
     text = first.read_text().splitlines()
