@@ -7,8 +7,8 @@ import numpy as np
 
 from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
 from coptiq.readers import read_columns
-from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, read_instant,
-                           segment_holds)
+from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, UNDER_RANGE_WARM_UP, arrival, channel_segments,
+                           read_instant, segment_holds)
 from coptiq.waveform import first_crossing, value_at
 
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
@@ -150,6 +150,11 @@ def _average_current(columns, name, start, stop):
 
 ARBITER_DECISION = ("decision_slow", "decision_fast")  # equal at rest, apart by vdd once decided
 
+# Segments that share a sample are compared by stage 1's edge lag, which shows a bias that is
+# still settling long before a code moves. A settled channel repeats one level's lag to within
+# 0.002 LSB from cycle to cycle at tt, and a tenth of an LSB is allowed.
+OVERLAP_ALLOWED_LSB = 0.1
+
 
 def _apart(columns, stage):
     names = [f"v(xchannel.xvdl.xstage{stage}.xarb.{node})" for node in ARBITER_DECISION]
@@ -183,14 +188,35 @@ def _release(columns, stage, vdd, start, stop):
         raise MeasurementError(f"stage {stage} holds its decision from {start:g} to {stop:g}") from None
 
 
+def stage_one_lag(columns, vdd, hold):
+    """Converter edge less reference edge at stage 1, for the conversion held at hold."""
+    stop = hold + CAPTURE + PERIOD / 2
+    reference = _edge(columns, "v(xchannel.xvdl.slow1)", vdd / 2, hold, stop)
+    return _edge(columns, "v(xchannel.xvdl.fast1)", vdd / 2, hold, stop) - reference
+
+
+def lag_lsb(lags, codes):
+    """Lag of one code, from the least-squares line of code against lag over codes 1 to 62."""
+    lags = np.asarray(lags, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    inside = (codes > 0) & (codes < 63)
+    if np.count_nonzero(inside) < 3 or np.ptp(lags[inside]) == 0:
+        raise MeasurementError("too few codes inside the range to read the lag of one code")
+    slope = np.polyfit(lags[inside], codes[inside], 1)[0]
+    if slope <= 0:
+        raise MeasurementError("the codes do not rise with the converter lag")
+    return 1.0 / slope
+
+
 def channel(waves, vdd, vddd):
     """Ramp, power and capture figures of the channel segments, in ramp order, then the under-range run's code."""
     segments = channel_segments()
     if len(waves) != len(segments) + 1:
         raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments and the under-range run")
     waves, under_range = waves[:-1], waves[-1]
-    codes = {}
-    overlap = 0
+    codes, lags = {}, {}
+    shared = {first for first, _ in segments[1:]}
+    overlap_lags, overlap_codes = [], []
     powers, setup, hold_margin = [], [], []
     for path, (first, count) in zip(waves, segments):
         columns = _columns(path)
@@ -198,10 +224,13 @@ def channel(waves, vdd, vddd):
         for index, hold in enumerate(holds):
             code = code_at(columns, read_instant(hold), vddd)
             sample = first + index
-            if sample in codes:
-                overlap = max(overlap, abs(code - codes[sample]))
-            else:
-                codes[sample] = code
+            if sample in shared or 0 < code < 63:
+                lag = stage_one_lag(columns, vdd, hold)
+                if sample in shared and sample in lags:
+                    overlap_lags.append(abs(lag - lags[sample]))
+                    overlap_codes.append(abs(code - codes[sample]))
+                lags.setdefault(sample, lag)
+            codes.setdefault(sample, code)
         powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
         # capture: a conversion's last decision, and the first stage to give its decision up, against enc_clk
@@ -215,6 +244,9 @@ def channel(waves, vdd, vddd):
     ramp = [codes[sample] for sample in sorted(codes)]
     if len(ramp) != RAMP_SAMPLES:
         raise MeasurementError(f"the segments hold {len(ramp)} ramp samples, not {RAMP_SAMPLES}")
+    if len(overlap_lags) != len(shared):
+        raise MeasurementError(f"{len(overlap_lags)} of the {len(shared)} shared samples were converted by two segments")
+    lsb = lag_lsb([lags[sample] for sample in sorted(lags)], [codes[sample] for sample in sorted(lags)])
     fit = ramp_fit(ramp)
     figures = {f"code_{sample}": code for sample, code in enumerate(ramp)}
     figures.update({
@@ -222,11 +254,13 @@ def channel(waves, vdd, vddd):
         "ramp_error_max_lsb": fit.max_lsb,
         "ramp_error_rms_lsb": fit.rms_lsb,
         "fitted_samples": fit.samples,
-        "segment_overlap_lsb": overlap,
+        "segment_overlap_lsb": max(overlap_lags) / lsb - OVERLAP_ALLOWED_LSB,
+        "lag_lsb_ps": lsb * 1e12,
+        "segment_overlap_codes": max(overlap_codes),
         "power_mw": float(np.mean(powers)) * 1e3,
         "capture_setup_ns": min(setup) * 1e9,
         "capture_hold_ns": min(hold_margin) * 1e9,
-        "under_range_after_full": code_at(_columns(under_range), read_instant(segment_holds(2)[-1]), vddd),
+        "under_range_after_full": code_at(_columns(under_range), read_instant(segment_holds(2, UNDER_RANGE_WARM_UP)[-1]), vddd),
     })
     return figures
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from coptiq import post
 from coptiq.measure import MeasurementError
-from coptiq.timing import WARM_UP, channel_segments, read_instant, segment_holds
+from coptiq.timing import UNDER_RANGE_WARM_UP, WARM_UP, channel_segments, read_instant, segment_holds
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -126,14 +126,14 @@ def _last_read(last_hold):
     return read_instant(last_hold) + 1e-9
 
 
-def segment_values(first, count):
+def segment_values(first, count, warm_up=WARM_UP):
     """Parameters of the channel deck for one ramp segment."""
     return {
         "encoder_library": f'"{ENCODER_LIBRARY}"',
         "first_sample": first,
         "segment_samples": count,
-        "warm_up": WARM_UP,
-        "stop_time": f"{_last_read(segment_holds(count)[-1]):.4g}",
+        "warm_up": warm_up,
+        "stop_time": f"{_last_read(segment_holds(count, warm_up)[-1]):.4g}",
     }
 
 
@@ -144,7 +144,7 @@ UNDER_RANGE = (0.79, 0.2)
 
 
 def under_range_values():
-    values = segment_values(0, 2)
+    values = segment_values(0, 2, UNDER_RANGE_WARM_UP)
     values.update({"ramp_start": UNDER_RANGE[0], "ramp_end": UNDER_RANGE[1]})
     return values
 

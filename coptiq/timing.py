@@ -10,7 +10,11 @@ CAPTURE = 8.05e-9         # enc_clk edge that captures a conversion, after its h
 # segments in parallel, each from its own operating point.
 RAMP_SAMPLES = 64
 SEGMENT_STRIDE = 16       # each segment shares its last sample with the next
-WARM_UP = 2
+# From the operating point, v0 and vlift take about ten cycles to reach their levels under the
+# clock. Held at one ramp level, stage 1's lag after 10 cycles was within 0.004 LSB (tt) and
+# 0.03 LSB (ss_cold) of its lag 16 cycles later, against 0.24 and 0.16 LSB after 2 cycles.
+WARM_UP = 10
+UNDER_RANGE_WARM_UP = 2   # its codes are 0 and near 61, far from any code edge
 
 
 def arrival(hold):
@@ -23,9 +27,9 @@ def read_instant(hold):
     return arrival(hold) + PERIOD / 2
 
 
-def segment_holds(count):
+def segment_holds(count, warm_up=WARM_UP):
     """Hold edges of a segment's ramp samples, after its warm-up cycles."""
-    return [(WARM_UP + index) * PERIOD + HOLD_OFFSET for index in range(count)]
+    return [(warm_up + index) * PERIOD + HOLD_OFFSET for index in range(count)]
 
 
 def channel_segments():

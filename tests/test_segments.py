@@ -47,7 +47,7 @@ def test_channel_deck_gets_corner_nodesets_and_segment(tmp_path, corner):
     lines = deck.read_text().splitlines()
     assert lines[1:3] == [f".include {header}", f".include {netlist}"]
     assert lines[lines.index(".control") - 1] == nodesets[0]
-    assert f".param first_sample={first} segment_samples={count} warm_up=2 stop_time=1.611e-07" in lines
+    assert f".param first_sample={first} segment_samples={count} warm_up=10 stop_time=2.251e-07" in lines
     assert f'.param encoder_library="{segments.ENCODER_LIBRARY}"' in lines
     assert lines[-1] == ".end"
 
