@@ -37,10 +37,14 @@ def _edge(columns, name, level, start, stop, direction="rise"):
 VTC_STEPPED = [(6 + 2 * step + 1, 0.4 + 0.025 * step) for step in range(17)]
 # each sample that follows a jump, and its neighbour at the same level that follows none
 VTC_HISTORY = [(41, 42), (44, 42), (43, 40), (45, 46)]
-# The held node rides on vlift, which falls for about 30 cycles from its operating point at
-# ss_cold, so the held levels are read late, at 0.4 V after 0.4 V and 0.8 V after 0.8 V.
-VTC_HELD_LOW = 42
-VTC_HELD_HIGH = 46
+# The held node rides on vlift, which falls for about 20 cycles from its operating point and
+# then sits lower the higher the recent inputs. The held levels are therefore read in the
+# alternation, each where vlift works against it: 0.4 V right after 0.8 V, and 0.8 V right
+# after 0.4 V.
+VTC_ALTERNATION = 40
+VTC_HELD_LOW = 41
+VTC_HELD_HIGH = 43
+SETTLED_CYCLES = 4             # vlift within its settling band before the alternation
 
 
 def vtc(folder, vdd, vddd):
@@ -85,17 +89,17 @@ def vtc(folder, vdd, vddd):
     held_high = value_at(time, columns["v(top_in)"], high_start)
     trip = value_at(time, columns["v(xbias.tr)"], held_low_hold)
 
-    # vlift, read mid-track in every period, must have settled before the first held level
-    instants = np.arange(0, time[-1], PERIOD) + MID_TRACK
-    instants = instants[instants < time[-1]]
+    # vlift, read mid-track in every period up to the alternation, settled some cycles before it
     if "v(vlift)" not in columns:
         raise MeasurementError("the waveform file has no v(vlift)")
+    instants = np.arange(VTC_ALTERNATION + 1) * PERIOD + MID_TRACK
     lift = [value_at(time, columns["v(vlift)"], instant) for instant in instants]
     lift_settled = settling_time(instants, lift, 0.0)
     if math.isinf(lift_settled):
-        raise MeasurementError("vlift is still moving at the end of the run")
-    if lift_settled > min(held_low_hold, high_hold):
-        raise MeasurementError(f"vlift settles {lift_settled * 1e9:.1f} ns into the run, after the held levels are read")
+        raise MeasurementError("vlift is still moving when the alternation starts")
+    if lift_settled > instants[-1] - SETTLED_CYCLES * PERIOD:
+        raise MeasurementError(f"vlift settles {lift_settled * 1e9:.1f} ns into the run, "
+                               f"less than {SETTLED_CYCLES} cycles before the held levels are read")
 
     history = []
     for jumped, steady in VTC_HISTORY:
@@ -112,7 +116,7 @@ def vtc(folder, vdd, vddd):
         "first_transition_v": (step - intercept) / slope,
         "held_margin_mv": (held_low - trip) * 1e3,
         "vlift_settle_ns": lift_settled * 1e9,
-        "vlift_v": lift[-1],
+        "vlift_v": value_at(time, columns["v(vlift)"], VTC_HELD_LOW * PERIOD + MID_TRACK),
         "held_headroom_mv": (vdd - held_high) * 1e3,
         "trip_v": trip,
         "reference_edge_ns": (low_reference - low_hold) * 1e9,

@@ -113,8 +113,8 @@ def test_held_levels_are_read_late_against_the_trip_point():
     assert figures["held_margin_mv"] == pytest.approx((0.60 - TRIP) * 1e3, abs=1e-3)
     assert figures["held_headroom_mv"] == pytest.approx((VDD - 0.95) * 1e3, abs=1e-3)
     assert figures["trip_v"] == pytest.approx(TRIP)
-    # within 3 mV of its last reading once 0.075 exp(-t / 40 ns) < 3 mV, after 128.8 ns, which
-    # the mid-track reading at 130 ns is the first to see
+    # within 3 mV of its reading at 322 ns once 0.075 exp(-t / 40 ns) < 3 mV, after 128.8 ns,
+    # which the mid-track reading at 130 ns is the first to see
     assert figures["vlift_settle_ns"] == pytest.approx(130.0, abs=1e-6)
     assert figures["vlift_v"] == pytest.approx(0.2, abs=1e-4)
 
@@ -125,9 +125,11 @@ def test_a_held_node_below_the_trip_point_gives_a_negative_margin():
 
 
 def test_held_levels_read_before_vlift_settles_fail():
-    # a 75 mV drop at 345 ns is first seen settled at 346 ns, after sample 42's hold at 340 ns
-    with pytest.raises(MeasurementError, match="vlift settles 346.0 ns"):
-        vtc(write_vtc("late_lift", lift=lambda time: np.where(time < 345e-9, 0.275, 0.2)), VDD, VDD)
+    # vlift is read mid-track up to 322 ns, where the alternation starts, and must be settled by
+    # 290 ns: a 75 mV drop at 300 ns is first seen settled at 306 ns
+    with pytest.raises(MeasurementError, match="vlift settles 306.0 ns"):
+        vtc(write_vtc("late_lift", lift=lambda time: np.where(time < 300e-9, 0.275, 0.2)), VDD, VDD)
+    vtc(write_vtc("lift_in_time", lift=lambda time: np.where(time < 280e-9, 0.275, 0.2)), VDD, VDD)
     # 4.2 mV between the last two readings, 8 ns apart
     with pytest.raises(MeasurementError, match="still moving"):
         vtc(write_vtc("moving_lift", lift=lambda time: 0.275 - 0.2 * time / 378e-9), VDD, VDD)
