@@ -7,7 +7,7 @@ from pathlib import Path
 
 from coptiq import post
 from coptiq.measure import MeasurementError
-from coptiq.timing import UNDER_RANGE_WARM_UP, WARM_UP, channel_segments, read_instant, segment_holds
+from coptiq.timing import UNDER_RANGE_WARM_UP, channel_segments, read_instant, segment_holds, warm_up_cycles
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -126,8 +126,10 @@ def _last_read(last_hold):
     return read_instant(last_hold) + 1e-9
 
 
-def segment_values(first, count, warm_up=WARM_UP):
+def segment_values(first, count, warm_up=None):
     """Parameters of the channel deck for one ramp segment."""
+    if warm_up is None:
+        warm_up = warm_up_cycles()
     return {
         "encoder_library": f'"{ENCODER_LIBRARY}"',
         "first_sample": first,

@@ -1,3 +1,5 @@
+import os
+
 from coptiq.encoder import latency
 
 # CONVERSION
@@ -11,10 +13,18 @@ CAPTURE = 8.05e-9         # enc_clk edge that captures a conversion, after its h
 RAMP_SAMPLES = 64
 SEGMENT_STRIDE = 16       # each segment shares its last sample with the next
 # From the operating point, v0 and vlift take about ten cycles to reach their levels under the
-# clock. Held at one ramp level, stage 1's lag after 10 cycles was within 0.004 LSB (tt) and
-# 0.03 LSB (ss_cold) of its lag 16 cycles later, against 0.24 and 0.16 LSB after 2 cycles.
-WARM_UP = 10
-UNDER_RANGE_WARM_UP = 2   # its codes are 0 and near 61, far from any code edge
+# clock. Held at one ramp level for 32 cycles, stage 1's lag after W cycles was compared with
+# its lag 16 cycles later, as a segment's first sample is with the previous segment's last.
+# Each corner warms up for one cycle more than the first W from which the two stay within
+# 0.1 LSB. They then differ by at most 0.07, 0.6 and 0.4 ps (tt, ss_cold, ff_hot), against
+# 2.4, 2.1 and 4.0 ps after two cycles. A corner not listed takes the longest.
+WARM_UP = {"tt": 10, "ss_cold": 9, "ff_hot": 12}
+UNDER_RANGE_WARM_UP = 2   # the under-range run reads a code 0, far from any code edge
+
+
+def warm_up_cycles():
+    """Warm-up cycles of a ramp segment at the corner that signoff runs."""
+    return WARM_UP.get(os.environ.get("SIGNOFF_CORNER"), max(WARM_UP.values()))
 
 
 def arrival(hold):
@@ -27,8 +37,10 @@ def read_instant(hold):
     return arrival(hold) + PERIOD / 2
 
 
-def segment_holds(count, warm_up=WARM_UP):
+def segment_holds(count, warm_up=None):
     """Hold edges of a segment's ramp samples, after its warm-up cycles."""
+    if warm_up is None:
+        warm_up = warm_up_cycles()
     return [(warm_up + index) * PERIOD + HOLD_OFFSET for index in range(count)]
 
 

@@ -3,7 +3,7 @@ import pytest
 
 from coptiq.measure import MeasurementError
 from coptiq.post import CAPTURE, HOLD_OFFSET, OVERLAP_ALLOWED_LSB, PERIOD, arrival, channel, lag_lsb
-from coptiq.segments import UNDER_RANGE_WARM_UP, WARM_UP, channel_segments
+from coptiq.segments import UNDER_RANGE_WARM_UP, channel_segments, warm_up_cycles
 
 VDD = 1.2
 STEP = 5e-12
@@ -19,12 +19,13 @@ def chain_edge(since, edge, back):
 
 
 def segment_file(path, first, count, code_of, current=-1e-3, decisions=(1.5e-9, 5.0e-9), lag_error=None,
-                 warm_up=WARM_UP):
+                 warm_up=None):
     """A wrdata file of one channel segment: codes, enc_clk, supply current and two arbiters.
 
     Each conversion's converter edge trails the reference edge at stage 1 by (code + 0.5) LSB,
     plus lag_error(index) LSB for the segment's conversion index (warm-up cycles included).
     """
+    warm_up = warm_up_cycles() if warm_up is None else warm_up
     holds = [(warm_up + index) * PERIOD + HOLD_OFFSET for index in range(count)]
     stop = arrival(holds[-1]) + PERIOD
     time = np.arange(0.0, stop, STEP)
@@ -145,7 +146,7 @@ def test_one_decrease_is_counted_and_fitted(tmp_path):
 @pytest.mark.parametrize("error", [0.75, -0.75])
 def test_a_warm_up_error_below_one_code_is_seen_in_either_direction(tmp_path, error):
     waves = write_ramp(tmp_path, lambda sample: sample)
-    segment_file(waves[2], 32, 17, lambda sample: sample, lag_error=lambda index: error if index == WARM_UP else 0.0)
+    segment_file(waves[2], 32, 17, lambda sample: sample, lag_error=lambda index: error if index == warm_up_cycles() else 0.0)
     figures = channel(waves, VDD, VDD)
     assert figures["segment_overlap_codes"] == 0
     assert figures["segment_overlap_lsb"] == pytest.approx(0.75 - OVERLAP_ALLOWED_LSB, abs=0.01)
@@ -153,7 +154,7 @@ def test_a_warm_up_error_below_one_code_is_seen_in_either_direction(tmp_path, er
 
 def test_the_earlier_segment_of_a_pair_can_be_the_one_that_is_off(tmp_path):
     waves = write_ramp(tmp_path, lambda sample: sample)
-    last = WARM_UP + 16
+    last = warm_up_cycles() + 16
     segment_file(waves[1], 16, 17, lambda sample: sample, lag_error=lambda index: 0.5 if index == last else 0.0)
     assert channel(waves, VDD, VDD)["segment_overlap_lsb"] == pytest.approx(0.5 - OVERLAP_ALLOWED_LSB, abs=0.01)
 

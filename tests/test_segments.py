@@ -18,6 +18,7 @@ def corner(tmp_path, monkeypatch):
     netlist.write_text("* cells\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     return header, netlist
 
 
@@ -50,6 +51,19 @@ def test_channel_deck_gets_corner_nodesets_and_segment(tmp_path, corner):
     assert f".param first_sample={first} segment_samples={count} warm_up=10 stop_time=2.251e-07" in lines
     assert f'.param encoder_library="{segments.ENCODER_LIBRARY}"' in lines
     assert lines[-1] == ".end"
+
+
+@pytest.mark.parametrize("name, cycles", [("tt", 10), ("ss_cold", 9), ("ff_hot", 12), ("ff_cold", 12), (None, 12)])
+def test_each_corner_warms_up_for_its_own_cycles(monkeypatch, name, cycles):
+    # a corner without a measured warm-up takes the longest
+    if name is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", name)
+    values = segments.segment_values(16, 17)
+    assert values["warm_up"] == cycles
+    assert float(values["stop_time"]) == pytest.approx((cycles + 16) * 8e-9 + 4e-9 + 8.05e-9 + 8e-9 + 4e-9 + 1e-9, rel=1e-3)
+    assert segments.under_range_values()["warm_up"] == 2
 
 
 def test_under_range_deck_holds_a_high_then_a_low_sample(tmp_path, corner):
