@@ -155,9 +155,12 @@ def _average_current(columns, name, start, stop):
 ARBITER_DECISION = ("decision_slow", "decision_fast")  # equal at rest, apart by vdd once decided
 
 # Segments that share a sample are compared by stage 1's edge lag, which shows a bias that is
-# still settling long before a code moves. A settled channel repeats one level's lag to within
-# 0.002 LSB from cycle to cycle at tt, and a tenth of an LSB is allowed.
+# still settling long before a code moves. The warm-up may leave a tenth of an LSB. The lag read
+# from the written waveform also scatters by about 0.3 ps from sample to sample along a ramp,
+# though a settled channel repeats one held level to 0.01 ps, so three standard deviations of
+# the change from one sample to the next are allowed on top.
 OVERLAP_ALLOWED_LSB = 0.1
+OVERLAP_NOISE_SIGMAS = 3
 
 
 def _apart(columns, stage):
@@ -220,20 +223,25 @@ def channel(waves, vdd, vddd):
     waves, under_range = waves[:-1], waves[-1]
     codes, lags = {}, {}
     shared = {first for first, _ in segments[1:]}
-    overlap_lags, overlap_codes = [], []
+    overlap_lags, overlap_codes, lag_steps = [], [], []
     powers, setup, hold_margin = [], [], []
     for path, (first, count) in zip(waves, segments):
         columns = _columns(path)
         holds = segment_holds(count)
+        previous = None
         for index, hold in enumerate(holds):
             code = code_at(columns, read_instant(hold), vddd)
             sample = first + index
+            lag = None
             if sample in shared or 0 < code < 63:
                 lag = stage_one_lag(columns, vdd, hold)
                 if sample in shared and sample in lags:
                     overlap_lags.append(abs(lag - lags[sample]))
                     overlap_codes.append(abs(code - codes[sample]))
+                if previous is not None:
+                    lag_steps.append(lag - previous)
                 lags.setdefault(sample, lag)
+            previous = lag
             codes.setdefault(sample, code)
         powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
@@ -251,6 +259,9 @@ def channel(waves, vdd, vddd):
     if len(overlap_lags) != len(shared):
         raise MeasurementError(f"{len(overlap_lags)} of the {len(shared)} shared samples were converted by two segments")
     lsb = lag_lsb([lags[sample] for sample in sorted(lags)], [codes[sample] for sample in sorted(lags)])
+    if len(lag_steps) < 3:
+        raise MeasurementError("too few neighbouring samples inside the range to read the lag's scatter")
+    allowed = OVERLAP_ALLOWED_LSB + OVERLAP_NOISE_SIGMAS * float(np.std(lag_steps)) / lsb
     fit = ramp_fit(ramp)
     figures = {f"code_{sample}": code for sample, code in enumerate(ramp)}
     figures.update({
@@ -258,7 +269,8 @@ def channel(waves, vdd, vddd):
         "ramp_error_max_lsb": fit.max_lsb,
         "ramp_error_rms_lsb": fit.rms_lsb,
         "fitted_samples": fit.samples,
-        "segment_overlap_lsb": max(overlap_lags) / lsb - OVERLAP_ALLOWED_LSB,
+        "segment_overlap_lsb": max(overlap_lags) / lsb - allowed,
+        "segment_overlap_allowed_lsb": allowed,
         "lag_lsb_ps": lsb * 1e12,
         "segment_overlap_codes": max(overlap_codes),
         "power_mw": float(np.mean(powers)) * 1e3,

@@ -1,8 +1,11 @@
+import math
+
 import numpy as np
 import pytest
 
 from coptiq.measure import MeasurementError
-from coptiq.post import CAPTURE, HOLD_OFFSET, OVERLAP_ALLOWED_LSB, PERIOD, arrival, channel, lag_lsb
+from coptiq.post import (CAPTURE, HOLD_OFFSET, OVERLAP_ALLOWED_LSB, OVERLAP_NOISE_SIGMAS, PERIOD, arrival, channel,
+                         lag_lsb)
 from coptiq.segments import UNDER_RANGE_WARM_UP, channel_segments, warm_up_cycles
 
 VDD = 1.2
@@ -142,6 +145,13 @@ def test_one_decrease_is_counted_and_fitted(tmp_path):
 
 # SEGMENT OVERLAP
 # Segment 2 starts at sample 32, which segment 1 converts last, after its 16 other samples.
+# Samples 1 to 62 have lags, which give 61 steps from one sample to the next in a segment. A
+# single sample that is off by e LSB moves one of them, and their standard deviation becomes
+# e sqrt(60) / 61, three of which are allowed on top of the warm-up's tenth of an LSB.
+
+def allowed_with_one_sample_off(error):
+    return OVERLAP_ALLOWED_LSB + OVERLAP_NOISE_SIGMAS * abs(error) * math.sqrt(60) / 61
+
 
 @pytest.mark.parametrize("error", [0.75, -0.75])
 def test_a_warm_up_error_below_one_code_is_seen_in_either_direction(tmp_path, error):
@@ -149,14 +159,16 @@ def test_a_warm_up_error_below_one_code_is_seen_in_either_direction(tmp_path, er
     segment_file(waves[2], 32, 17, lambda sample: sample, lag_error=lambda index: error if index == warm_up_cycles() else 0.0)
     figures = channel(waves, VDD, VDD)
     assert figures["segment_overlap_codes"] == 0
-    assert figures["segment_overlap_lsb"] == pytest.approx(0.75 - OVERLAP_ALLOWED_LSB, abs=0.01)
+    assert figures["segment_overlap_allowed_lsb"] == pytest.approx(allowed_with_one_sample_off(error), abs=1e-3)
+    assert figures["segment_overlap_lsb"] == pytest.approx(0.75 - allowed_with_one_sample_off(error), abs=1e-3)
 
 
 def test_the_earlier_segment_of_a_pair_can_be_the_one_that_is_off(tmp_path):
     waves = write_ramp(tmp_path, lambda sample: sample)
     last = warm_up_cycles() + 16
     segment_file(waves[1], 16, 17, lambda sample: sample, lag_error=lambda index: 0.5 if index == last else 0.0)
-    assert channel(waves, VDD, VDD)["segment_overlap_lsb"] == pytest.approx(0.5 - OVERLAP_ALLOWED_LSB, abs=0.01)
+    figures = channel(waves, VDD, VDD)
+    assert figures["segment_overlap_lsb"] == pytest.approx(0.5 - allowed_with_one_sample_off(0.5), abs=1e-3)
 
 
 def test_a_shared_sample_that_reads_another_code_is_counted(tmp_path):
@@ -165,8 +177,15 @@ def test_a_shared_sample_that_reads_another_code_is_counted(tmp_path):
     segment_file(waves[3], 48, 16, lambda sample: sample + 2 if sample == 48 else sample)
     figures = channel(waves, VDD, VDD)
     assert figures["segment_overlap_codes"] == 2
-    assert figures["segment_overlap_lsb"] == pytest.approx(2 - OVERLAP_ALLOWED_LSB, abs=0.01)
+    assert figures["segment_overlap_lsb"] == pytest.approx(2 - allowed_with_one_sample_off(2), abs=1e-3)
     assert figures["code_48"] == 48
+
+
+def test_scatter_along_the_ramp_widens_the_allowance(tmp_path):
+    # every other conversion reads 0.1 LSB late, so the steps alternate 0.2 LSB about their mean
+    waves = write_ramp(tmp_path, lambda sample: sample, lag_error=lambda index: 0.1 * (index % 2))
+    figures = channel(waves, VDD, VDD)
+    assert figures["segment_overlap_allowed_lsb"] == pytest.approx(OVERLAP_ALLOWED_LSB + OVERLAP_NOISE_SIGMAS * 0.1, abs=2e-3)
 
 
 def test_a_shared_sample_without_its_converter_edge_fails(tmp_path):
