@@ -7,8 +7,8 @@ import numpy as np
 
 from coptiq.measure import MeasurementError, best_fit_deviation, decreasing_steps, ramp_fit, wake_time
 from coptiq.readers import read_columns
-from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, arrival, channel_segments, read_instant,
-                           segment_holds)
+from coptiq.timing import (CAPTURE, HOLD_OFFSET, PERIOD, RAMP_SAMPLES, UNDER_RANGE_WARM_UP, arrival, channel_segments,
+                           read_instant, segment_holds)
 from coptiq.waveform import crossings, first_crossing, value_at
 
 DISCHARGE_START = 0.22e-9  # held level is read just before the discharge starts
@@ -37,6 +37,14 @@ def _edge(columns, name, level, start, stop, direction="rise"):
 VTC_STEPPED = [(6 + 2 * step + 1, 0.4 + 0.025 * step) for step in range(17)]
 # each sample that follows a jump, and its neighbour at the same level that follows none
 VTC_HISTORY = [(41, 42), (44, 42), (43, 40), (45, 46)]
+# The held node rides on vlift, which falls for about 20 cycles from its operating point and
+# then sits lower the higher the recent inputs. The held levels are therefore read in the
+# alternation, each where vlift works against it: 0.4 V right after 0.8 V, and 0.8 V right
+# after 0.4 V.
+VTC_ALTERNATION = 40
+VTC_HELD_LOW = 41
+VTC_HELD_HIGH = 43
+SETTLED_CYCLES = 4             # vlift within its settling band before the alternation
 
 
 def vtc(folder, vdd, vddd):
@@ -73,12 +81,25 @@ def vtc(folder, vdd, vddd):
         raise MeasurementError("the Vernier step is not positive")
 
     # held levels at 0.4 and 0.8 V, read as the discharge is enabled, against the replica trip point
-    high_hold = VTC_STEPPED[-1][0] * PERIOD + HOLD_OFFSET
-    low_start = _edge(columns, "v(dis)", half, low_hold, low_hold + 2e-9)
+    held_low_hold = VTC_HELD_LOW * PERIOD + HOLD_OFFSET
+    high_hold = VTC_HELD_HIGH * PERIOD + HOLD_OFFSET
+    low_start = _edge(columns, "v(dis)", half, held_low_hold, held_low_hold + 2e-9)
     high_start = _edge(columns, "v(dis)", half, high_hold, high_hold + 2e-9)
     held_low = value_at(time, columns["v(top_in)"], low_start)
     held_high = value_at(time, columns["v(top_in)"], high_start)
-    trip = value_at(time, columns["v(xbias.tr)"], low_hold)
+    trip = value_at(time, columns["v(xbias.tr)"], held_low_hold)
+
+    # vlift, read mid-track in every period up to the alternation, settled some cycles before it
+    if "v(vlift)" not in columns:
+        raise MeasurementError("the waveform file has no v(vlift)")
+    instants = np.arange(VTC_ALTERNATION + 1) * PERIOD + MID_TRACK
+    lift = [value_at(time, columns["v(vlift)"], instant) for instant in instants]
+    lift_settled = settling_time(instants, lift, 0.0)
+    if math.isinf(lift_settled):
+        raise MeasurementError("vlift is still moving when the alternation starts")
+    if lift_settled > instants[-1] - SETTLED_CYCLES * PERIOD:
+        raise MeasurementError(f"vlift settles {lift_settled * 1e9:.1f} ns into the run, "
+                               f"less than {SETTLED_CYCLES} cycles before the held levels are read")
 
     history = []
     for jumped, steady in VTC_HISTORY:
@@ -94,6 +115,8 @@ def vtc(folder, vdd, vddd):
         "code_gain": span / step,
         "first_transition_v": (step - intercept) / slope,
         "held_margin_mv": (held_low - trip) * 1e3,
+        "vlift_settle_ns": lift_settled * 1e9,
+        "vlift_v": value_at(time, columns["v(vlift)"], VTC_HELD_LOW * PERIOD + MID_TRACK),
         "held_headroom_mv": (vdd - held_high) * 1e3,
         "trip_v": trip,
         "reference_edge_ns": (low_reference - low_hold) * 1e9,
@@ -131,6 +154,14 @@ def _average_current(columns, name, start, stop):
 
 ARBITER_DECISION = ("decision_slow", "decision_fast")  # equal at rest, apart by vdd once decided
 
+# Segments that share a sample are compared by stage 1's edge lag, which shows a bias that is
+# still settling long before a code moves. The warm-up may leave a tenth of an LSB. The lag read
+# from the written waveform also scatters by about 0.3 ps from sample to sample along a ramp,
+# though a settled channel repeats one held level to 0.01 ps, so three standard deviations of
+# the change from one sample to the next are allowed on top.
+OVERLAP_ALLOWED_LSB = 0.1
+OVERLAP_NOISE_SIGMAS = 3
+
 
 def _apart(columns, stage):
     names = [f"v(xchannel.xvdl.xstage{stage}.xarb.{node})" for node in ARBITER_DECISION]
@@ -164,25 +195,54 @@ def _release(columns, stage, vdd, start, stop):
         raise MeasurementError(f"stage {stage} holds its decision from {start:g} to {stop:g}") from None
 
 
+def stage_one_lag(columns, vdd, hold):
+    """Converter edge less reference edge at stage 1, for the conversion held at hold."""
+    stop = hold + CAPTURE + PERIOD / 2
+    reference = _edge(columns, "v(xchannel.xvdl.slow1)", vdd / 2, hold, stop)
+    return _edge(columns, "v(xchannel.xvdl.fast1)", vdd / 2, hold, stop) - reference
+
+
+def lag_lsb(lags, codes):
+    """Lag of one code, from the least-squares line of code against lag over codes 1 to 62."""
+    lags = np.asarray(lags, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    inside = (codes > 0) & (codes < 63)
+    if np.count_nonzero(inside) < 3 or np.ptp(lags[inside]) == 0:
+        raise MeasurementError("too few codes inside the range to read the lag of one code")
+    slope = np.polyfit(lags[inside], codes[inside], 1)[0]
+    if slope <= 0:
+        raise MeasurementError("the codes do not rise with the converter lag")
+    return 1.0 / slope
+
+
 def channel(waves, vdd, vddd):
     """Ramp, power and capture figures of the channel segments, in ramp order, then the under-range run's code."""
     segments = channel_segments()
     if len(waves) != len(segments) + 1:
         raise MeasurementError(f"{len(waves)} waveform files for {len(segments)} segments and the under-range run")
     waves, under_range = waves[:-1], waves[-1]
-    codes = {}
-    overlap = 0
+    codes, lags = {}, {}
+    shared = {first for first, _ in segments[1:]}
+    overlap_lags, overlap_codes, lag_steps = [], [], []
     powers, setup, hold_margin = [], [], []
     for path, (first, count) in zip(waves, segments):
         columns = _columns(path)
         holds = segment_holds(count)
+        previous = None
         for index, hold in enumerate(holds):
             code = code_at(columns, read_instant(hold), vddd)
             sample = first + index
-            if sample in codes:
-                overlap = max(overlap, abs(code - codes[sample]))
-            else:
-                codes[sample] = code
+            lag = None
+            if sample in shared or 0 < code < 63:
+                lag = stage_one_lag(columns, vdd, hold)
+                if sample in shared and sample in lags:
+                    overlap_lags.append(abs(lag - lags[sample]))
+                    overlap_codes.append(abs(code - codes[sample]))
+                if previous is not None:
+                    lag_steps.append(lag - previous)
+                lags.setdefault(sample, lag)
+            previous = lag
+            codes.setdefault(sample, code)
         powers.append(-_average_current(columns, "i(vdd)", holds[0], holds[-1] + PERIOD) * vdd)
 
         # capture: a conversion's last decision, and the first stage to give its decision up, against enc_clk
@@ -196,6 +256,12 @@ def channel(waves, vdd, vddd):
     ramp = [codes[sample] for sample in sorted(codes)]
     if len(ramp) != RAMP_SAMPLES:
         raise MeasurementError(f"the segments hold {len(ramp)} ramp samples, not {RAMP_SAMPLES}")
+    if len(overlap_lags) != len(shared):
+        raise MeasurementError(f"{len(overlap_lags)} of the {len(shared)} shared samples were converted by two segments")
+    lsb = lag_lsb([lags[sample] for sample in sorted(lags)], [codes[sample] for sample in sorted(lags)])
+    if len(lag_steps) < 3:
+        raise MeasurementError("too few neighbouring samples inside the range to read the lag's scatter")
+    allowed = OVERLAP_ALLOWED_LSB + OVERLAP_NOISE_SIGMAS * float(np.std(lag_steps)) / lsb
     fit = ramp_fit(ramp)
     figures = {f"code_{sample}": code for sample, code in enumerate(ramp)}
     figures.update({
@@ -203,11 +269,14 @@ def channel(waves, vdd, vddd):
         "ramp_error_max_lsb": fit.max_lsb,
         "ramp_error_rms_lsb": fit.rms_lsb,
         "fitted_samples": fit.samples,
-        "segment_overlap_lsb": overlap,
+        "segment_overlap_lsb": max(overlap_lags) / lsb - allowed,
+        "segment_overlap_allowed_lsb": allowed,
+        "lag_lsb_ps": lsb * 1e12,
+        "segment_overlap_codes": max(overlap_codes),
         "power_mw": float(np.mean(powers)) * 1e3,
         "capture_setup_ns": min(setup) * 1e9,
         "capture_hold_ns": min(hold_margin) * 1e9,
-        "under_range_after_full": code_at(_columns(under_range), read_instant(segment_holds(2)[-1]), vddd),
+        "under_range_after_full": code_at(_columns(under_range), read_instant(segment_holds(2, UNDER_RANGE_WARM_UP)[-1]), vddd),
     })
     return figures
 
