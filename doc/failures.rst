@@ -316,3 +316,56 @@ driver's kick. MIMs of 2 to 3 fF from the opposite driver's input onto lift, lif
 2 fF MIM from trk_n to trkb and a 6 um lift dummy each moved their node by 1 mV or less and
 were dropped. At ff_hot the supply equals the 1.32 V limit, so the sampler stress row stays
 open at 1.415 V.
+
+Wake boost fingers off their static levels
+------------------------------------------
+
+Boost fingers with switches in their sources lost current to the switch drop, so the boosted
+levels sat 45 to 200 mV from the static ones (vn 601 against 676 mV at tt, 658 against 872 mV
+at ss_cold). Switching the sources at their gates instead kicked vn by +51 mV, vbc by +43 mV and
+vp by -45 mV at the end of the boost, because a source stayed on for the nanosecond its gate
+took to turn off. Each line now has a boost generator of whole static units that makes the
+static level on a node of its own, tied to the line by a transmission gate while the one-shot
+is high (wake_boost: within 1.1 mV at every corner). Matching switches in the static branches
+moved every static level by 8 mV and were reverted. The 0.5 um gate on nref took about 50 ns
+at ss_cold and the 4 um gate on vbn about 40 ns, so they grew, and the one-shot's 120 kohm
+ended before vbn had settled at ss_cold, so it grew to 168 kohm.
+
+Power-down current of the boost generators
+------------------------------------------
+
+The boost generators' pb copy leaks about 0.7 uA at ff_hot with 1.32 V across its long sink, and
+the power-down current rose from 2.05 to 2.98 uA (wake, ff_hot). A series switch on that sink
+cut the leakage but moved the boosted vn by 6 to 20 mV at ss_cold and was reverted. The row's
+5 uA still holds.
+
+Wake settled code from a rippling line
+--------------------------------------
+
+With the input alternating between two codes each sample, the bias lines ripple by up to 2 mV
+at the two-cycle rate, and the first stillness check read that ripple as movement. Odd and
+even cycles are now compared apart. Gating the vn replica's switch from pdb, which also drove
+the one-shot's resistor, pulled pdb low during the boost and left vn 4.5 mV high in the tt
+wake; the resistor now has a driver of its own.
+
+Ramp segments that started away from their running bias
+-------------------------------------------------------
+
+From the operating point, v0 and vlift take about ten cycles to reach their levels under the
+clock, so after the former two warm-up cycles a segment's first sample read stage 1's lag 2.4,
+2.1 and 4.0 ps away from its neighbour's at tt, ss_cold and ff_hot. One warm-up of 10 cycles
+still left ff_hot 0.77 ps away. The segments now warm up for 10, 9 and 12 cycles and the
+overlap is a row. A fixed 0.1 LSB allowance alone failed on the lag's own scatter of about
+0.3 ps from sample to sample, so three standard deviations of it are allowed on top. Reading
+each conversion's lag from stage 64 failed at ss_cold, where the slow edge never reaches stage
+64 at low codes, so the lag is divided by the ramp's fitted lag per code. The later segment
+still reads higher at all nine shared samples, by up to 1.62 ps, which the held-level warm-up
+leaves; a warm-up on the ramp's own preceding samples has not been tried.
+
+Held margin read before vlift settled
+-------------------------------------
+
+vtc read the held margin at sample 7, before vlift had settled. Read with settling judged over
+the whole run, vlift moved with the alternating input and never counted as settled. The margin
+is now read at 0.4 V right after 0.8 V and the headroom at 0.8 V right after 0.4 V, with vlift
+settled four cycles earlier (156 mV at tt against 177 mV before).
