@@ -239,8 +239,8 @@ covered as follows. Figures are schematic, from the runs named.
      - serious
      - pd empties the capacitor at once. Each boost generator copies its static generator's
        units and reaches its line through a transmission gate, so boosted and static levels
-       agree within 1.1 mV, and the release moves vbc by 2.4 to 3.6 mV, inside its 1% band. The settled codes come from
-       the run's last six cycles once no bias line moves by more than 1 mV over them.
+       agree within 1.1 mV, and the release moves vbc by 2.4 to 3.6 mV, inside its 1% band.
+       The settled codes come from the run's last six cycles once no bias line moves by more than 1 mV over them.
      - wake_boost boost_levels and boost_after_short_pd (own rows, with a planted fault),
        wake bias_settle (own row), ``make wake-short``
    * - V8
@@ -251,6 +251,33 @@ covered as follows. Figures are schematic, from the runs named.
        the magnitudes of the vdd and pin currents. It runs before the wake, so its figures
        stand when the wake fails.
      - wake pd_current_ua with pd_BLOCK_ua at every corner
+   * - V7
+     - vlift drifted for about ten cycles after the operating point while the ramp segments
+       warmed up for two, and vtc read the held margin before vlift settled.
+     - serious
+     - The segments warm up for 10, 9 and 12 cycles at tt, ss_cold and ff_hot, chosen from a
+       32-cycle run at one ramp level, and the overlapping samples are a row. vtc reads the
+       held margin after 0.8 V and the headroom after 0.4 V, with vlift settled four cycles
+       earlier. vlift itself still takes about 100 ns to reach its running level.
+     - channel segment_overlap (own row, every corner), vtc vlift_settle_ns, wake
+       bias_settle
+   * - V9
+     - ramp_fit dropped every 0 and 63, and post.vtc and the worst of several wakes had no
+       tests in both orders.
+     - serious
+     - ramp_fit drops only the leading zeros and the trailing 63s. Known-answer tests cover
+       post.vtc from written waveforms, a mid-ramp sparkle, and the later of the two wake
+       inputs in either order.
+     - tests/test_measure.py, tests/test_vtc.py, tests/test_wake.py
+   * - V10
+     - The bootstrap devices saw 1.35 V and the bottom-plate switches about 1.4 V at ff_hot,
+       and the unit benches drove vlift from an ideal source.
+     - serious
+     - The gate cascode sits in an isolated p-well, the lift pull-up no longer floats, and
+       the unit benches take vlift from the bias. The worst terminal pair reads 1.29, 1.25
+       and 1.42 V at tt, ss_cold and ff_hot, the excess at ff_hot from the clock nodes'
+       overshoot at their edges. Open in signoff/pending.
+     - sampler_stress (own row, ff_hot)
    * - V12
      - vp was generated and boosted but unused.
      - serious
