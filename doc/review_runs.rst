@@ -1931,3 +1931,55 @@ schematic netlist:
 
 The planted fault tests/faults/bias_timer_without_reset.patch leaves the boost off after the
 40 ns pulse, so wake_boost prints no boost_short_ratio and its rows fail (tt, checked by hand).
+
+Crossed corners
+---------------
+
+``make review-crossed`` runs each block's shortest bench through ``signoff sim`` at seven corners
+that signoff/crossed.toml adds to the locked three: ss MOS with bcs passives at 1.08 V and
+-20 C (ss_cold_bcs), ff MOS with bcs passives at 1.08 V and 105 C (ff_hot_low), ff MOS with wcs
+passives at 1.32 V and 105 C (ff_hot_wcs), and sf and fs MOS with typical passives at 1.08 V and
+-20 C and at 1.32 V and 105 C. Schematic, one run each, after the wake and sampler changes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
+     - worst crossed corner
+     - range over the seven
+   * - bias_op, vp (V)
+     - 0.086 at ss_cold_bcs
+     - 0.086 to 0.561
+   * - clockgen, bottom plate ahead of the top switch (ps)
+     - 63.7 at ff_hot_wcs
+     - 63.7 to 130.9
+   * - clockgen, power (uW)
+     - 163.5 at ff_hot_wcs
+     - 94.8 to 163.5
+   * - sampler_ron, on-resistance (ohm)
+     - 280.8 at ss_cold_bcs
+     - 124.1 to 280.8
+   * - sampler_boost, boost_vmax_v (V)
+     - 1.368 at sf_hot_high
+     - 1.108 to 1.368
+   * - vtc, converter deviation from best fit (ps)
+     - 2.98 at ss_cold_bcs
+     - 1.96 to 2.98
+   * - vtc, span (ps)
+     - 571 at ss_cold_bcs, 705 at ff_hot_wcs
+     - 571 to 705
+   * - vtc, code gain
+     - 44.4 at ss_cold_bcs, 83.4 at ff_hot_wcs
+     - 44.4 to 83.4
+   * - vernier_stage, slow cell (ps)
+     - 109.8 at ss_cold_bcs
+     - 57.1 to 109.8
+   * - vernier_stage, starved nodes short of the rail after a 320 ps release (mV)
+     - 75.6 at ss_cold_bcs
+     - 3.6 to 75.6
+
+No block stopped working at a crossed corner, and every row of clockgen, sampler_ron and vtc
+held. The three 1.32 V corners repeat ff_hot's boost overshoot (1.34 to 1.37 V), which the
+sampler_stress row keeps open. With the passives crossed, the cap_cmim corner no longer
+cancels in the step, so the code gain spreads from 44.4 to 83.4 against 51.3 to 79.5 on the
+locked corners, and the span stretch goal misses at ss_cold_bcs and ff_hot_wcs.
