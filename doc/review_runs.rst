@@ -1980,6 +1980,8 @@ passives at 1.32 V and 105 C (ff_hot_wcs), and sf and fs MOS with typical passiv
 
 No block stopped working at a crossed corner, and every row of clockgen, sampler_ron and vtc
 held. The three 1.32 V corners repeat ff_hot's boost overshoot (1.34 to 1.37 V), which the
-sampler_stress row keeps open. With the passives crossed, the cap_cmim corner no longer
-cancels in the step, so the code gain spreads from 44.4 to 83.4 against 51.3 to 79.5 on the
-locked corners, and the span stretch goal misses at ss_cold_bcs and ff_hot_wcs.
+sampler_stress row keeps open. With the passives crossed, the span follows the sampling
+capacitor (571 ps at ss_cold_bcs against 683 ps at ss_cold) while the step moves by only 4%
+(12.9 against 13.3 ps), because the step follows the MOS corner more than its own capacitor.
+The code gain therefore spreads from 44.4 to 83.4, against 51.3 to 79.5 on the locked corners,
+and the span stretch goal misses at ss_cold_bcs and ff_hot_wcs.
