@@ -2,11 +2,10 @@
 .subckt clockgen clk pd trk trkb bot botb lift liftb dis en enc_clk rel vdd vss
 
 * CLOCK GATE
-xgatena hold clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xgatena hold clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ first gate, pd forces track; 2 um and 5 um drive the track and enable logic and the encoder clock chain
 xgatenb hold pd vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xgatepa gate_mid clk vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xgatepb hold pd gate_mid vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* first gate, pd forces track; 2 um / 5 um drives the track and enable logic and the encoder clock chain
 
 * BOTTOM-PLATE PHASE
 * clk reaches bot in two stages because bot sets the sampling instant
@@ -77,9 +76,8 @@ xenlpc en clk enl_mid vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd
 xdis1n dis_n en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdis1p dis_n en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dis trails en by two stages, after the lift has settled
-xdis_drvn dis dis_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xdis_drvn dis dis_n vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 1.5 um and 3 um for two discharge inputs and the route
 xdis_drvp dis dis_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 1.5 um / 3 um for two discharge inputs and the route
 
 * ENCODER CLOCK
 xencna enc_clk clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
