@@ -10,18 +10,6 @@ from coptiq.timing import channel_segments
 CASE = Path(__file__).parent / "cases" / "declared_params.sp"
 
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    return header, netlist
-
-
 def test_declared_values_are_replaced_in_place():
     lines = CASE.read_text().splitlines()
     changed = segments.set_parameters(lines, {"count": 1, "stop_time": "4.13e-08", "library": '"/lib/x.so"'})

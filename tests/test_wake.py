@@ -189,16 +189,6 @@ def test_settling_to_a_given_final_level():
 
 # DECKS
 
-@pytest.fixture
-def corner(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
-    header.write_text("* tt\n")
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-
-
 def test_each_corner_wakes_between_its_own_inputs(tmp_path, corner):
     for name, (high, low) in segments.WAKE_INPUTS.items():
         assert 0.4 <= low < high <= 0.8
