@@ -65,9 +65,10 @@ MIDDLE_STAGE = 32  # where the restoring inverter's trip point is read
 ARBITER_OPTIONS = "klu method=gear reltol=1e-4"
 SEARCH_SPAN = 8e-12  # more than five times the offset sigma at tt
 SEARCH_STEPS = 8
-# The two ends of a final bracket saw tap differences up to 0.12 ps apart although their inputs
-# differ by 0.02 ps, from the interpolated crossings and the decision's kickback onto the taps.
-SEARCH_TOLERANCE = 0.25e-12
+# The two ends of a final bracket hold opposite decisions, and each decision kicks back onto its
+# own taps before they cross vdd/2, so the tap difference jumps at the flip point. The jump reached
+# 0.253 ps at ss_cold, and the tolerance is the 0.5 ps that the kickback row allows.
+SEARCH_TOLERANCE = 0.5e-12
 UNDECIDED = -1
 PREVIOUS_MARGIN = 30e-12
 # Every copy is released before the first pulse and again between the pulses, as the line is.

@@ -369,3 +369,13 @@ vtc read the held margin at sample 7, before vlift had settled. Read with settli
 the whole run, vlift moved with the alternating input and never counted as settled. The margin
 is now read at 0.4 V right after 0.8 V and the headroom at 0.8 V right after 0.4 V, with vlift
 settled four cycles earlier (156 mV at tt against 177 mV before).
+
+Arbiter search bracket wider than its tolerance
+-----------------------------------------------
+
+At ss_cold, seed 3 of the vdl bench gave no DNL, because the final bracket of arbiter 10 spanned
+0.253 ps of tap difference against a tolerance of 0.25 ps. Each end of a final bracket holds the
+opposite decision, and the winning input device kicks back onto its own tap before that tap
+crosses vdd/2, so the tap difference jumps at the flip point however fine the bisection. The
+tolerance is now the 0.5 ps that the kickback row allows, and the flip point stays the middle
+of the bracket.

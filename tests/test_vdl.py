@@ -417,6 +417,30 @@ def test_only_an_arbiter_near_a_range_end_runs_at_the_end():
     assert found[3] == pytest.approx(19.99e-12, abs=0.1e-12)
 
 
+def kicked(flips, jump):
+    """Arbiters whose decision moves their own taps by jump, a 1 one way and a 0 the other."""
+    decide, _ = arbiters(flips)
+
+    def kicked_decide(differences, only=None):
+        held, taps = decide(differences, only)
+        return held, taps + np.where(held == 1, jump / 2, -jump / 2)
+
+    return kicked_decide
+
+
+def test_a_kickback_jump_within_the_tolerance_centres_the_flip_point():
+    flips = np.zeros(vdl.STAGES)
+    found, widths = vdl.search_flips(kicked(flips, 0.3e-12), np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
+    assert np.all(widths == pytest.approx(0.3e-12, abs=0.2e-12))
+    assert found == pytest.approx(flips, abs=0.1e-12)
+
+
+def test_a_bracket_wider_than_the_kickback_row_fails():
+    flips = np.zeros(vdl.STAGES)
+    with pytest.raises(MeasurementError, match="span more than 0.5 ps"):
+        vdl.search_flips(kicked(flips, 0.6e-12), np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
+
+
 def test_the_search_fails_unless_it_brackets_every_flip_point():
     flips = np.zeros(vdl.STAGES)
     flips[22] = 25e-12
@@ -543,20 +567,6 @@ def test_an_undecided_arbiter_at_a_range_end_fails():
 
     with pytest.raises(MeasurementError, match="arbiters 31$"):
         vdl.search_flips(undecided, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
-
-
-def test_a_search_whose_final_bracket_spreads_fails():
-    flips = np.zeros(vdl.STAGES)
-    decide, _ = arbiters(flips)
-
-    def kicked(differences, only=None):
-        held, taps = decide(differences, only)
-        chosen = np.arange(vdl.STAGES) if only is None else np.asarray(only)
-        taps = taps + np.where(held == 1, 0.0, 0.6e-12) * (chosen == 9)
-        return held, taps
-
-    with pytest.raises(MeasurementError, match="arbiters 10 span"):
-        vdl.search_flips(kicked, np.full(vdl.STAGES, -10e-12), np.full(vdl.STAGES, 30e-12))
 
 
 # CONVERTER SPAN
