@@ -67,7 +67,8 @@ SEARCH_SPAN = 8e-12  # more than five times the offset sigma at tt
 SEARCH_STEPS = 8
 # The two ends of a final bracket hold opposite decisions, and each decision kicks back onto its
 # own taps before they cross vdd/2, so the tap difference jumps at the flip point. The jump reached
-# 0.253 ps at ss_cold, and the tolerance is the 0.5 ps that the kickback row allows.
+# 0.253 ps at ss_cold. The tolerance is the 0.5 ps that the kickback row allows the same input
+# devices' kick onto the next stage.
 SEARCH_TOLERANCE = 0.5e-12
 UNDECIDED = -1
 PREVIOUS_MARGIN = 30e-12

@@ -377,5 +377,5 @@ At ss_cold, seed 3 of the vdl bench gave no DNL, because the final bracket of ar
 0.253 ps of tap difference against a tolerance of 0.25 ps. Each end of a final bracket holds the
 opposite decision, and the winning input device kicks back onto its own tap before that tap
 crosses vdd/2, so the tap difference jumps at the flip point however fine the bisection. The
-tolerance is now the 0.5 ps that the kickback row allows, and the flip point stays the middle
-of the bracket.
+tolerance is now 0.5 ps, the bound that the kickback row sets on the same input devices' kick
+onto the next stage, and the flip point stays the middle of the bracket.
