@@ -21,6 +21,23 @@ def _text(source):
     return source
 
 
+def netlist_lines(text, comments=False):
+    """SPICE lines with continuations joined and end-of-line comments cut; comment lines with comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$(\s|$)", raw, maxsplit=1)[0].rstrip()
+        stripped = line.strip()
+        if not stripped or (stripped.startswith("*") and not comments):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasurementError("the netlist begins with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def read_figures(source):
     """{name: value} of the 'name = number' lines of a log, the last value of each name.
 

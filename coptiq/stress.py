@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from coptiq.measure import MeasurementError
-from coptiq.readers import read_columns
+from coptiq.readers import netlist_lines, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent
 WAVES = "stress.txt"
@@ -53,30 +53,14 @@ class Device(NamedTuple):
     group: str
 
 
-def _logical_lines(text):
-    """Lines with continuations joined and end-of-line comments cut, comment lines kept."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].split("$")[0].strip()
-        elif line.startswith("*"):
-            lines.append(line)
-        else:
-            lines.append(line.split("$")[0].rstrip())
-    return lines
-
-
 def subcircuits(text):
     """{name: (ports, [Device])} of the instances in each subcircuit of a netlist.
 
     A comment line in capitals names the group of the devices below it.
     """
     found, current = {}, None
-    for line in _logical_lines(text):
+    for line in netlist_lines(text, comments=True):
         words = line.split()
-        if not words:
-            continue
         head = words[0].lower()
         if head == ".subckt":
             current = (words[1].lower(), [word.lower() for word in words[2:] if "=" not in word], [])
@@ -108,10 +92,8 @@ def subcircuits(text):
 def instances(text, cells):
     """[(instance, cell, {port: net})] of the top-level instances of the given cells in a deck."""
     found, inside = [], False
-    for line in _logical_lines(text):
+    for line in netlist_lines(text):
         words = line.split()
-        if not words or line.startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt":
             inside = True

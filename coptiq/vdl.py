@@ -11,7 +11,7 @@ from coptiq import segments
 from coptiq import post
 from coptiq.post import ARBITER_DECISION
 from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
-from coptiq.readers import read_columns
+from coptiq.readers import netlist_lines, read_columns
 from coptiq.timing import HOLD_OFFSET, PERIOD
 from coptiq.waveform import crossings, value_at
 
@@ -123,21 +123,6 @@ class Cell(NamedTuple):
     elements: tuple
 
 
-def _logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s\$(\s|$)", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasurementError("the netlist begins with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def _instance(line):
     tokens = line.lower().split()
     named = next((index for index, token in enumerate(tokens) if "=" in token), len(tokens))
@@ -150,7 +135,7 @@ def read_cells(text):
     """{name: Cell} of every subcircuit in a netlist."""
     cells = {}
     current = None
-    for line in _logical_lines(text):
+    for line in netlist_lines(text):
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
             if current is not None:
@@ -211,7 +196,7 @@ def array_layout(cells, bench_text):
     if ARRAY_CELL not in cells:
         raise MeasurementError(f"the netlist has no subcircuit {ARRAY_CELL}")
     array = cells[ARRAY_CELL]
-    top = [_instance(line) for line in _logical_lines(bench_text) if line.lower().startswith(ARRAY + " ")]
+    top = [_instance(line) for line in netlist_lines(bench_text) if line.lower().startswith(ARRAY + " ")]
     if len(top) != 1:
         raise MeasurementError(f"the bench deck holds {len(top)} instances named {ARRAY}, not one")
     outer = dict(zip(array.ports, top[0].nets))
