@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from coptiq.measure import MeasurementError
-from coptiq.readers import read_figures, read_wrdata
+from coptiq.readers import netlist_lines, read_figures, read_wrdata
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -60,3 +60,25 @@ def test_read_wrdata_rejects_broken_files(case):
 def test_read_wrdata_rejects(bad):
     with pytest.raises(MeasurementError):
         read_wrdata(bad)
+
+
+# NETLIST LINES
+NETLIST = """* SWITCH
+xswitch out in tail vss sg13_lv_nmos w=1.7u $ small drop
++ l=0.13u ng=2 $ two fingers
+
+cload out 0 2f
+"""
+
+
+def test_netlist_lines_join_continuations_and_cut_comments():
+    assert netlist_lines(NETLIST) == ["xswitch out in tail vss sg13_lv_nmos w=1.7u l=0.13u ng=2", "cload out 0 2f"]
+
+
+def test_netlist_lines_keep_comment_lines_when_asked():
+    assert netlist_lines(NETLIST, comments=True)[0] == "* SWITCH"
+
+
+def test_netlist_lines_fail_on_a_leading_continuation():
+    with pytest.raises(MeasurementError, match="continuation"):
+        netlist_lines("+ l=0.13u\n")
