@@ -57,7 +57,7 @@ vleak leak_supply 0 {vdd}
 voff_n off_n 0 0
 voff_p off_p 0 {vdd}
 vpd_on pd_on 0 {vdd}
-xshare leak_rail pd_on leak_supply leak_supply sg13_lv_pmos w=30.9u l=0.25u as=10.5p ad=10.5p ps=62.5u pd=62.5u
+xshare leak_rail pd_on leak_supply leak_supply sg13_lv_pmos w=123.6u l=0.25u as=42p ad=42p ps=248u pd=248u
 xshare_decouple leak_rail 0 cap_cmim w=7.4u l=7.4u $ its share of the virtual-rail decoupling, 82 fF
 xasleep 0 0 leak_slow leak_fast leak_therm off_n off_p leak_rail leak_rail leak_supply 0 vernier_stage
 

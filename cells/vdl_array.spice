@@ -79,11 +79,18 @@ xpull pull vp vddv vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.36p ad=1.36p ps=17.36
 + therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48
 + therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 therm63 therm64
 + vdd vss
-xheader vddv pd vdd vdd sg13_lv_pmos w=2040u l=0.25u ng=24 as=310p ad=310p ps=2100u pd=2100u $ about 2 ohm against the conversion burst, about 0.1 uA off at ff_hot
+xheader vddv pd_gate vdd vdd sg13_lv_pmos w=8160u l=0.25u ng=96 as=1240p ad=1240p ps=8400u pd=8400u $ about 1 ohm, so the conversion burst sags vddv by about 1 mV, which the slow and fast cells of a stage meet at different times; 0.39 uA off at ff_hot
 xdecouple1 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple2 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple3 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
 xdecouple4 vddv vss cap_cmim w=30u l=30u $ 1.35 pF, four smooth the conversion burst
+
+* HEADER DRIVER
+* The header's gate takes about 11 pF, so pd drives it through two inverters on vdd.
+xpd1n pd_n pd vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpd1p pd_n pd vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpd2n pd_gate pd_n vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.04p ad=2.04p ps=16u pd=16u $ header on 5.3 ns after pd falls at tt, 6.9 ns at ss_cold
+xpd2p pd_gate pd_n vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=4.08p ad=4.08p ps=32u pd=32u
 
 * RELEASE DRIVER
 * relb opens 132 cuts and closes 132 release switches, about 1.1 pF with its wire.
