@@ -379,3 +379,12 @@ opposite decision, and the winning input device kicks back onto its own tap befo
 crosses vdd/2, so the tap difference jumps at the flip point however fine the bisection. The
 tolerance is now 0.5 ps, the bound that the kickback row sets on the same input devices' kick
 onto the next stage, and the flip point stays the middle of the bracket.
+
+Steps that grew along the first and last stages
+-----------------------------------------------
+
+The first eight steps of the nominal line read 2.6% below the last eight at tt and 4.7% at
+ff_hot. The array header (2040 um, about 4 ohm) let the conversion burst sag vddv by 3.6 mV,
+and the slow and fast cells of a stage, which fire up to 1 ns apart, met different levels of
+it at the start and the end of the burst. The header is now four times as wide, behind a pd
+driver of its own, and the ratio reads 0.998 at tt and 0.999 at ff_hot.

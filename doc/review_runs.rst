@@ -1654,7 +1654,50 @@ follows the position in the line and not the edge difference. The same run shows
 falling by up to 1 ps where the two edges meet (9.76 ps at tt), which a single conversion far
 from its crossing does not see. vddv sags by 2.7 mV over the first 16 stages, but 3 mV less on
 the stage's own rail moved its step by 0.01 ps (vernier_stage, tt), so the sag is not the
-cause. We have not found it, and step_profile stays pending.
+cause.
+
+The cause is the header. The conversion burst of about 1.1 mA sagged vddv by 3.6 mV through
+the 2040 um header, and the sag builds up while only the slow chain runs and recovers once only
+the fast chain runs. The slow and fast cells of a stage fire up to 1 ns apart, so in the first
+and last stages they met different levels of vddv, which moves the restoring inverter's trip
+point while the starved node's rest level stays where the release left it. A single stage on
+its own rail moves both cells alike, which is why the stage bench saw no effect. A 2 ns later
+measured conversion (tt) left the profile at 0.974, so it is not the return from the release.
+The header is now 8160 um (about 1 ohm at tt, 0.39 uA off at ff_hot) with a two-inverter pd
+driver, which turns it on 5.3 ns after pd falls at tt and 6.9 ns at ss_cold (hand runs of the
+header and driver alone). Hand runs of the vdl bench, nominal, schematic, before the change in
+brackets:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (vdl, nominal)
+     - tt
+     - ff_hot
+   * - vddv sag in the measured conversion (mV)
+     - 0.75 (3.6)
+     - 1.17
+   * - line-average step (ps)
+     - 10.93 (10.80)
+     - 7.51 (7.43)
+   * - largest stage deviation
+     - 0.55% (3.0%)
+     - 0.80% (3.6%)
+   * - first eight over last eight
+     - 0.998 (0.974)
+     - 0.999 (0.953)
+   * - nominal array DNL max / min (LSB)
+     - 0.006 / -0.006 (0.024 / -0.030)
+     - 0.008 / -0.013
+   * - nominal array endpoint INL (LSB)
+     - 0.009 (0.160)
+     - 0.026
+   * - last decision (ns)
+     - 6.27 (6.27)
+     - 4.76 (4.76)
+
+In the channel the lag between the chains is the code, so the former profile was a
+code-dependent error of the whole transfer as well as a DNL row.
 
 Clean-clone run of the held-pulse array
 ---------------------------------------
