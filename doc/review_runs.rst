@@ -1661,7 +1661,7 @@ the 2040 um header, and the sag builds up while only the slow chain runs and rec
 the fast chain runs. The slow and fast cells of a stage fire up to 1 ns apart, so in the first
 and last stages they met different levels of vddv, which moves the restoring inverter's trip
 point while the starved node's rest level stays where the release left it. A single stage on
-its own rail moves both cells alike, which is why the stage bench saw no effect. A 2 ns later
+its own rail moves both cells alike, which is why the stage bench saw no effect. A 3 ns later
 measured conversion (tt) left the profile at 0.974, so it is not the return from the release.
 The header is now 8160 um (about 1 ohm at tt, 0.39 uA off at ff_hot) with a two-inverter pd
 driver, which turns it on 5.3 ns after pd falls at tt and 6.9 ns at ss_cold (hand runs of the
