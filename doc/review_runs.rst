@@ -1699,6 +1699,19 @@ brackets:
 In the channel the lag between the chains is the code, so the former profile was a
 code-dependent error of the whole transfer as well as a DNL row.
 
+At ss_cold the same change brought the ratio from 0.970 to 0.987 and the largest stage
+deviation from 5.0% to 2.5% (vdl, nominal, hand run). The line-average step reads 13.69 ps,
+the last decision 8.29 ns and the code gain 49.9. What is left there has two parts:
+
+- Stages 2 to 18, whose arbiters held a 1 from the first conversion, step 13.45 to 13.55 ps,
+  and the later stages, which held a 0, step 13.78 ps. Their arbiter offsets, searched with the
+  same history, read 0.51 and 0.30 ps. The held decision therefore still moves the taps of its
+  stage after the release, which the line's thresholds and DNL include. At tt and ff_hot the
+  two groups differ by under 0.05 ps.
+- The last four steps fall to 13.35 ps once the slow edge has left the line, while vn moves
+  by 0.2 mV. At ss_cold the starving devices have the least overdrive, so vn carries more weight
+  there than at the other corners.
+
 Clean-clone run of the held-pulse array
 ---------------------------------------
 
