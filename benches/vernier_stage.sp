@@ -19,8 +19,8 @@ xrefo iref refd refsup refsup sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u 
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
 xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
-cline_n vn 0 10p
-cline_p vp 0 1p
+cline_n vn 0 15p
+cline_p vp 0 1.5p
 
 * EDGES AND RELEASE
 * A release brings every cell to rest, then one conversion with the slow edge 100 ps ahead,
@@ -83,11 +83,11 @@ xasleep 0 0 leak_slow leak_fast leak_therm off_n off_p leak_rail leak_rail leak_
 .meas tran supply_term_v param='vdd-(trip_slow+trip_fast)/2'
 
 * STARVING CURRENT AND HEADROOM
-* At the starved node's crossing of the trip point, against the 160 uA of four 40 uA replica fingers
+* At the starved node's crossing of the trip point, against the 240 uA of six 40 uA replica fingers
 .meas tran slow_ids find @n.xdut.xslow_a.xstarve.nsg13_lv_nmos[ids] when v(slow_out)='vdd/2' rise=1
 .meas tran fast_ids find @n.xdut.xfast_a.xstarve.nsg13_lv_nmos[ids] when v(fast_out)='vdd/2' rise=1
-.meas tran slow_current_error_pct param='(slow_ids/160e-6-1)*100'
-.meas tran fast_current_error_pct param='(fast_ids/160e-6-1)*100'
+.meas tran slow_current_error_pct param='(slow_ids/240e-6-1)*100'
+.meas tran fast_current_error_pct param='(fast_ids/240e-6-1)*100'
 .meas tran slow_vds find v(xdut.xslow_a.foot) when v(slow_out)='vdd/2' rise=1
 .meas tran slow_vdsat find @n.xdut.xslow_a.xstarve.nsg13_lv_nmos[vdss] when v(slow_out)='vdd/2' rise=1
 .meas tran fast_vds find v(xdut.xfast_a.foot) when v(fast_out)='vdd/2' rise=1

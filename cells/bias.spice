@@ -61,15 +61,15 @@ xlift_hold vlift vss cap_cmim w=115u l=115u $ 20 pF, the droop rate halves when 
 * One finger of a stage's release pull-up under a quarter of a release switch, at its 50 uA
 xvp_sink vp nref vss vss sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 50 uA
 xvp_switch vp vss vp_tail vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ release switch finger, on
-xvp_replica vp_tail vp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one of the eight fingers of a stage's pull-up
+xvp_replica vp_tail vp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ one of the twelve fingers of a stage's pull-up
 xvp_clamp vp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamp to the off rail
 
 * STARVING NMOS GATE vn
-* One finger of a cell's starving device under a quarter of its switch and cut, at its 40 uA
+* One finger of a cell's starving device under a sixth of its switch and a quarter of its cut, at its 40 uA
 xvn_source vn pb vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=33.4u pd=33.4u $ 40 uA
-xvn_switch vn vdd vn_tail vss sg13_lv_nmos w=0.43u l=0.13u as=0.105p ad=0.105p ps=1.3u pd=1.3u $ a quarter of the cell's switch
+xvn_switch vn vdd vn_tail vss sg13_lv_nmos w=0.43u l=0.13u as=0.105p ad=0.105p ps=1.3u pd=1.3u $ a sixth of the cell's switch
 xvn_cut vn_tail vdd vn_foot vss sg13_lv_nmos w=0.53u l=0.13u as=0.13p ad=0.13p ps=1.44u pd=1.44u $ a quarter of the cell's cut
-xvn_replica vn_foot vn vss vss sg13_lv_nmos w=1.35u l=0.7u as=0.46p ad=0.46p ps=3.38u pd=3.38u $ one of the four fingers of a cell's starving device
+xvn_replica vn_foot vn vss vss sg13_lv_nmos w=1.35u l=0.7u as=0.46p ad=0.46p ps=3.38u pd=3.38u $ one of the six fingers of a cell's starving device
 xvn_clamp vn pd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ clamp to the off rail
 
 * WAKE ONE-SHOT

@@ -3,9 +3,9 @@
 * switch's drain and the release switch. During a release the cut opens the pull-down, whatever
 * the input, and the stage's vp-starved pull-up raises the output through the release switch.
 .subckt starved_inverter in out vn relb pull vdd vss
-xswitch out in tail vss sg13_lv_nmos w=1.7u l=0.13u ng=2 as=0.85p ad=0.425p ps=6.36u pd=3.18u $ small drop at 160 uA
+xswitch out in tail vss sg13_lv_nmos w=2.55u l=0.13u ng=2 as=1.28p ad=0.64p ps=8.06u pd=4.03u $ sets the current of the upper swing, and at 1.7 um its threshold was the largest term of the step spread
 xcut tail relb foot vss sg13_lv_nmos w=2.1u l=0.13u ng=2 as=0.51p ad=1.02p ps=3.68u pd=7.36u $ below the switch, so its drain stays off the output
-xstarve foot vn vss vss sg13_lv_nmos w=5.4u l=0.7u ng=4 as=1.36p ad=1.36p ps=17.36u pd=17.36u $ four 40 uA fingers of the vn replica, 160 uA sets the step
+xstarve foot vn vss vss sg13_lv_nmos w=8.1u l=0.7u ng=6 as=1.81p ad=2.04p ps=23.15u pd=26.04u $ six 40 uA fingers of the vn replica, 240 uA, so the cell is faster and each threshold costs fewer ps
 xrelease out relb pull vdd sg13_lv_pmos w=1.2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ small, its drain is on the output
 
 * START
@@ -18,7 +18,7 @@ xrelease out relb pull vdd sg13_lv_pmos w=1.2u l=0.13u as=0.68p ad=0.68p ps=4.68
 * Skewed high, so the output crosses early in the starved ramp. The pull-down only returns the
 * output during the release, when the timing does not matter.
 .subckt trip_inverter in out vddv vdd vss
-xp out in vddv vdd sg13_lv_pmos w=3u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ drives the next switch and the arbiter on the leading edge
+xp out in vddv vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.7p ad=0.85p ps=15.36u pd=7.68u $ drives the next switch and the arbiter on the leading edge, two fingers halve its drain on the output
 xn out in vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u $ release edge only
 .ends trip_inverter
 
@@ -53,8 +53,8 @@ xslow_a slow_in slow_mid vn relb pull vdd vss starved_inverter
 xslow_b slow_mid slow_out vddv vdd vss trip_inverter
 xfast_a fast_in fast_mid vn relb pull vdd vss starved_inverter
 xfast_b fast_mid fast_out vddv vdd vss trip_inverter
-xpull pull vp vddv vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.36p ad=1.36p ps=17.36u pd=17.36u $ eight 50 uA fingers of the vp replica, shared by both release switches
-xdelta slow_mid vss cap_cmim w=1.14u l=1.14u $ 2.1 fF, a 10 ps step at 160 uA
+xpull pull vp vddv vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=1.9p ad=2.04p ps=24.3u pd=26.04u $ twelve 50 uA fingers of the vp replica, shared by both release switches
+xdelta slow_mid vss cap_cmim w=1.31u l=1.31u $ 2.8 fF, a 10 ps step at 240 uA
 xarb slow_out fast_out therm vddv vdd vss arbiter
 cwire_slow slow_out vss 0.5f $ wire
 cwire_fast fast_out vss 0.5f $ wire
@@ -67,7 +67,7 @@ cwire_fast fast_out vss 0.5f $ wire
 .subckt vernier_tail slow_in fast_in vn vp relb vddv vdd vss
 xslow_a slow_in slow_mid vn relb pull vdd vss starved_inverter
 xfast_a fast_in fast_mid vn relb pull vdd vss starved_inverter
-xpull pull vp vddv vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=1.36p ad=1.36p ps=17.36u pd=17.36u
+xpull pull vp vddv vdd sg13_lv_pmos w=12u l=0.13u ng=12 as=1.9p ad=2.04p ps=24.3u pd=26.04u
 .ends vernier_tail
 
 

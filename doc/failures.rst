@@ -288,6 +288,19 @@ A wider starving device with a wider switch and cut, a stronger restoring invert
 starving device next to the output moved the corners by a few percent at most, or cost the
 speed and the release (see the review runs), so the tracking rows stay pending.
 
+Step spread from the switch and the restoring PMOS length
+---------------------------------------------------------
+
+The release-form stage read a step sigma of 1.56 ps at tt and 2.26 ps at ss_cold over 30 seeds
+(vernier_stage, schematic) against a budget of 0.45 ps. The earlier estimate put the spread in the
+starving device, but that device sits in triode under the switch and carries 0.1 ps of it. The
+switch sets the current of the upper swing, so its threshold and current factor gave 1.0 and 2.0
+ps, and the kit's 2 nm length draw on the minimum-length restoring PMOS gave 1.0 ps, a term that
+the threshold and current-factor sums leave out. A 50% larger starving current, a switch of half as
+much area again and a two-finger restoring PMOS brought the step sigma to 1.35 and 1.86 ps, at 4%
+more charge a conversion (see the review runs). The step still misses its budget by three to four
+times.
+
 Boosted gate over its substrate junction
 ----------------------------------------
 

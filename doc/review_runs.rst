@@ -1610,6 +1610,342 @@ sigma of 0.45 ps needs about 0.6% current matching between the two cells of a st
 starving device alone would meet only at many times its present gate area, and that area is the
 channel charge that the step already shares (see the tracking runs above).
 
+Step mismatch by device
+-----------------------
+
+We shifted one device at a time by its own sigma in the vernier_stage bench, cut short after the
+first edges (hand runs, nominal models, schematic), and read both cell delays. The threshold moved
+by A_VT/sqrt(WL) through the PSP instance's delvto and the current factor by A_beta/sqrt(WL)
+through factuo, with W the width of all fingers together, as the kit's mismatch library takes it (m
+multiplies the area, ng does not). The step capacitor moved by 1%/sqrt(area) of its capacitance.
+The kit also draws every device's length and width, with a sigma of 2 nm and 4 nm whatever the
+size. A 2 nm longer restoring PMOS delays its cell as much as a 9 mV higher threshold, so its
+length has a row of its own, measured on that device alone. Lengthening every switch or every cut
+by 2 nm, or widening every switch by 4 nm, moved the delays by less than 0.02 ps, and those terms
+are left out.
+
+Each row is the root-sum-square over the slow and fast cells of the change in the step. The
+bias rows move every stage of the line alike, so they set the line's gain rather than one
+stage's DNL, and the stage with its neighbours is the share that the DNL sees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - one sigma, change in the step (ps)
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - switch, threshold and current factor
+     - 1.03
+     - 0.69
+     - 1.97
+     - 1.28
+   * - cut
+     - 0.21
+     - 0.25
+     - 0.56
+     - 0.66
+   * - starving device
+     - 0.12
+     - 0.07
+     - 0.10
+     - 0.06
+   * - restoring PMOS, threshold and current factor
+     - 0.40
+     - 0.36
+     - 0.60
+     - 0.56
+   * - restoring PMOS, length
+     - 1.02
+     - 0.89
+     - 0.95
+     - 0.82
+   * - restoring NMOS, release switch and pull-up
+     - 0.04
+     - 0.03
+     - 0.04
+     - 0.04
+   * - step capacitor
+     - 0.08
+     - 0.07
+     - 0.11
+     - 0.09
+   * - restoring inverters in front, arbiter inputs and next switches
+     - 0.35
+     - 0.32
+     - 0.44
+     - 0.39
+   * - stage with its neighbours
+     - 1.57
+     - 1.25
+     - 2.39
+     - 1.80
+   * - bias: reference, pb mirror, vn and vp replicas
+     - 0.22
+     - 0.15
+     - 0.28
+     - 0.22
+   * - sum
+     - 1.58
+     - 1.26
+     - 2.40
+     - 1.81
+   * - 30 seeds, vernier_stage
+     - 1.56
+     - 1.35
+     - 2.26
+     - 1.86
+
+The sum agrees with the 30 seeds only with the length of the restoring PMOS in it. Without any
+length term the committed cell summed to 1.16 and 2.17 ps. The starving device, whose area the
+budget was written around, carries almost nothing, because it sits in triode under the switch
+for the whole swing. Two terms set the spread:
+
+- The switch carries the current of the upper swing. Its gate is still rising and the starving
+  device's drain is still near vss, so the switch fills the tail and the foot at up to 200 uA
+  while the starving device carries 50 to 100 uA, and the switch's threshold sets how fast the
+  starved node falls.
+- The restoring PMOS trips late on the starved ramp (0.26 V at tt, 0.13 V at ss_cold), where the
+  ramp is slowest, so its threshold and its length turn into time at a poor rate.
+
+Nearly every term scales with the cell's own delay, so a faster cell at the same relative spread
+gives a smaller step sigma. We raised the starving current by half, which shortens the cell without
+more charge in the starving device (its gate is on a DC line and its drain charge comes out of the
+starved node, which empties anyway), gave the switch half as much area again, and halved the
+restoring PMOS's drain on the output with a second finger:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - before
+     - after
+   * - starving device
+     - 4 x 1.35/0.7 um, 160 uA
+     - 6 x 1.35/0.7 um, 240 uA
+   * - switch
+     - 1.7/0.13 um, 2 fingers
+     - 2.55/0.13 um, 2 fingers
+   * - restoring PMOS
+     - 3/0.13 um, 1 finger
+     - 3/0.13 um, 2 fingers
+   * - release pull-up, shared by the two cells
+     - 8 x 1/0.13 um
+     - 12 x 1/0.13 um
+   * - step capacitor
+     - 1.14 um square, 2.1 fF
+     - 1.31 um square, 2.8 fF
+
+The cut, the release switch, the restoring NMOS and the arbiter are unchanged, the stage keeps
+23 MOS, and the chains differ only by the step capacitor. The bias is unchanged. Its vn replica
+is one finger of the starving device under 0.43 um and 0.53 um devices, which are now a sixth of
+the cell's switch and still a quarter of its cut, and its vp replica is one of the twelve
+fingers of the pull-up. The cut stays at 2.1 um because it loads relb, which 132 cells share.
+
+The stage bench, schematic, before and after (the bench's line stand-ins grew with the gates
+they stand for, cline_n from 10 to 15 pF and cline_p from 1 to 1.5 pF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (vernier_stage)
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+     - ff_hot before
+     - ff_hot after
+   * - slow / fast cell (ps)
+     - 78.5 / 67.9
+     - 68.7 / 58.8
+     - 112.3 / 97.6
+     - 100.5 / 86.3
+     - 55.6 / 48.1
+     - 48.6 / 41.7
+   * - step (ps)
+     - 10.59
+     - 9.92
+     - 14.68
+     - 14.20
+     - 7.57
+     - 6.90
+   * - step against tt
+     -
+     -
+     - 1.39
+     - 1.43
+     - 0.71
+     - 0.70
+   * - vddv - trip point (V)
+     - 0.949
+     - 0.983
+     - 0.953
+     - 0.972
+     - 0.938
+     - 0.984
+   * - starving current at the trip point, slow / fast (uA)
+     - 132 / 125
+     - 176 / 163
+     - 88 / 81
+     - 110 / 99
+     - 153 / 146
+     - 208 / 195
+   * - the same against the replica fingers (160 and 240 uA)
+     - -17% / -22%
+     - -27% / -32%
+     - -45% / -49%
+     - -54% / -59%
+     - -4% / -9%
+     - -13% / -19%
+   * - starving device Vds - Vdsat at the trip point, slow (mV)
+     - -185
+     - -208
+     - -349
+     - -357
+     - -149
+     - -187
+   * - starved nodes below the rail after a 320 ps release (mV)
+     - 20.5
+     - 20.5
+     - 80.7
+     - 93.1
+     - 3.3
+     - 2.6
+   * - taps above vss after the release (mV)
+     - 0.34
+     - 0.35
+     - 15.4
+     - 19.3
+     - 0.13
+     - 0.14
+   * - charge a conversion, stage with its line (fC)
+     - 101.3
+     - 105.7
+     - 87.2
+     - 90.7
+     - 115.8
+     - 120.8
+   * - power-down leakage a stage (nA)
+     - 0.054
+     - 0.064
+     - 0.005
+     - 0.005
+     - 8.64
+     - 9.90
+   * - step sigma, 30 seeds (ps)
+     - 1.56
+     - 1.35
+     - 2.26
+     - 1.86
+     -
+     -
+   * - slow / fast cell sigma, 30 seeds (ps)
+     - 1.35 / 1.01
+     - 1.37 / 0.93
+     - 1.97 / 1.54
+     - 1.82 / 1.31
+     -
+     -
+
+The step sigma falls by 13% at tt and 18% at ss_cold, to 0.136 and 0.131 of the step, against
+0.147 and 0.154 before. It is still three to four times the budget of 0.45 ps. The slow cell at
+ss_cold is 12 ps faster, and the charge a conversion is 4% higher, about 44 uW over 66 stages at
+125 MS/s. The step tracks the corners slightly worse, because the stack under the larger current
+sits deeper in triode at ss_cold. The release is within 3 mV of the rail at ff_hot, where clockgen
+gives the shortest release (0.30 ns). At ss_cold the bench's 320 ps release leaves the starved
+nodes 93 mV low, where clockgen gives 630 ps.
+
+The starving gates load vn with 60 fF a cell at tt against 40 fF before (PSP cgg at the
+operating point, Vds = 0), so the array's 132 cells put 7.9 pF on vn instead of 5.3 pF, and the
+pull-ups put 0.46 pF on vp instead of 0.31 pF. A hand run of the bias alone with those loads
+(nominal, schematic) settles vn within 1 mV of its final level 106, 99 and 128 ns after PD falls
+at tt, ss_cold and ff_hot, against 125, 171 and 121 ns with the old loads.
+
+The sizings tried on the way, each with the stage's share of the step sigma from the switch,
+cut, starving device and restoring PMOS rows, the step capacitor and the restoring PMOS length
+(hand runs at tt, schematic, bias unchanged unless noted). From the fourth row on, the restoring
+PMOS has two fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing (changes against the committed cell)
+     - slow / fast cell (ps)
+     - step (ps)
+     - stage sigma (ps)
+     - charge (fC)
+   * - committed cell
+     - 78.5 / 67.9
+     - 10.59
+     - 1.54
+     - 101.3
+   * - switch 3.4 um, 4 fingers
+     - 82.7 / 73.7
+     - 9.01
+     - 1.47
+     - 113.3
+   * - restoring PMOS 4.5/0.2 um
+     - 109.9 / 99.5
+     - 10.41
+     - 1.73
+     - 120.3
+   * - restoring PMOS in 2 fingers
+     - 73.8 / 63.3
+     - 10.53
+     - 1.44
+     - 97.7
+   * - restoring PMOS 4 um in 2 fingers
+     - 74.7 / 64.5
+     - 10.17
+     - 1.51
+     - 103.7
+   * - switch 3.4 um in 4 fingers, restoring PMOS 4 um in 2 fingers
+     - 77.8 / 69.0
+     - 8.73
+     - 1.35
+     - 115.6
+   * - 8 starving fingers, restoring PMOS in 2 fingers, 1.6 um capacitor
+     - 70.1 / 55.0
+     - 15.07
+     - 1.32
+     - 99.8
+   * - 8 starving fingers, switch 3.4 um, cut 4.2 um, 1.6 um capacitor
+     - 61.3 / 50.8
+     - 10.40
+     - 1.07
+     - 113.2
+   * - 8 starving fingers, switch 2.55 um in 3 fingers, 12 pull-up fingers, 1.35 um capacitor
+     - 65.6 / 56.0
+     - 9.56
+     - 1.14
+     - 104.9
+   * - the same with a 1.45 um capacitor and the bias's replica switch and cut at 1/8 (vn 0.86 V)
+     - 63.4 / 53.6
+     - 9.83
+     - 1.09
+     - 105.3
+   * - 6 starving fingers, switch 2.55 um in 3 fingers, 16 pull-up fingers, 1.31 um capacitor
+     - 69.4 / 59.4
+     - 10.04
+     - 1.22
+     - 104.9
+   * - the same with restoring PMOS 3.45/0.15 um
+     - 76.5 / 66.4
+     - 10.04
+     - 1.18
+     - 109.5
+   * - 6 starving fingers, switch 2.55 um in 2 fingers, 12 pull-up fingers (chosen)
+     - 68.7 / 58.8
+     - 9.92
+     - 1.21
+     - 105.7
+
+Eight fingers gave a little less spread at tt but the same at ss_cold (1.76 ps against 1.78 ps
+for six), and a step of 1.52 times tt's there. A longer restoring PMOS cuts its length term but
+slows the cell by more than it gains. The switch's share now falls only with more switch area,
+whose gate is on the previous cell's output and costs charge every conversion.
+
 First stage and the step profile
 --------------------------------
 
