@@ -1856,6 +1856,11 @@ sits deeper in triode at ss_cold. The release is within 3 mV of the rail at ff_h
 gives the shortest release (0.30 ns). At ss_cold the bench's 320 ps release leaves the starved
 nodes 93 mV low, where clockgen gives 630 ps.
 
+We split the stage's rail in a hand run at tt to see where the charge goes. The release
+pull-up draws 35.4 fC before and 39.6 fC after, the two restoring inverters 27.6 and 27.8 fC,
+and the arbiter 38.3 fC in both. The increase is the larger starved nodes, which the pull-up
+refills after every conversion.
+
 The starving gates load vn with 60 fF a cell at tt against 40 fF before (PSP cgg at the
 operating point, Vds = 0), so the array's 132 cells put 7.9 pF on vn instead of 5.3 pF, and the
 pull-ups put 0.46 pF on vp instead of 0.31 pF. A hand run of the bias alone with those loads
@@ -1935,6 +1940,11 @@ PMOS has two fingers.
      - 10.04
      - 1.18
      - 109.5
+   * - 6 starving fingers, switch 1.7 um, 12 pull-up fingers, 1.2 um capacitor
+     - 67.3 / 57.5
+     - 9.73
+     - 1.32
+     - 97.9
    * - 6 starving fingers, switch 2.55 um in 2 fingers, 12 pull-up fingers (chosen)
      - 68.7 / 58.8
      - 9.92
@@ -1944,7 +1954,9 @@ PMOS has two fingers.
 Eight fingers gave a little less spread at tt but the same at ss_cold (1.76 ps against 1.78 ps
 for six), and a step of 1.52 times tt's there. A longer restoring PMOS cuts its length term but
 slows the cell by more than it gains. The switch's share now falls only with more switch area,
-whose gate is on the previous cell's output and costs charge every conversion.
+whose gate is on the previous cell's output and costs charge every conversion. With the 1.7 um
+switch the six-finger cell draws less charge than the committed one, but its stage share at
+ss_cold is 2.13 ps against 1.75 ps with the 2.55 um switch (the same rows, hand runs).
 
 First stage and the step profile
 --------------------------------
