@@ -21,10 +21,20 @@ SEGMENT_STRIDE = 16       # each segment shares its last sample with the next
 WARM_UP = {"tt": 10, "ss_cold": 9, "ff_hot": 12}
 UNDER_RANGE_WARM_UP = 2   # the under-range run reads a code 0, far from any code edge
 
+# RELEASE
+# clockgen's rel at each corner (clockgen bench). A bench that releases the delay line on its own
+# takes the same length, because the starved nodes' level at the next conversion depends on it.
+RELEASE_WIDTH = {"tt": 0.40e-9, "ss_cold": 0.63e-9, "ff_hot": 0.30e-9}
+
 
 def warm_up_cycles():
     """Warm-up cycles of a ramp segment at the corner that signoff runs."""
     return WARM_UP.get(os.environ.get("SIGNOFF_CORNER"), max(WARM_UP.values()))
+
+
+def release_width():
+    """Length of rel at the corner that signoff runs."""
+    return RELEASE_WIDTH.get(os.environ.get("SIGNOFF_CORNER"), max(RELEASE_WIDTH.values()))
 
 
 def arrival(hold):

@@ -12,7 +12,7 @@ from coptiq import post
 from coptiq.post import ARBITER_DECISION
 from coptiq.measure import MeasurementError, dnl_from_thresholds, inl_from_thresholds, step_profile
 from coptiq.readers import netlist_lines, read_columns
-from coptiq.timing import HOLD_OFFSET, PERIOD
+from coptiq.timing import HOLD_OFFSET, PERIOD, release_width
 from coptiq.waveform import crossings, value_at
 
 # ARRAY NAMES
@@ -39,7 +39,6 @@ EDGE_TIMES = {
     "first_reference": 0.7e-9,
     "first_lag": 0.3e-9,
     "release": 8.2e-9,
-    "release_width": 0.4e-9,
     "measured_reference": 9.1e-9,
     "measured_lag": 1.0e-9,
 }
@@ -48,9 +47,6 @@ PREVIOUS_READ = EDGE_TIMES["release"] - 0.1e-9  # the first conversion's decisio
 SAVE_FROM = PREVIOUS_READ - 0.1e-9
 LINE_LIMIT = 30e-9
 EXTENSION = 0.2e-9
-# The stop on stage 64 is armed after the release, once its taps are low and its arbiter is reset,
-# so the first conversion's decision there cannot end the run.
-STOP_ARMED_FROM = EDGE_TIMES["release"] + EDGE_TIMES["release_width"]
 MIDDLE_STAGE = 32  # where the restoring inverter's trip point is read
 
 # ARBITER SEARCH
@@ -363,18 +359,20 @@ def line_deck(bench_text, header, netlist, layout, devices):
     lines = bench_text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{LINE_DECK.name} does not end with .end")
-    lines = segments.set_parameters(lines, {name: f"{value:g}" for name, value in EDGE_TIMES.items()})
+    times = dict(EDGE_TIMES, release_width=release_width())
+    lines = segments.set_parameters(lines, {name: f"{value:g}" for name, value in times.items()})
     lines = lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:-1]
 
     # STOP ON THE LAST STAGE
-    # A set-only flag arms the stop, so the first conversion's decision at stage 64 cannot end the run.
+    # A set-only flag arms the stop once the release is over, so the first conversion's decision at
+    # stage 64 cannot end the run.
     # The stop also waits for both edges, because the arbiter decides on the first one and the
     # thresholds need the arrival of the second.
     slow, fast = layout.slow[-1], layout.fast[-1]
     plus, minus = (f"{_arbiter_path(STAGES)}.{node}" for node in ARBITER_DECISION)
     lines += [
         "",
-        f"barm 0 stop_armed i = (time > {STOP_ARMED_FROM:g} && v({slow}) < vdd/4 && v({fast}) < vdd/4"
+        f"barm 0 stop_armed i = (time > {times['release'] + times['release_width']:g} && v({slow}) < vdd/4 && v({fast}) < vdd/4"
         f" && abs(v({plus}) - v({minus})) < vdd/4) ? 0.01*(1 - v(stop_armed)) : 0",
         "carm stop_armed 0 1p",
         f"bdecided last_decided 0 v = (v(stop_armed) > 0.5 && v({slow}) > vdd/2 && v({fast}) > vdd/2)"

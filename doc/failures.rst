@@ -401,3 +401,14 @@ ff_hot. The array header (2040 um, about 4 ohm) let the conversion burst sag vdd
 and the slow and fast cells of a stage, which fire up to 1 ns apart, met different levels of
 it at the start and the end of the burst. The header is now four times as wide, behind a pd
 driver of its own, and the ratio reads 0.998 at tt and 0.999 at ff_hot.
+
+Delay line bench released for the tt length at every corner
+-----------------------------------------------------------
+
+The vdl bench released the line for 0.4 ns at every corner, while clockgen's rel lasts 0.63 ns
+at ss_cold. After 0.4 ns the starved nodes at ss_cold were still 25 to 40 mV under vddv, and the
+short rest made the line-average step read 12.96 ps where a full release gives 15.1 ps
+(nominal, hand runs with the faster cell). The bench now releases for as long as rel lasts at
+each corner (0.40, 0.63 and 0.30 ns at tt, ss_cold and ff_hot). After a full release the
+starved nodes sit 60 to 80 mV above vddv, from relb's rising edge through the release switch,
+so the rest level still depends on the release.

@@ -612,3 +612,14 @@ def test_searched_copies_are_released_before_each_pulse():
     assert np.interp(vdl.FIRST_EDGE, times, levels) == VDD
     assert np.interp(vdl.SECOND_EDGE, times, levels) == VDD
     assert vdl.RELEASES[1][0] > vdl.FIRST_EDGE + vdl.PULSE
+
+
+# LINE DECK RELEASE
+
+@pytest.mark.parametrize("corner, width", [("tt", 0.40e-9), ("ss_cold", 0.63e-9), ("ff_hot", 0.30e-9), ("unlisted", 0.63e-9)])
+def test_the_line_deck_releases_for_as_long_as_rel_at_the_corner(monkeypatch, corner, width):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    text = vdl.line_deck(vdl.LINE_DECK.read_text(), "header.spice", "cells.spice", layout(), [])
+    parameters = next(line for line in text.splitlines() if line.startswith(".param first_reference"))
+    assert f"release_width={width:g}" in parameters
+    assert f"time > {vdl.EDGE_TIMES['release'] + width:g} &&" in text
