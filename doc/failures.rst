@@ -406,9 +406,9 @@ Delay line bench released for the tt length at every corner
 -----------------------------------------------------------
 
 The vdl bench released the line for 0.4 ns at every corner, while clockgen's rel lasts 0.63 ns
-at ss_cold. After 0.4 ns the starved nodes at ss_cold were still 25 to 40 mV under vddv, and the
-short rest made the line-average step read 12.96 ps where a full release gives 15.1 ps
-(nominal, hand runs with the faster cell). The bench now releases for as long as rel lasts at
-each corner (0.40, 0.63 and 0.30 ns at tt, ss_cold and ff_hot). After a full release the
-starved nodes sit 60 to 80 mV above vddv, from relb's rising edge through the release switch,
-so the rest level still depends on the release.
+at ss_cold. After 0.4 ns the slow cell's starved node at ss_cold sat 25 mV under vddv and the
+fast cell's 17 mV over it, and the line-average step read 12.96 ps, against 15.1 ps after a
+0.63 ns release with the measured conversion 1 ns later (nominal, hand runs with the faster
+cell). The bench now releases for as long as rel lasts at each corner (0.40, 0.63 and 0.30 ns
+at tt, ss_cold and ff_hot). After the full release the two nodes sit 62 and 85 mV above vddv,
+from relb's rising edge through the release switches, so the rest level still depends on the release.
