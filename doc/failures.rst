@@ -309,13 +309,67 @@ within 1 ps of their former timing (clockgen bench).
 Clock-node overshoot at ff_hot
 ------------------------------
 
-Every full-swing clock node of the sampler's drivers overshoots its rail by 10 to 95 mV at its
-own edges, from the gate-drain charge of the gates it drives, and the bottom plate dips 70 mV
-below vss as the top switch opens. A 2 fF MIM from trk_pass to trk took back most of the track
-driver's kick. MIMs of 2 to 3 fF from the opposite driver's input onto lift, liftb and bot, a
-2 fF MIM from trk_n to trkb and a 6 um lift dummy each moved their node by 1 mV or less and
-were dropped. At ff_hot the supply equals the 1.32 V limit, so the sampler stress row stays
-open at 1.415 V.
+Every full-swing node of the sampler's drivers left its rail by 10 to 95 mV at its edges, and
+at ff_hot the supply equals the 1.32 V limit of sampler_stress. Four sources were found on the
+sampler_stress waveforms:
+
+- Masked clk edges. At the track edge clk rises while trk (or lift_n) still holds bot_n (or
+  trk_d0) high, and the 6 um clk PMOS dumped its channel charge into a node held by a 3 um
+  PMOS (+79 and +84 mV). Its middle node to the pd device took the other half (+57 and +60 mV).
+- Each driver's own input edge before its output moves. hold dipped 70 mV as xgatena turned
+  off with nothing else on the node, trk_n dipped 50 mV as trk_d1 fell, and lift_n rose 55 mV,
+  first from xliftlpb turning off as hold rose and then from trk_n.
+- Gates that a node drives. trk rose 35 mV from the bottom-plate gate switching at the hold
+  edge, and liftl_mid, left at about 0.6 V through track, kicked trk_n down through xliftlna
+  when hold discharged it.
+- The sampler's capacitors. The plate dips while it floats (see below), and the boost
+  capacitor's bottom dips 22 to 31 mV at the start of track.
+
+In the bottom-plate and track NANDs the clk PMOS is now 4 and 5 um with a 12 um pd device,
+which pulls up as hard with less clk charge, and the holding PMOS grew to 4.5 and 3.5 um. A
+0.5 um NMOS on trk holds liftl_mid at vss in track, hold carries 10 fF, and 2 fF MIMs from a
+node that moves against each kick at both edges take back most of the rest (clk onto trk_d1
+and trk, hold onto trk_n, trk_pass onto lift_n, trk_n onto trkb). The worst clock-driver pair
+fell from 1.415 to 1.386 V (sampler_stress, ff_hot), level with the plate's pair below. The
+trk_n driver, xliftlpc and the trk_d0 pull-down grew a little to keep the timing.
+
+Bottom plate below vss while it floats
+--------------------------------------
+
+Between bot opening and lift closing the plate floats, and the top switch's gate falls from
+about vin + Vt to 0 through its overlap onto top. Top drops about 110 mV for a 0.8 V sample at
+ff_hot and the plate follows it to about 60 mV below vss. The bottom-plate and lift dummies are on
+at that moment, with their gates at vdd, so they see 1.38 to 1.39 V. The drop is the price of
+bottom-plate sampling, because the plate must float while the top switch opens, and lift may
+only close once the switch is off for every input. Closing lift earlier, a larger plate
+capacitance or a larger top capacitance would each put the switch charge into the sample, so
+none was tried.
+
+Stack orders and MIMs that were dropped
+---------------------------------------
+
+- With the lift gate's NMOS stack reversed (trk_n device at vss), trk_n's dip fell from 50 to
+  19 mV, but liftl_mid floated 134 mV below vss for 3.6 ns.
+- With the clock gate's clk PMOS next to hold, hold rose 103 mV at the track edge.
+- With the en gate's clk and lift_n PMOS swapped, enl_mid no longer floated, but en fell
+  12 ps and dis 15 ps later at the track edge.
+- A 2 fF MIM from en onto dis took dis's kick from 53 to 30 mV, and a larger dis driver with
+  a smaller dis_n pull-up to 45 mV, but each delayed en or dis by 5 to 8 ps at ff_hot.
+- A 2 fF MIM from clk onto bot took bot's kick from 44 to 37 mV, but it moves the plate at the
+  clk edge, and the tracking error that sampler_boost reads there went from -0.24 to -0.43 mV
+  at tt.
+
+All of these were reverted.
+
+Floating middle node of the en gate
+-----------------------------------
+
+enl_mid is cut off at both ends through track, because clk and lift_n are both high. As
+lift_n rose, xenlpb's channel charge left it 0.10 V above vdd for 3.85 ns at ff_hot. A 0.5 um
+PMOS from enl_top, gated by trk_d0, which is low exactly while clk and lift_n are both high,
+now holds it at vdd. Because it draws from enl_top, it is off in power-down. en rises 68 mV
+instead of 28 mV while the keeper and xenlpc overlap at the hold edge, and en keeps its
+timing (clockgen).
 
 Wake boost fingers off their static levels
 ------------------------------------------

@@ -1737,54 +1737,230 @@ Sampler and clock-driver stress (V10)
 -------------------------------------
 
 The sampler_stress bench runs a channel without its delay line (bias, clockgen, two samplers,
-discharges and comparators, 238 MOS) over two cycles and reads all six terminal pairs of every
+discharges and comparators) over two cycles and reads all six terminal pairs of every
 sampler and clock-driver device from the simulated netlist. Gate to bulk counts as gate to
 channel while the gate is more than 0.3 V past source or drain, and the MIMs are printed apart.
-The unit benches now take vlift and v0 from the bias block. Schematic, before the changes in
-brackets:
+The unit benches take vlift and v0 from the bias block.
+
+At ff_hot the supply equals the row's 1.32 V, so every excursion of a node past a rail counts
+in full. We traced each kick on the sampler_stress waveforms at ff_hot by the coupled nodes
+that moved in the 30 ps before its peak, weighted by device width, and checked the large ones
+by changing the device concerned. doc/failures.rst describes the sources. Largest excursion
+past the rail (mV, positive above vdd, negative below vss), sampler_stress, ff_hot, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node, edge
+     - source of the kick
+     - before
+     - attempt 3
+   * - trk_d0, track
+     - masked clk edge, clk PMOS channel charge
+     - +84
+     - +58
+   * - trk_d0, hold
+     - own driver, clk devices
+     - -65
+     - -57
+   * - bot_n, track
+     - masked clk edge, clk PMOS channel charge
+     - +79
+     - +43
+   * - trkl_top, botl_top, track
+     - clk PMOS channel charge
+     - +60, +57
+     - +28, +21
+   * - hold, hold / track
+     - own driver, xgatena
+     - -70 / +45
+     - -49 / +35
+   * - trk_n, hold
+     - own driver and liftl_mid through xliftlna
+     - -50
+     - -19
+   * - lift_n, hold
+     - hold through xliftlpb, then own driver
+     - +55
+     - +55
+   * - trk_d1, hold
+     - own driver
+     - +47
+     - +27
+   * - trk, hold
+     - bottom-plate gate that trk drives
+     - +35
+     - +33
+   * - bot, hold
+     - own driver
+     - +44
+     - +46
+   * - dis, track
+     - own driver, liftl_top through xliftlpc
+     - +50
+     - +54
+   * - botb and liftb, track
+     - plate through the dummies as top reconnects
+     - +44 and +26
+     - +44 and +26
+   * - trkb, track
+     - own driver
+     - +22
+     - +20
+   * - plate, hold
+     - top switch gate onto top while the plate floats
+     - -65
+     - -60
+
+We made three attempts, each followed by the same runs:
+
+- Attempt 1. In the bottom-plate and track NANDs the clk PMOS went from 6 to 4 um and the pd
+  PMOS from 6 to 12 um, and the holding PMOS grew to 4.5 and 4 um. A 0.5 um NMOS on trk
+  holds liftl_mid at vss in track, hold carries 10 fF, the trk_n driver is 2.5/5 um, and
+  2 fF MIMs go from clk onto trk_d1, from hold onto trk_n, from trk_pass onto lift_n and from
+  trk_n onto trkb. lift_n's holder grew from 2 to 3 um.
+- Attempt 2. 2 fF MIMs from clk onto trk and bot, the track NAND's clk PMOS at 5 um to win
+  back the hold edge, and a 0.5 um keeper on the en gate's middle node.
+- Attempt 3. lift_n's holder back to 2 um and trk_d0's to 3.5 um, with xliftlpc at 3.5 um and
+  the trk_d0 pull-down at 2.3 um, which bring back the track edge. The MIM onto bot was
+  dropped, because it moved the tracking error that sampler_boost reads at the clk edge from
+  -0.24 to -0.43 mV at tt. Attempt 3 reads -0.25 mV.
+
+sampler_stress, ff_hot, schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - before
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - worst terminal pair (V)
+     - 1.415
+     - 1.390
+     - 1.389
+     - 1.386
+   * - bottom-plate, track and lift drivers (V)
+     - 1.407 / 1.411 / 1.416
+     - 1.365 / 1.372 / 1.385
+     - 1.365 / 1.379 / 1.385
+     - 1.366 / 1.386 / 1.386
+   * - sampling capacitor and its switches (V)
+     - 1.395
+     - 1.390
+     - 1.389
+     - 1.386
+   * - gate drive and boost capacitor (V)
+     - 1.355 / 1.342
+     - 1.361 / 1.340
+     - 1.353 / 1.339
+     - 1.354 / 1.340
+   * - held devices over 1.32 V
+     - 68
+     - 69
+     - 69
+     - 69
+   * - longest stretch 10 mV over the limit (ps)
+     - 151
+     - 125
+     - 126
+     - 126
+   * - en gate middle node over 1.33 V (ps)
+     - 3,866
+     - 3,866
+     - 240
+     - 231
+   * - CPU (s)
+     - 57
+     - 62
+     - 62
+     - 41
+
+The other rows, schematic, before / attempt 1 / attempt 2 / attempt 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, figure
      - tt
      - ss_cold
      - ff_hot
-   * - worst terminal pair (V)
-     - 1.292 (1.814)
-     - 1.251 (1.731)
-     - 1.415 (1.889)
-   * - gate drive of the bootstrapped switch (V)
-     - 1.274
-     - 1.251
-     - 1.355
-   * - sampling cap and bottom-plate switches (V)
-     - 1.288
-     - 1.179
-     - 1.395
-   * - bottom-plate, track and lift drivers (V)
-     - 1.286 / 1.292 / 1.285
-     - 1.166 / 1.196 / 1.169
-     - 1.407 / 1.411 / 1.416
-   * - on-resistance, sampler_ron (ohm)
-     - 156.1 (156.0)
-     - 238.8 (245.8)
-     - 133.2 (131.1)
-   * - bottom plate to track, clockgen (ps)
-     - 84.2 (80.6)
-     - 131.5 (126.0)
-     - 63.4 (60.6)
-   * - clockgen power (uW)
-     - 123.1 (120.0)
-     - 95.2 (93.2)
-     - 162.6 (158.3)
+   * - sampler_ron, on-resistance (ohm)
+     - 156.1 / 156.5 / 156.7 / 156.8
+     - 238.8 / 239.3 / 239.5 / 239.8
+     - 133.2 / 133.5 / 133.6 / 133.7
+   * - sampler_ron, top parasitics (fF)
+     - 5.73 / 5.73 / 5.73 / 5.73
+     - 5.74 / 5.74 / 5.74 / 5.74
+     - 5.89 / 5.89 / 5.89 / 5.89
+   * - clockgen, bottom plate ahead of the top switch (ps)
+     - 84.2 / 93.1 / 90.5 / 90.7
+     - 131.5 / 147.0 / 143.1 / 143.5
+     - 63.4 / 70.0 / 68.3 / 68.5
+   * - clockgen, power (uW)
+     - 123.1 / 128.8 / 130.7 / 129.8
+     - 95.2 / 100.0 / 101.5 / 100.8
+     - 162.6 / 169.9 / 172.1 / 170.7
+   * - clockgen, enc_clk after the hold edge (ps)
+     - 49.8 / 49.7 / 49.8 / 49.8
+     - 74.6 / 74.4 / 74.6 / 74.6
+     - 35.7 / 35.6 / 35.7 / 35.7
+   * - clockgen, rel falling (ps)
+     - 532.6 / 535.6 / 532.9 / 532.0
+     - 837.3 / 842.9 / 838.9 / 837.2
+     - 387.5 / 390.0 / 388.0 / 387.3
+   * - clockgen, dis rising (ps)
+     - 381.8 / 384.7 / 382.1 / 380.7
+     - 594.9 / 600.5 / 596.5 / 594.2
+     - 278.2 / 280.7 / 278.8 / 277.9
+   * - clockgen, en rising (ps)
+     - 281.4 / 284.2 / 281.4 / 279.6
+     - 433.4 / 438.8 / 434.6 / 431.6
+     - 207.2 / 209.6 / 207.6 / 206.3
+   * - clockgen, trk rising after the track edge (ps)
+     - 537.2 / 564.9 / 572.8 / 544.0
+     - 832.4 / 878.4 / 891.3 / 846.4
+     - 395.2 / 415.7 / 421.1 / 398.3
+   * - sampler_boost, boost_vmax_v (V)
+     - 1.264 / 1.260 / 1.258 / 1.260
+     - 1.251 / 1.250 / 1.248 / 1.249
+     - 1.342 / 1.340 / 1.339 / 1.340
+   * - sampler_boost, boost_junction_max_v (V)
+     - 1.270 / 1.271 / 1.271 / 1.272
+     - 1.181 / 1.181 / 1.180 / 1.182
+     - 1.344 / 1.345 / 1.344 / 1.347
+   * - sampler_boost, boost_gate_max_v (V)
+     - 1.814 / 1.810 / 1.810 / 1.810
+     - 1.735 / 1.732 / 1.733 / 1.732
+     - 1.880 / 1.876 / 1.876 / 1.876
+   * - sampler_boost, boost_vgs_min_v (V)
+     - 0.991 / 0.990 / 0.990 / 0.990
+     - 0.914 / 0.913 / 0.913 / 0.913
+     - 1.056 / 1.055 / 1.054 / 1.054
+   * - sampler_boost, track_settle_error_mv
+     - -0.24 / -0.24 / -0.43 / -0.25
+     - -0.49 / -0.48 / -0.84 / -0.50
+     - -0.05 / -0.06 / -0.20 / -0.08
 
-The boosted gate's junction fell from 1.89 to 1.35 V and the lift pull-up no longer floats
-above vdd. enc_clk and the rise of rel are unchanged, and the fall of rel and dis moved by
-under 1 ps. The remaining excess at ff_hot is the overshoot of the full-swing clock nodes at
-their own edges, 10 to 95 mV, from the gate-drain charge of the gates they drive. With the
-supply at the 1.32 V limit any overshoot misses it, so the row stays pending. The bench took 47 s of ngspice time at ff_hot (30,835
-iterations), and a 1 ps step moved no figure by more than 2 mV.
+Attempt 1 delayed en, dis and the fall of rel by 2.4 to 5.6 ps. Attempts 2 and 3 keep
+enc_clk, the rise and fall of rel, dis and en within 1.8 ps of their former timing at every
+corner. In attempt 3 the sampling instant comes 2.6 to 8.6 ps earlier, so the bottom plate
+leads the top switch by 5 to 12 ps more, trk rises 3 to 14 ps later at the track edge
+(against 26 to 59 ps in attempt 2), and clockgen takes 5% more power.
+
+The row still misses by 66 mV. Its worst pair is now the lift dummy on the input sampler,
+whose gate is at vdd while the floating plate dips 60 mV below vss for a 0.8 V sample, and the
+bottom-plate dummy sees 1.378 V at the same moment. We found no way to take that dip out
+without putting the switch charge into the sample. The clock drivers follow within 1 mV, at
+the track NAND (trk_d0's masked kick) and the lift gate (dis's own-driver kick). A CMOS
+driver always moves its output past the rail through its input's gate-drain charge, so a
+limit equal to the supply can only be met with every such kick below the solver's tolerance.
+Even the bench's 50 ohm clock moves 1 mV past its rails from the gates it drives, and 3 to
+4 mV with the MIMs of attempts 2 and 3.
+
+boost_vmax_v follows trkb's 20 mV kick and trk's 19 mV dip at the track edge, and the boost
+capacitor's bottom still dips 27 mV below vss at the start of track (boost_junction_max_v).
 
 Wake-up and power-down (V6, V8)
 -------------------------------
