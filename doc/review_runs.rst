@@ -1949,7 +1949,8 @@ corner. In attempt 3 the sampling instant comes 2.6 to 8.6 ps earlier, so the bo
 leads the top switch by 5 to 12 ps more, trk rises 3 to 14 ps later at the track edge
 (against 26 to 59 ps in attempt 2), and clockgen takes 5% more power.
 
-The row still misses by 66 mV. Its worst pair is now the lift dummy on the input sampler,
+At tt and ss_cold the worst pair of attempt 3 reads 1.279 and 1.248 V (1.292 and 1.251 V
+before, sampler_stress, schematic). At ff_hot the row still misses by 66 mV. Its worst pair is now the lift dummy on the input sampler,
 whose gate is at vdd while the floating plate dips 60 mV below vss for a 0.8 V sample, and the
 bottom-plate dummy sees 1.378 V at the same moment. We found no way to take that dip out
 without putting the switch charge into the sample. The clock drivers follow within 1 mV, at
