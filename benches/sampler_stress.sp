@@ -36,8 +36,8 @@ xcompare_reference top_reference en rel edge_reference vdd vss comparator
 * first Vernier cell on each edge, the starving lines and the line's release input
 cedge_input edge_input 0 7f
 cedge_reference edge_reference 0 7f
-cline_n vn 0 10p
-cline_p vp 0 1p
+cline_n vn 0 15p
+cline_p vp 0 1.5p
 crel rel 0 5f
 cenc enc_clk 0 5f
 
