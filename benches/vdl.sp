@@ -36,9 +36,8 @@ vref_src ref_src 0 pwl(0 0 {first_reference-3e-11} 0 {first_reference} {vdd} {re
 + {measured_reference-3e-11} 0 {measured_reference} {vdd})
 vconv_src conv_src 0 pwl(0 0 {first_reference+first_lag-3e-11} 0 {first_reference+first_lag} {vdd}
 + {release-3e-11} {vdd} {release} 0 {measured_reference+measured_lag-3e-11} 0 {measured_reference+measured_lag} {vdd})
-* rel releases every cell at the start and after the first conversion for 0.4 ns. clockgen's rel
-* lasts 0.40 / 0.63 / 0.30 ns at tt / ss_cold / ff_hot, and at ff_hot the cells are back within
-* 5 mV of the rail after 0.3 ns.
+* rel releases every cell at the start, and after the first conversion for as long as clockgen's
+* rel lasts at the corner (0.40 / 0.63 / 0.30 ns at tt / ss_cold / ff_hot).
 vrel_src rel_src 0 pwl(0 {vdd} 0.3n {vdd} 0.33n 0 {release-3e-11} 0 {release} {vdd} {release+release_width} {vdd}
 + {release+release_width+3e-11} 0)
 rrel rel_src rel_in 100

@@ -39,10 +39,13 @@ EDGE_TIMES = {
     "first_reference": 0.7e-9,
     "first_lag": 0.3e-9,
     "release": 8.2e-9,
-    "measured_reference": 9.1e-9,
     "measured_lag": 1.0e-9,
 }
-HOLD_EDGE = 8e-9  # hold edge of the measured conversion, the reference for the last decision
+# The release lasts as long as rel at the corner, and the measured reference edge follows its end
+# by the gap it has at tt, so a longer release never overlaps the measured conversion. The last
+# decision counts from a hold edge 1.1 ns ahead of that reference edge.
+REST_BEFORE_REFERENCE = 0.5e-9
+REFERENCE_AFTER_HOLD = 1.1e-9
 PREVIOUS_READ = EDGE_TIMES["release"] - 0.1e-9  # the first conversion's decisions, just before release
 SAVE_FROM = PREVIOUS_READ - 0.1e-9
 LINE_LIMIT = 30e-9
@@ -354,12 +357,24 @@ def line_vectors(layout):
     return vectors
 
 
+def line_times():
+    """The line run's edge times at the corner that signoff runs."""
+    times = dict(EDGE_TIMES, release_width=release_width())
+    times["measured_reference"] = times["release"] + times["release_width"] + REST_BEFORE_REFERENCE
+    return times
+
+
+def hold_edge():
+    """Hold edge of the measured conversion, from which the last decision counts."""
+    return line_times()["measured_reference"] - REFERENCE_AFTER_HOLD
+
+
 def line_deck(bench_text, header, netlist, layout, devices):
     """The line run's deck: the bench circuit, a stop on stage 64's decision and the draw prints."""
     lines = bench_text.rstrip().splitlines()
     if not lines or lines[-1].strip().lower() != ".end":
         raise MeasurementError(f"{LINE_DECK.name} does not end with .end")
-    times = dict(EDGE_TIMES, release_width=release_width())
+    times = line_times()
     lines = segments.set_parameters(lines, {name: f"{value:g}" for name, value in times.items()})
     lines = lines[:1] + [f".include {header}", f".include {netlist}"] + lines[1:-1]
 
@@ -520,7 +535,7 @@ def figures(edges, offsets):
         "line_step_ps": profile.mean * 1e12,
         "stage_step_spread": profile.spread,
         "first8_last8_ratio": profile.first_last,
-        "last_decision_ns": (edges.decided[-1] - HOLD_EDGE) * 1e9,
+        "last_decision_ns": (edges.decided[-1] - hold_edge()) * 1e9,
         "supply_term_v": edges.swing,
         "arbiter_offset_mean_ps": float(np.mean(offsets)) * 1e12,
         "arbiter_offset_sigma_ps": float(np.std(offsets, ddof=1)) * 1e12,

@@ -40,7 +40,8 @@ def line_edges(levels, offsets, first_tap=None):
 
 # FIGURES
 
-def test_figures_of_a_known_line():
+def test_figures_of_a_known_line(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     offsets = np.zeros(vdl.STAGES)
     results, levels, dnl = vdl.figures(line_edges(thresholds(bumps={20: 4e-12, 21: 2e-12}), offsets), offsets)
     assert results["delta_ps"] == pytest.approx(10.0, abs=1e-6)
@@ -622,4 +623,6 @@ def test_the_line_deck_releases_for_as_long_as_rel_at_the_corner(monkeypatch, co
     text = vdl.line_deck(vdl.LINE_DECK.read_text(), "header.spice", "cells.spice", layout(), [])
     parameters = next(line for line in text.splitlines() if line.startswith(".param first_reference"))
     assert f"release_width={width:g}" in parameters
+    assert f"measured_reference={vdl.EDGE_TIMES['release'] + width + 0.5e-9:g}" in parameters
+    assert vdl.hold_edge() == pytest.approx(vdl.EDGE_TIMES["release"] + width + 0.5e-9 - 1.1e-9)
     assert f"time > {vdl.EDGE_TIMES['release'] + width:g} &&" in text
