@@ -23,9 +23,9 @@ xbias iref pd vn vp vbn vbc vlift v0 vdd 0 bias
 * EDGE DRIVERS
 * Each edge is held until the release, as the comparators hold theirs. The first conversion
 * leaves the history. The second, which the figures come from, has edge_conv lagging past the
-* last threshold at every corner (hold edge at 8 ns), so every stage sees the slow edge first.
+* last threshold at every corner, so every stage sees the slow edge first.
 * coptiq.vdl sets these times and adds the control section, which runs until stage 64 has decided.
-.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 release_width=4e-10 measured_reference=9.1e-9 measured_lag=1e-9
+.param first_reference=7e-10 first_lag=3e-10 release=8.2e-9 release_width=4e-10 measured_reference=9.1e-9 measured_lag=1.3e-9
 .subckt edge_driver in out vdd vss
 xp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -39,7 +39,7 @@ EDGE_TIMES = {
     "first_reference": 0.7e-9,
     "first_lag": 0.3e-9,
     "release": 8.2e-9,
-    "measured_lag": 1.0e-9,
+    "measured_lag": 1.3e-9,  # 64 steps of 15.1 ps at ss_cold and 300 ps, so the edges never meet
 }
 # The release lasts as long as rel at the corner, and the measured reference edge follows its end
 # by the gap it has at tt, so a longer release never overlaps the measured conversion. The last
