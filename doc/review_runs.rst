@@ -2060,6 +2060,60 @@ the last decision 8.29 ns and the code gain 49.9. What is left there has two par
   by 0.2 mV. At ss_cold the starving devices have the least overdrive, so vn carries more weight
   there than at the other corners.
 
+Line with the faster cells and the corner's release
+---------------------------------------------------
+
+With the 240 uA cells the vdl bench first read a line-average step of 12.96 ps at ss_cold, but
+that bench released the line for 0.4 ns at every corner, while clockgen's rel lasts 0.63 ns at
+ss_cold. After the short release the starved nodes had not reached their rest level, which
+shortened the slow cells more than the fast ones. The bench now releases for as long as rel lasts
+at the corner and starts the measured conversion 0.5 ns after the release ends, as at tt. At
+ss_cold the edges of that conversion then came within 40 ps of each other at stage 64, and the last
+ten steps fell by up to 0.9 ps where the two chains interact, so the measured lag is now 1.3 ns.
+The ss_cold figures of earlier runs came from the short release and read the step 12% low.
+
+Nominal line, hand runs of the vdl bench with the faster cells and the wider header (schematic,
+tt and ff_hot with the 1.0 ns lag, before the arbiter resizing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (vdl, nominal)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - line-average step (ps)
+     - 10.23
+     - 15.19
+     - 6.91
+   * - largest stage deviation
+     - 0.8%
+     - 0.9%
+     - 2.3%
+   * - first eight over last eight
+     - 0.994
+     - 0.994
+     - 0.990
+   * - last decision (ns)
+     - 5.65
+     - 7.76
+     - 4.32
+   * - code gain
+     - 62.2
+     - 45.0
+     - 85.8
+   * - vddv - Vm (V)
+     - 0.984
+     - 0.971
+     - 0.987
+   * - nominal array endpoint INL (LSB)
+     - 0.04
+     - 0.05
+     - 0.08
+
+The step still follows the MOS corner: 1.48 times its tt value at ss_cold and 0.68 times at
+ff_hot, so the code gain spreads further than before, and the supply term does not explain it.
+
 Clean-clone run of the held-pulse array
 ---------------------------------------
 
