@@ -2070,7 +2070,8 @@ shortened the slow cells more than the fast ones. The bench now releases for as 
 at the corner and starts the measured conversion 0.5 ns after the release ends, as at tt. At
 ss_cold the edges of that conversion then came within 40 ps of each other at stage 64, and the last
 ten steps fell by up to 0.9 ps where the two chains interact, so the measured lag is now 1.3 ns.
-The ss_cold figures of earlier runs came from the short release and read the step 12% low.
+The ss_cold figures of earlier runs came from the short release, which read the faster cells' step
+14% low.
 
 Nominal line, hand runs of the vdl bench with the faster cells and the wider header (schematic,
 tt and ff_hot with the 1.0 ns lag, before the arbiter resizing):
