@@ -32,14 +32,14 @@ xn out in vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.2p ad=0.2p ps=1.88u pd=1.88u 
 .subckt arbiter slow fast therm vddv vdd vss
 
 * LATCH
-xslow_in stack_slow slow vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ at vss, so the tap sees only the stack node; 1.5 um for offset sigma within the array's power
-xslow_cross decision_slow decision_fast stack_slow vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ matches the input device, so the race is not slowed by the stack
-xslow_reset decision_slow slow vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ back at vdd well before the next edges
-xslow_hold decision_slow decision_fast vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ holds the losing side at vdd through the hold
-xfast_in stack_fast fast vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xfast_cross decision_fast decision_slow stack_fast vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xslow_in stack_slow slow vss vss sg13_lv_nmos w=1.75u l=0.2u as=0.6p ad=0.6p ps=4.18u pd=4.18u $ at vss, so the tap sees only the stack node; its threshold carries most of the offset, and 3 um at 0.13 um put kickback at 0.69 ps, so the area comes from length
+xslow_cross decision_slow decision_fast stack_slow vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ its threshold sets the stack precharge, the second share of the offset; two fingers with the decision node in the middle
+xslow_reset decision_slow slow vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u $ back at vdd well before the next edges; at 0.4 um the late return of the last winner read -0.70 ps of history at ss_cold
+xslow_hold decision_slow decision_fast vddv vdd sg13_lv_pmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u $ holds the losing side at vdd against leakage only
+xfast_in stack_fast fast vss vss sg13_lv_nmos w=1.75u l=0.2u as=0.6p ad=0.6p ps=4.18u pd=4.18u
+xfast_cross decision_fast decision_slow stack_fast vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xfast_reset decision_fast fast vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u
-xfast_hold decision_fast decision_slow vddv vdd sg13_lv_pmos w=0.75u l=0.13u as=0.26p ad=0.26p ps=2.18u pd=2.18u
+xfast_hold decision_fast decision_slow vddv vdd sg13_lv_pmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 
 * OUTPUT
 xout_p therm decision_slow vddv vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 17 fF of wire and flip-flop pin

@@ -369,3 +369,24 @@ vtc read the held margin at sample 7, before vlift had settled. Read with settli
 the whole run, vlift moved with the alternating input and never counted as settled. The margin
 is now read at 0.4 V right after 0.8 V and the headroom at 0.8 V right after 0.4 V, with vlift
 settled four cycles earlier (156 mV at tt against 177 mV before).
+
+Arbiter offset against kickback, history and power
+--------------------------------------------------
+
+The 1.5 um arbiter read 0.93 and 1.45 ps of offset sigma at tt and ss_cold from its devices'
+sensitivities, against 0.8 and 1.1 ps. The input and cross-coupled NMOS thresholds carry over
+90% of its variance, so both pairs had to grow, and the first attempts each broke another
+figure:
+
+- A 3/0.13 um input pair put kickback at 0.69 ps against 0.5 ps, and the input device above
+  the cross-coupled one put it at 2.79 ps.
+- A 0.4 um reset PMOS, taken to save tap charge, returned the last winner's decision node late
+  and the history at ss_cold read -0.70 ps against 0.5 ps.
+- Inputs of 2/0.2 um with 3 um cross-coupled devices met both sigma budgets with about 10% to
+  spare in the estimate, but added 10.2 fC a conversion, which takes the channel over 1.6 mW at
+  tt.
+
+The input pair now takes its area from length (1.75/0.2 um), the cross-coupled pair is 3 um in
+two fingers, the reset stays at 0.75 um and the hold PMOS is 0.4 um. Over seeds 1 to 30 the
+sigma reads 0.61 ps at tt and 0.84 ps at ss_cold, and the charge rises by 7.9 fC a conversion
+(76 uW over the array at tt).

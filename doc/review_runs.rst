@@ -1296,8 +1296,8 @@ The 3 fF balance came from the output inverter's charge over a full swing. The r
 decision_slow near vdd, where the inverter's gate is 2.1 fF, and the extra 0.9 fF put -3.2 ps of
 common offset on every sample, so the balance is taken from the charge between vdd and 0.7 V.
 Two ss_cold seeds of the 3 um sizing were stopped from outside (exit -15) and rerun alone. The
-array takes 1.5 um inputs with the 2 fF balance (below). Its offset spread is read from the vdl
-samples, 64 arbiters each.
+array took 1.5 um inputs with the 2 fF balance until the resizing under "Arbiter offset by
+device" below. Its offset spread is read from the vdl samples, 64 arbiters each.
 
 Held-pulse Vernier cell
 -----------------------
@@ -1602,13 +1602,326 @@ and 23 mV), which moves the whole line's gain rather than one stage's step.
      - 17.2 / 14.1
      - 14.7 / 12.2
      -
+   * - arbiter offset sigma, resized arbiter (ps)
+     - 0.61
+     - 0.84
+     - 0.8 / 1.1
+   * - charge a conversion, resized arbiter deciding 1 / 0 (fC)
+     - 20.9 / 17.9
+     - 17.6 / 15.0
+     -
 
-The arbiter meets its tt budget and misses ss_cold by 13%. The step sigma is three to five times
+The arbiter meets its tt budget and misses ss_cold by 13%. The last two rows are of the
+arbiter as resized under "Arbiter offset by device", on the same seeds (the ss_cold sigma after
+a 0 from hand runs, its charge from the nominal bench). The step sigma is three to five times
 its budget, close to the spread of the arrivals in the vdl samples (1.4 to 1.8 ps at tt and 2.2 to
 2.8 ps at ss_cold), so the array carries it and the DNL rows still hold at five seeds. A step
 sigma of 0.45 ps needs about 0.6% current matching between the two cells of a stage, which the
 starving device alone would meet only at many times its present gate area, and that area is the
 channel charge that the step already shares (see the tracking runs above).
+
+Arbiter offset by device
+------------------------
+
+To find which devices carry the arbiter's offset, we moved one device parameter at a time by
+one sigma of the kit's mismatch model, with every other device nominal, and bisected the flip
+point after a 0. In sg13g2_moslv_mod_mismatch.lib, delvto and factuo have a sigma of
+A/sqrt(m·W·L) with the A_VT and A_beta of the tool notes, so fingers (ng) do not enter and m
+counts as area. W and L get a fixed 4 nm and 2 nm. These are hand runs of the arbiter bench's
+deck through ``coptiq.stage``, with the arbiter's own draw off (mm_ok=0) and the one parameter
+set by ``alter``. Each flip point takes eight halvings over +-2 ps about the nominal one, so its
+step is 0.016 ps. At ss_cold some runs are still undecided 1.2 ns after the taps, and these are
+read from the lower of the two decision nodes, because the bench's own reading of them closes
+the bracket at the step where it happens. Schematic, the 1.5 um sizing, shift of the flip point
+for one sigma on the slow side:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, parameter (one sigma)
+     - tt (ps)
+     - ss_cold (ps)
+   * - input NMOS 1.5/0.13 um, Vt (8.8 mV)
+     - +0.513
+     - +0.727
+   * - input NMOS, beta (1.13%)
+     - -0.130
+     - -0.196
+   * - input NMOS, L (2 nm)
+     - -0.010
+     - not run
+   * - cross-coupled NMOS 1.5/0.13 um, Vt (8.8 mV)
+     - +0.385
+     - +0.623
+   * - cross-coupled NMOS, beta (1.13%)
+     - -0.080
+     - -0.133
+   * - cross-coupled NMOS, L (2 nm)
+     - -0.065
+     - -0.148
+   * - reset PMOS 0.75/0.13 um, Vt (7.1 mV)
+     - +0.017
+     - +0.019
+   * - hold PMOS 0.75/0.13 um, Vt (7.1 mV)
+     - -0.065
+     - -0.048
+   * - hold PMOS, beta (1.06%)
+     - +0.016
+     - not run
+   * - reset PMOS beta, output inverter Vt and beta
+     - under 0.016
+     - not run
+   * - balance cap on decision_fast, +0.2 fF
+     - -0.532
+     - -0.652
+
+The fast side mirrors the slow side: its input and cross-coupled thresholds give -0.494 and
+-0.389 ps at tt and -0.768 and -0.652 ps at ss_cold. The root-sum-square over both sides is 0.93
+ps at tt and 1.45 ps at ss_cold. This matches the spread over the 64 arbiters of each vdl seed
+(0.89 to 1.01 and 1.43 to 1.56 ps) and lies above the 0.77 and 1.24 ps of ``make
+stage-mismatch``. A sigma from 30 samples is only known to about 13%, so those 30 seeds drew
+low.
+
+The two NMOS thresholds carry 93% of the variance at tt (input 58%, cross-coupled 34%) and
+92% at ss_cold. The NMOS betas add 0.22 ps in quadrature at tt, and the PMOS devices, the
+output inverter and the W and L draws together 0.13 ps. We read the cross-coupled share as the
+stack node's precharge. Between conversions the cross-coupled device charges the stack node in
+subthreshold, so its threshold sets how much charge the input device removes before the race.
+The same precharge carries the history when one side returns late (below).
+
+The balance cap sets the common offset, 2.7 ps per fF at tt and 3.3 ps per fF at ss_cold, so
+the drawn decision nodes have to match within about 0.1 fF, but it adds nothing to the spread.
+
+Sizes tried
+~~~~~~~~~~~
+
+Each row below is a hand run of the arbiter bench with the changed devices (schematic). Its
+threshold shifts are for the slow side, and the sigma estimate is the root-sum-square of the
+input and cross-coupled thresholds on both sides, which leaves out about 0.25 ps at tt and 0.4
+ps at ss_cold in quadrature. The charge is the change against the 1.5 um sizing at tt, of the
+arbiter's rail (mean of deciding 1 and 0) and of the tap drivers' rail. Sizes are input NMOS
+(W/L), cross-coupled NMOS, reset PMOS and hold PMOS in um, at L = 0.13 um unless given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - input / cross Vt shift, tt (ps)
+     - same, ss_cold (ps)
+     - sigma estimate tt / ss_cold (ps)
+     - kickback tt (ps)
+     - history ss_cold (ps)
+     - decision writing 1, tt (ps)
+     - charge, arbiter + taps (fC)
+   * - 1.5, 1.5, 0.75, 0.75 (before)
+     - 0.51 / 0.39
+     - 0.73 / 0.62
+     - 0.91 / 1.35
+     - 0.33
+     - -0.14
+     - 139
+     - 0
+   * - 1.5, 3, 0.75, 0.75
+     - 0.51 / 0.29
+     - not run
+     - 0.83 / not run
+     - 0.31
+     - not run
+     - 142
+     - +3.1 + 0.0
+   * - 3, 1.5, 0.75, 0.75
+     - not run
+     - not run
+     - not run
+     - 0.69
+     - not run
+     - 127
+     - +1.6 + 6.1
+   * - 1.5/0.26, 3, 0.75, 0.75
+     - 0.36 / 0.33
+     - not run
+     - 0.69 / not run
+     - -0.45
+     - not run
+     - 155
+     - +4.4 + 4.6
+   * - 2/0.2, 3, 0.4, 0.4
+     - 0.35 / 0.28
+     - 0.46 / 0.45
+     - 0.64 / 0.90
+     - -0.20
+     - -0.70
+     - 139
+     - +3.8 + 4.5
+   * - 2/0.2, 3, 0.75, 0.4
+     - not run
+     - 0.49 / 0.42
+     - not run / 0.91
+     - 0.24
+     - -0.24
+     - 139
+     - +4.2 + 5.9
+   * - 1.5/0.2, 2.5, 0.75, 0.4
+     - 0.41 / 0.32
+     - 0.57 / 0.50
+     - 0.73 / 1.06
+     - -0.17
+     - -0.24
+     - 143
+     - +1.6 + 2.4
+   * - 1.75/0.2, 3, 0.75, 0.4 (chosen)
+     - not run
+     - not run
+     - see below
+     - -0.17
+     - -0.38
+     - 142
+     - +3.7 + 4.2
+
+Kickback grows with the input device's width and turns negative with its length, so the input
+area comes from length. With the input device above the cross-coupled one, which keeps the
+stack node at vss, the decision node swings on the input's gate-drain capacitance while the
+tap is still rising, and kickback read 2.79 ps at tt (1.5 um devices). A reset PMOS of 0.4 um
+returns the last winner's decision node late, so its stack node charges later than the other
+and the history at ss_cold reads -0.70 ps. A 0.55 um reset with the stack node between the
+fingers read -0.42 ps there and no lower offset.
+
+Each fC a conversion costs 9.6 uW over 64 arbiters at 125 MS/s and 1.2 V. The sizing that
+meets both budgets by about 10% in the estimate (2/0.2 um inputs and 3 um cross-coupled
+devices with the 0.75 um reset) adds 10.2 fC, or 98 uW, which would put the channel's 1.507 mW
+at tt over 1.6 mW. The cheaper 1.5/0.2 um sizing (40 uW) leaves ss_cold at or over its budget.
+The array takes a sizing between them.
+
+Chosen sizing
+~~~~~~~~~~~~~
+
+The arbiter now has 1.75/0.2 um input NMOS, 3/0.13 um cross-coupled NMOS in two fingers with
+the decision node between them, 0.75 um reset PMOS and 0.4 um hold PMOS, with the output
+inverter and the 2 fF balance as before (10 MOS). The ``arbiter`` bench, ``signoff sim``,
+schematic, nominal devices, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - ff_hot, before
+     - ff_hot, after
+   * - flip point after 0 / after 1 (ps)
+     - 0.65 / 0.70
+     - 0.63 / 0.72
+     - 0.35 / 0.48
+     - 0.39 / 0.77
+     - 0.64 / 0.69
+     - 0.70 / 0.70
+   * - history (ps)
+     - -0.04
+     - -0.09
+     - -0.14
+     - -0.38
+     - -0.05
+     - 0.00
+   * - kickback (ps)
+     - 0.33
+     - -0.17
+     - -0.18
+     - -0.27
+     - 0.30
+     - -0.26
+   * - decision at 5 ps, writing 1 / 0 (ps)
+     - 139 / 36
+     - 142 / 32
+     - 244 / 77
+     - 251 / 65
+     - 88 / 22
+     - 90 / 22
+   * - charge a conversion without the line, written 1 / 0 (fC)
+     - 17.2 / 14.1
+     - 20.9 / 17.9
+     - 14.7 / 12.2
+     - 17.6 / 15.0
+     - 20.4 / 16.7
+     - 25.3 / 21.7
+   * - tap drivers' charge, written 1 (fC)
+     - 65.3
+     - 69.5
+     - 57.0
+     - 60.1
+     - 74.2
+     - 79.2
+
+The three arbiter rows hold at every corner. At ss_cold both searches close on a run still
+undecided at its end, so the history there is as coarse as that step, about 0.1 ps. The
+decision writing 1 is 3 ps later at tt and 8 ps later at ss_cold, which stage 64 adds to
+last_decision. The charge rises by 3.7 fC on the arbiter's rail and 4.2 fC on the tap drivers'
+at tt, 7.9 fC a conversion, or 76 uW over 64 arbiters at 125 MS/s and 1.2 V, so the channel's
+power row should read about 1.58 mW at tt against 1.6 mW.
+
+Offset spread of the chosen sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the ``arbiter`` bench ran 30 samples through ``signoff sim`` (seeds 1 to 30, the seeds of
+``make stage-mismatch``), schematic. At ss_cold the same seeds ran as hand runs of the bench's
+deck, each a probe and a flip point after a 0 bisected over +-8 ps in seven halvings, with the
+corner's mismatch libraries and seed as signoff writes them, because the full bench at both
+corners did not fit the time. Undecided runs are read from the decision nodes as above. On tt
+seeds 1 and 2 the hand runs gave 0.478 and 0.601 ps against the bench's 0.509 and 0.632 ps
+after a 0, the same draw within the bracket.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (30 seeds)
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+     - budget
+   * - offset sigma (ps)
+     - 0.77
+     - 0.61
+     - 1.24
+     - 0.84 (after a 0)
+     - 0.8 / 1.1
+   * - offset mean (ps)
+     -
+     - 0.73
+     -
+     - 0.38
+     - 2
+   * - largest offset (ps)
+     -
+     - 2.13
+     -
+     - 2.70
+     -
+   * - history, worst seed (ps)
+     - -0.11
+     - -0.16
+     - -0.22
+     - not run
+     - 0.5
+   * - kickback, worst seed (ps)
+     -
+     - -0.20
+     -
+     - not run
+     - 0.5
+   * - charge a conversion, deciding 1 / 0 (fC)
+     - 17.2 / 14.1
+     - 20.9 / 17.9
+     - 14.7 / 12.2
+     - 17.6 / 15.0 (nominal)
+     -
+
+On the same seeds the sigma fell by a factor of 0.79 at tt and 0.67 at ss_cold. The 1.5 um
+sizing's spread from its device shifts (0.93 and 1.45 ps) agrees with the vdl samples, so by the
+same factors the 64 arbiters of a vdl seed should spread by about 0.73 ps at tt and 0.98 ps at
+ss_cold, which the vdl samples have still to confirm. The kickback of every tt seed lies
+between -0.20 and +0.16 ps.
 
 First stage and the step profile
 --------------------------------
