@@ -1869,7 +1869,9 @@ deck, each a probe and a flip point after a 0 bisected over +-8 ps in seven halv
 corner's mismatch libraries and seed as signoff writes them, because the full bench at both
 corners did not fit the time. Undecided runs are read from the decision nodes as above. On tt
 seeds 1 and 2 the hand runs gave 0.478 and 0.601 ps against the bench's 0.509 and 0.632 ps
-after a 0, the same draw within the bracket.
+after a 0, the same draw within the bracket. The full bench on ss_cold seeds 1 to 5 (``signoff
+sim``, 5 samples) read 0.07 ps above the hand runs on four seeds and 0.20 ps on the fifth, where
+its search closed on an undecided run, and history -0.24 ps on every seed.
 
 .. list-table::
    :header-rows: 1
@@ -1902,13 +1904,13 @@ after a 0, the same draw within the bracket.
      - -0.11
      - -0.16
      - -0.22
-     - not run
+     - -0.24 (seeds 1 to 5)
      - 0.5
    * - kickback, worst seed (ps)
      -
      - -0.20
      -
-     - not run
+     - -0.32 (seeds 1 to 5)
      - 0.5
    * - charge a conversion, deciding 1 / 0 (fC)
      - 17.2 / 14.1
