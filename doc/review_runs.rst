@@ -1854,7 +1854,8 @@ schematic, nominal devices, before and after:
      - 79.2
 
 The three arbiter rows hold at every corner. At ss_cold both searches close on a run still
-undecided at its end, so the history there is as coarse as that step, about 0.1 ps. The
+undecided at its end, so the history there is as coarse as that step. Five drawn seeds read
+-0.24 ps (below). The
 decision writing 1 is 3 ps later at tt and 8 ps later at ss_cold, which stage 64 adds to
 last_decision. The charge rises by 3.7 fC on the arbiter's rail and 4.2 fC on the tap drivers'
 at tt, 7.9 fC a conversion, or 76 uW over 64 arbiters at 125 MS/s and 1.2 V, so the channel's
