@@ -466,3 +466,24 @@ fast cell's 17 mV over it, and the line-average step read 12.96 ps, against 15.1
 cell). The bench now releases for as long as rel lasts at each corner (0.40, 0.63 and 0.30 ns
 at tt, ss_cold and ff_hot). After the full release the two nodes sit 62 and 85 mV above vddv,
 from relb's rising edge through the release switches, so the rest level still depends on the release.
+
+Arbiter offset against kickback, history and power
+--------------------------------------------------
+
+The 1.5 um arbiter read 0.93 and 1.45 ps of offset sigma at tt and ss_cold from its devices'
+sensitivities, against 0.8 and 1.1 ps. The input and cross-coupled NMOS thresholds carry over
+90% of its variance, so both pairs had to grow, and the first attempts each broke another
+figure:
+
+- A 3/0.13 um input pair put kickback at 0.69 ps against 0.5 ps, and the input device above
+  the cross-coupled one put it at 2.79 ps.
+- A 0.4 um reset PMOS, taken to save tap charge, returned the last winner's decision node late
+  and the history at ss_cold read -0.70 ps against 0.5 ps.
+- Inputs of 2/0.2 um with 3 um cross-coupled devices met both sigma budgets with about 10% to
+  spare in the estimate, but added 10.2 fC a conversion, which takes the channel over 1.6 mW at
+  tt.
+
+Inputs of 1.75/0.2 um, a 3 um cross-coupled pair in two fingers and a 0.4 um hold PMOS read
+0.61 ps at tt and 0.84 ps at ss_cold over seeds 1 to 30, for 7.9 fC more a conversion (76 uW over
+the array at tt). Together with the faster delay cells that is more than the power row leaves,
+so the array keeps the 1.5 um arbiter.
