@@ -88,7 +88,7 @@ SEARCH_STEP_CAP = 5e-12
 SPAN_DECK = "vdl_span.sp"
 SPAN_SAMPLES = (3, 5)
 SPAN_FILE = "span.txt"
-SUPPLY_TERM_TT = 0.950  # vddv - Vm of the nominal line at tt (vdl bench, schematic)
+SUPPLY_TERM_TT = 0.984  # vddv - Vm of the nominal line at tt (vdl bench, schematic)
 
 EDGES_FILE = "vdl_edges.txt"
 TAPS_FILE = "vdl_taps.txt"
