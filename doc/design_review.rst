@@ -318,9 +318,11 @@ covered as follows. Figures are schematic, from the runs named.
    * - X2
      - No arbiter size met 0.8 ps at ss_cold, and the INL sum missed the converter bow.
      - serious
-     - Arbiter sigma budgets of 0.8 / 1.1 ps, recorded with the charge of each width. The
-       array's 1.5 um inputs read 1.5 ps at ss_cold over 64 arbiters of two seeds, over the
-       budget, because 2 um put the tt channel at 1.57 mW.
+     - Arbiter sigma budgets of 0.8 / 1.1 ps, recorded with the charge of each sizing. The
+       array's 1.5 um arbiter reads 1.27 to 1.59 ps at ss_cold over the 64 arbiters of each of
+       five seeds, over the budget. A 1.75/0.2 um input pair with a 3 um cross-coupled pair reads
+       0.61 / 0.84 ps over 30 seeds, but its 76 uW does not fit the power row next to the
+       faster delay cells, so it stays out of the array.
      - arbiter runs in doc/review_runs.rst, vdl samples
    * - X3
      - In the return-wave form an input below range right after a high code repeated it.
@@ -332,8 +334,8 @@ covered as follows. Figures are schematic, from the runs named.
    * - X4
      - A 1,600-device array gives a 62 to 70 minute sign-off.
      - serious
-     - The array has 1,511 MOS: 23 a stage, a 9-device last stage and a 6-device release
-       driver, 11 over the budget of 1,500.
+     - The array has 1,515 MOS: 23 a stage, a 9-device last stage, a 6-device release
+       driver, the header and its 4-device pd driver, 15 over the budget of 1,500.
      - the ledger in doc/review_runs.rst and the clean-clone wall time
    * - X5
      - Per-stage and gradient limits judged on seeded arrays fail most sign-offs.
