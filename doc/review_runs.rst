@@ -2372,6 +2372,11 @@ the last decision 8.29 ns and the code gain 49.9. What is left there has two par
   by 0.2 mV. At ss_cold the starving devices have the least overdrive, so vn carries more weight
   there than at the other corners.
 
+These ss_cold runs still released the line for 0.4 ns and lagged the measured conversion by
+1.0 ns (see "Line with the faster cells and the corner's release" below). With the faster cells,
+the corner's release and a 1.3 ns lag, the ratio reads 0.994, the stages that held a 1 step
+0.1 ps short of the others, and the last steps no longer fall.
+
 Line with the faster cells and the corner's release
 ---------------------------------------------------
 
