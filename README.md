@@ -28,25 +28,31 @@ reference edge.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| DNL max / min, five seeds | within ±0.7 LSB | 0.50 / -0.61 | 0.65 / -0.66 | 0.49 / -0.64 | vdl |
-| converter deviation from best fit | at most 4 ps | 2.57 | 3.37 | 2.21 | vtc |
-| untrimmed span (stretch) | 608 to 672 ps | 636 | 682 | 589 | vtc |
+| DNL max / min, five seeds | within ±0.7 LSB | 0.40 / -0.53 | 0.46 / -0.58 | 0.47 / -0.57 | vdl |
+| converter deviation from best fit | at most 4 ps | 2.62 | 3.46 | 2.37 | vtc |
+| untrimmed span (stretch) | 608 to 672 ps | 635 | 682 | 591 | vtc |
 | codes decreasing on the ramp | 0 | 0 | 0 | 0 | channel |
-| ramp error max / RMS | 1.5 / 0.5 LSB | 0.62 / 0.31 | 0.53 / 0.29 | 0.65 / 0.31 | channel |
-| analog supply power | 1.6 mW | 1.50 | | | channel |
-| wake-up near code 55 | 200 ns | 122 | 130 | 122 | wake |
-| power-down current, vdd and iref pin | 5 uA | | | 2.05 | wake |
+| ramp error max / RMS | 1.5 / 0.5 LSB | 0.84 / 0.20 | 0.54 / 0.29 | 0.79 / 0.32 | channel |
+| analog supply power | 1.6 mW | 1.576 | | | channel |
+| wake-up, input alternating near codes 55 and 5 | 200 ns | 58 | 106 | 66 | wake |
+| power-down current, vdd and iref pin | 5 uA | | | 3.86 | wake |
 | code of 0.2 V after 0.79 V | 0 | 0 | 0 | 0 | channel |
-| line-average step, nominal | 9 to 11 ps | 10.79 | 13.34 | 7.42 | vdl |
-| code gain (span over LSB), nominal | 50.1 to 67.8 | 58.9 | 51.3 | 79.5 | vdl |
-| first eight against last eight steps | 0.99 to 1.01 | 0.966 | 0.966 | 0.944 | vdl |
-| last decision after the hold edge, nominal | 7.5 ns | 6.25 | 8.24 | 4.75 | vdl |
-| arbiter common offset / history / kickback | 2 / 0.5 / 0.5 ps | 0.70 / -0.04 / 0.33 | 0.48 / -0.14 / -0.18 | 0.69 / -0.05 / 0.30 | arbiter |
-| arbiter offset sigma, 64 arbiters, five seeds | 0.8 / 1.1 / 1.1 ps | 0.89 to 1.01 | 1.43 to 1.56 | 0.62 to 0.72 | vdl |
-| sampler on-resistance, 0.4 to 0.8 V | 300 ohm | 155 | 244 | 130 | sampler_ron |
-| sampler top-node parasitics | 20 fF | 8.46 | 8.52 | 8.44 | sampler_ron |
-| bottom plate ahead of top switch | at least 30 ps | 81 | 126 | 61 | clockgen |
-| clockgen power | 200 uW | 120 | | | clockgen |
+| segment overlap less its allowance | at most 0 LSB | -0.06 | -0.09 | -0.25 | channel |
+| line-average step, nominal | 9 to 11 ps | 10.24 | 15.19 | 6.94 | vdl |
+| largest stage deviation, nominal | 5% | 1.0% | 0.9% | 1.0% | vdl |
+| first eight against last eight steps | 0.99 to 1.01 | 0.990 | 0.994 | 0.990 | vdl |
+| code gain (span over LSB), nominal | 52.9 to 71.6 | 62.2 | 45.0 | 85.5 | vdl |
+| code gain with vddv - Vm divided out | 59.1 to 65.3 | 62.2 | 44.4 | 85.8 | vdl |
+| last decision after the hold edge, nominal | 7.5 ns | 5.65 | 7.76 | 4.32 | vdl |
+| arbiter common offset / history / kickback | 2 / 0.5 / 0.5 ps | 0.55 / -0.03 / -0.16 | 0.33 / -0.17 / -0.36 | 0.59 / 0.00 / 0.21 | arbiter |
+| arbiter offset sigma, 64 arbiters, five seeds | 0.8 / 1.1 / 1.1 ps | 0.78 to 0.98 | 1.27 to 1.59 | 0.55 to 0.66 | vdl |
+| sampler on-resistance, 0.4 to 0.8 V | 300 ohm | 157 | 240 | 134 | sampler_ron |
+| sampler top-node parasitics | 20 fF | 5.73 | 5.74 | 5.89 | sampler_ron |
+| sampler and clock-driver stress | 1.32 V | | | 1.386 | sampler_stress |
+| bottom plate ahead of top switch | at least 30 ps | 91 | 144 | 68 | clockgen |
+| clockgen power | 200 uW | 130 | | | clockgen |
+| bias wake boost against static levels | 5 mV | 0.70 | 0.63 | 1.10 | wake_boost |
+| bias lines settled after PD falls | 200 ns | 104 | 104 | 120 | wake |
 | encoder codes in d_cosim, mismatches | 0 | 0 | 0 | 0 | cosim_smoke |
 | INL, SNDR, model agreement | | model not built | | | |
 | encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
@@ -54,8 +60,9 @@ reference edge.
 
 The DNL takes each stage's threshold from the edge arrivals of one conversion past full scale
 and that stage's arbiter offset, which is found on the arbiter alone with the same mismatch
-draw. The ss_cold ramp figures come from the channel waveforms of the clean-clone run, read
-again after the capture-margin search was widened (below).
+draw. The line, code gain and last-decision rows are judged on the nominal array. The
+converter span grows by 7% from tt to ss_cold while the line's step grows by 48%, so the code
+gain does not track, and those rows are listed in signoff/pending with the sampler stress.
 
 Every figure is from the schematic (no block is drawn yet), from the clean-clone CI run
 described under Running. The corners are tt (1.20 V, 25 C), ss_cold
@@ -111,19 +118,17 @@ The tests, the pytest suite and then `signoff run -j 6 signoff/coptiq.toml`, who
     make test
 
 Both targets build the encoder's cosim library first and install the Python packages the
-project imports. A clean clone of the present design ran `.ci/run` alone on an 8-core machine
-with an empty HOME in 60.4 minutes (make test 3,617 s, 421 CPU-minutes). It ended SIGNOFF
-FAIL, because the array's new rows were not yet in signoff/pending and the channel's search for
-stage 64's decision stopped at the end of the period, so the ss_cold channel gave no figure.
-With the pending list written from that run and the search widened, every binding row of that
-run is met but INL, SNDR and the model rows, the ss_cold ramp as read again from the run's own
-waveforms. A second clean clone, of commit 50bb88a with that list, ran `.ci/run` in 61.5 minutes
-(make test 3,684 s) and ended SIGNOFF OPEN with exit 0. doc/review_runs.rst has the ledger of
-the first run. The sign-off runs six jobs at once, and the channel, vdl and arbiter commands each run up
-to two decks side by side.
+project imports. A clean clone of commit 8903a30 ran `.ci/run` alone on an 8-core machine with
+an empty HOME in 59.4 minutes (make test 3,558 s, 402 CPU-minutes). It ended SIGNOFF FAIL for one
+item: step_profile, then met at every corner, was still on signoff/pending. The next commit takes
+that row off the list, and doc/review_runs.rst has the ledger of the run. The sign-off runs six
+jobs at once; the vdl and arbiter commands each run up to two decks side by side, and the channel
+command all five of its decks.
 
 The benches that no row uses yet (sampler_boost and vernier_stage) run at every corner by
 `make unit-benches`, and `make wake-short` wakes the channel at every corner after 40 ns of
 power-down from the running state. `make stage-mismatch` runs 30 mismatch samples of the stage and
 of the arbiter at tt and ss_cold.
 
+`make review-crossed` runs the bias, clockgen, sampler_ron, sampler_boost, vtc and vernier_stage
+benches at seven crossed corners (signoff/crossed.toml).
