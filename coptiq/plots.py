@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from coptiq.post import HOLD_OFFSET, PERIOD, VTC_STEPPED, _columns, _edge, code_at
-from coptiq.timing import channel_segments, read_instant, segment_holds
+from coptiq.timing import WARM_UP, channel_segments, read_instant, segment_holds
 
 
 def vtc_points(folder, vdd):
@@ -19,11 +19,11 @@ def vtc_points(folder, vdd):
     return np.array(levels), np.array(lags)
 
 
-def ramp_codes(folder, vddd):
+def ramp_codes(folder, vddd, corner):
     codes = {}
     for index, (first, count) in enumerate(channel_segments()):
         columns = _columns(Path(folder) / f"segment{index}" / "waves.txt")
-        for offset, hold in enumerate(segment_holds(count)):
+        for offset, hold in enumerate(segment_holds(count, WARM_UP[corner])):
             codes.setdefault(first + offset, code_at(columns, read_instant(hold), vddd))
     return np.array([codes[sample] for sample in sorted(codes)])
 
@@ -59,7 +59,7 @@ def main(argv):
     figure.savefig(out / "vtc.png", dpi=90)
 
     # RAMP
-    codes = ramp_codes(argv[1], 1.2)
+    codes = ramp_codes(argv[1], supplies["tt"], "tt")
     figure, axis = plt.subplots(figsize=(6, 3.2))
     axis.step(np.arange(codes.size), codes, where="mid")
     axis.set_xlabel("ramp sample (0.4 to 0.8 V)")
