@@ -2509,6 +2509,64 @@ minutes (make test 3,684 s) and ended SIGNOFF OPEN with exit 0, 22 of 32 rows pa
 rest on the pending list.
 
 
+Clean-clone run with the faster line
+------------------------------------
+
+A clean clone of commit 8903a30 (faster cells, wider header, the corner's release in the vdl
+bench, the clock drivers' changes) ran ``.ci/run`` alone on the 8 cores with an empty HOME in
+59.4 minutes (make test 3,558 s, of which the spec check 3,490 s), with 402 CPU-minutes. It
+ended SIGNOFF FAIL on one item, step_profile, which was met at every corner but still on the
+pending list, and 28 of 38 spec items passed. The DNL rows were met at every corner on the five
+seeds (worst 0.47 and -0.58 LSB), wake at 58 to 106 ns, power at 1.576 mW (tt) and pd_current at
+3.86 uA (ff_hot). The channel at ss_cold converts with 0.19 ns of capture setup margin, against
+0.02 ns before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - runs
+     - MOS a run
+     - Newton iterations
+     - CPU (min)
+     - command wall time (min)
+   * - vdl, each corner
+     - 5 samples + 1 nominal
+     - 1,515 (line), about 1,150 (each search deck)
+     - not printed
+     - about 170 for all 18, from the total less the rest
+     - 4.9 to 8.7 a run
+   * - channel, tt / ss_cold / ff_hot
+     - 4 segments, an under-range run and the bias operating point
+     - 1,751
+     - 248,071 / 266,364 / 250,486
+     - 120 / 126 / 119
+     - 28.1 / 29.5 / 27.9
+   * - wake, tt / ss_cold / ff_hot
+     - wake, power-down and their operating points
+     - 1,751
+     - 67,976 / 64,526 / 70,185
+     - 31.6 / 31.7 / 30.5
+     - 31.8 / 32.1 / 30.7
+   * - arbiter, each corner
+     - 24 short decks
+     - about 135
+     - not printed
+     - about 2.5
+     - 1.4 to 1.5
+   * - clockgen, sampler_ron, sampler_stress, wake_boost, vtc, cosim_smoke, encoder, encoder_flow
+     -
+     -
+     -
+     - about 10
+     - 3.0 for the flow
+
+The channel and wake CPU are each deck's own analysis time, summed over the command's decks.
+Since the ramp segments warm up for 10, 9 and 12 cycles, a channel corner costs about twice the
+CPU of the earlier ledger, and the channel commands, which run all five decks at once, still end
+inside 30 minutes. The vdl samples start first and the nominal vdl runs last, so the run's end is
+set by the nominal vdl runs after the channel and wake commands.
+
 Sampler and clock-driver stress (V10)
 -------------------------------------
 
