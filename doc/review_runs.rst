@@ -2528,13 +2528,13 @@ seeds (worst 0.47 and -0.58 LSB), wake at 58 to 106 ns, power at 1.576 mW (tt) a
      - runs
      - MOS a run
      - Newton iterations
-     - CPU (min)
+     - deck time (min)
      - command wall time (min)
    * - vdl, each corner
      - 5 samples + 1 nominal
      - 1,515 (line), about 1,150 (each search deck)
      - not printed
-     - about 170 for all 18, from the total less the rest
+     - not printed
      - 4.9 to 8.7 a run
    * - channel, tt / ss_cold / ff_hot
      - 4 segments, an under-range run and the bias operating point
@@ -2552,19 +2552,20 @@ seeds (worst 0.47 and -0.58 LSB), wake at 58 to 106 ns, power at 1.576 mW (tt) a
      - 24 short decks
      - about 135
      - not printed
-     - about 2.5
+     - not printed
      - 1.4 to 1.5
    * - clockgen, sampler_ron, sampler_stress, wake_boost, vtc, cosim_smoke, encoder, encoder_flow
      -
      -
      -
-     - about 10
+     - under 3 a corner
      - 3.0 for the flow
 
-The channel and wake CPU are each deck's own analysis time, summed over the command's decks.
-Since the ramp segments warm up for 10, 9 and 12 cycles, a channel corner costs about twice the
-CPU of the earlier ledger, and the channel commands, which run all five decks at once, still end
-inside 30 minutes. The vdl samples start first and the nominal vdl runs last, so the run's end is
+The deck time is each deck's own elapsed analysis time, summed over the command's decks. While
+the channel's five decks run beside the other jobs there are more runs than cores, so these sums
+exceed the CPU the decks got, and only the run's total of 402 CPU-minutes is a CPU figure. Since
+the ramp segments warm up for 10, 9 and 12 cycles, a channel corner takes about twice the deck
+time of the earlier ledger, and the channel commands still end inside 30 minutes. The vdl samples start first and the nominal vdl runs last, so the run's end is
 set by the nominal vdl runs after the channel and wake commands.
 
 Sampler and clock-driver stress (V10)
