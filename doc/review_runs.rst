@@ -2568,6 +2568,10 @@ the ramp segments warm up for 10, 9 and 12 cycles, a channel corner takes about 
 time of the earlier ledger, and the channel commands still end inside 30 minutes. The vdl samples start first and the nominal vdl runs last, so the run's end is
 set by the nominal vdl runs after the channel and wake commands.
 
+A clean clone of the next commit, 46b3012, which only takes step_profile off the pending list,
+ran ``.ci/run`` the same way in 45.4 minutes (make test 2,723 s, 325 CPU-minutes) with the same
+figures, and ended SIGNOFF OPEN with exit 0 (28 of 37 spec items passed, 3 of 3 faults caught).
+
 Sampler and clock-driver stress (V10)
 -------------------------------------
 

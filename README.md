@@ -120,10 +120,13 @@ The tests, the pytest suite and then `signoff run -j 6 signoff/coptiq.toml`, who
 Both targets build the encoder's cosim library first and install the Python packages the
 project imports. A clean clone of commit 8903a30 ran `.ci/run` alone on an 8-core machine with
 an empty HOME in 59.4 minutes (make test 3,558 s, 402 CPU-minutes). It ended SIGNOFF FAIL for one
-item: step_profile, then met at every corner, was still on signoff/pending. The next commit takes
-that row off the list, and doc/review_runs.rst has the ledger of the run. The sign-off runs six
-jobs at once; the vdl and arbiter commands each run up to two decks side by side, and the channel
-command all five of its decks.
+item: step_profile, then met at every corner, was still on signoff/pending. A clean clone of the
+next commit, 46b3012, which takes that row off the list, ran the same way in 45.4 minutes (make
+test 2,723 s, 325 CPU-minutes) with the same figures and ended SIGNOFF OPEN with exit 0: 28 of 37
+spec items passed, the rest are on the pending list, and the three faults were caught.
+doc/review_runs.rst has the ledger of the first run. The sign-off runs six jobs at once; the vdl
+and arbiter commands each run up to two decks side by side, and the channel command all five of
+its decks.
 
 The benches that no row uses yet (sampler_boost and vernier_stage) run at every corner by
 `make unit-benches`, and `make wake-short` wakes the channel at every corner after 40 ns of
