@@ -34,7 +34,7 @@ reference edge.
 | codes decreasing on the ramp | 0 | 0 | 0 | 0 | channel |
 | ramp error max / RMS | 1.5 / 0.5 LSB | 0.84 / 0.20 | 0.54 / 0.29 | 0.79 / 0.32 | channel |
 | analog supply power | 1.6 mW | 1.576 | | | channel |
-| wake-up, input alternating near codes 55 and 5 | 200 ns | 58 | 106 | 66 | wake |
+| wake-up ns (cycles), input alternating near codes 55 and 5; every code within 1 LSB from 14 cycles (112 ns) after PD falls | 200 ns | 58 (8) | 106 (14) | 66 (9) | wake |
 | power-down current, vdd and iref pin | 5 uA | | | 3.86 | wake |
 | code of 0.2 V after 0.79 V | 0 | 0 | 0 | 0 | channel |
 | segment overlap less its allowance | at most 0 LSB | -0.06 | -0.09 | -0.25 | channel |
@@ -54,7 +54,8 @@ reference edge.
 | bias wake boost against static levels | 5 mV | 0.70 | 0.63 | 1.10 | wake_boost |
 | bias lines settled after PD falls | 200 ns | 104 | 104 | 120 | wake |
 | encoder codes in d_cosim, mismatches | 0 | 0 | 0 | 0 | cosim_smoke |
-| INL, SNDR, model agreement | | model not built | | | |
+| INL after endpoint correction, array thresholds alone (model not built), five seeds | 1.0 LSB | not met: 1.29 | not met: 1.25 | not met: 1.61 | vdl |
+| SNDR, model agreement | | model not built | | | |
 | encoder reset, unknown bits | 0 | 0 | | | encoder (Icarus) |
 | encoder setup / hold slack, route | at least 0 ns, 0 | 1.32 / 0.29 ns, 0 | | | encoder_flow |
 
